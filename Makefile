@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists clean
+.PHONY: all netlists clean cosim
 
-all: netlists
+all: netlists cosim
 
 # XSCHEM NETLISTS
 # top_is_subckt keeps the .subckt line, so a deck run by hand can include the file.
@@ -14,6 +14,20 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) $<
+	@test -s $@
+
+# SAR LOGIC
+# vlnggen names the library after its first .v argument, so the wrapper goes in as a .v copy.
+# It exits 0 on a failed build, so the old library is removed first and the new one is tested.
+SAR_RTL := rtl/sar_cal_cosim.sv rtl/sar_cal.sv
+
+cosim: build/sar_cal.so
+
+build/sar_cal.so: $(SAR_RTL)
+	@mkdir -p $(@D)
+	rm -f $@
+	cp rtl/sar_cal_cosim.sv build/sar_cal.v
+	cd build && ngspice vlnggen sar_cal.v $(CURDIR)/rtl/sar_cal.sv
 	@test -s $@
 
 clean:

@@ -1,8 +1,8 @@
 * papillon-mix bench fixture: the analog top with its sources and loads, code forced on the D inputs
 .include ../spice/papillon_ana.spice
 
-.param code=32 arf=2.5m flo=2.4g fif=8meg
-.param frf={flo+fif}
+.param code=32 arf=2.5m arf2=0 flo=2.4g fif=8meg fif2=18meg
+.param frf={flo+fif} frf2={flo+fif2}
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -16,9 +16,11 @@ vlon lon0 0 sin(0 -0.3 {flo})
 rlop lop0 lop 50
 rlon lon0 lon 50
 
-* RF TONE FROM 50 OHM A SIDE
-vrfp rfp0 0 sin(0 {arf} {frf})
-vrfn rfn0 0 sin(0 {-arf} {frf})
+* RF TONES FROM 50 OHM A SIDE, THE SECOND OFF UNLESS ARF2 IS SET
+vrfp rfp1 0 sin(0 {arf} {frf})
+vrfn rfn1 0 sin(0 {-arf} {frf})
+vrf2p rfp0 rfp1 sin(0 {arf2} {frf2})
+vrf2n rfn0 rfn1 sin(0 {-arf2} {frf2})
 rrfp rfp0 rfp 50
 rrfn rfn0 rfn 50
 

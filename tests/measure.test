@@ -95,4 +95,77 @@ test post-fails {the conv post script prints an Error line and exits 1 without i
     list $code [string match "Error:*" $out]
 } -result {1 1}
 
+
+# TOP: CALIBRATION CYCLES, SIGNED ERRORS, CODE
+source [file join $here .. tb post top.tcl]
+
+# A SAR run: clock edges every 62.5 ns from 0, RSTN at 350 ns, DONE raised done_edge edges later.
+proc sar_record {path done_edges offset cm_error code} {
+    set bits [lmap k {5 4 3 2 1 0} {expr {($code >> $k) & 1}}]
+    set columns [list \
+        vod "{t} {expr {$offset + 0.01*sin(2*acos(-1)*8e6*\$t)}}" \
+        vid "{t} {expr {0.005*sin(2*acos(-1)*2.408e9*\$t)}}" \
+        vcm "{t} {expr {0.7 + $cm_error}}" \
+        vcmref "{t} {expr {0.7}}" \
+        clk "{t} {expr {fmod(\$t + 1e-12, 62.5e-9) < 31.25e-9 ? 1.2 : 0.0}}" \
+        rstn "{t} {expr {\$t > 350e-9 ? 1.2 : 0.0}}" \
+        done "{t} {expr {\$t > 375e-9 + ($done_edges - 1) * 62.5e-9 + 0.2e-9 ? 1.2 : 0.0}}"]
+    foreach name {d5 d4 d3 d2 d1 d0} bit $bits {
+        lappend columns $name "{t} {expr {1.2 * $bit}}"
+    }
+    synthetic $path 5e-12 930e-9 $columns
+}
+
+test top-known {seven edges, -40 mV of offset, 50 mV low common mode, code 9, 6 dB} -body {
+    set path [file join $scratch top.dat]
+    sar_record $path 7 -0.040 -0.050 9
+    set figures [top_figures [measure::read $path] 1.2 2.4e9 8e6 800e-9 925e-9]
+    lmap value [dict values $figures] {format %.3g $value}
+} -result {40 7 6.02 50 9}
+
+test top-cycles {DONE one edge later reads one cycle more} -body {
+    set path [file join $scratch top8.dat]
+    sar_record $path 8 0.001 0.0 41
+    dict get [top_figures [measure::read $path] 1.2 2.4e9 8e6 800e-9 925e-9] cal_cycles
+} -result 8
+
+test top-no-done {a run whose DONE never rises is an error} -body {
+    set path [file join $scratch top_none.dat]
+    sar_record $path 100 0.0 0.0 32
+    top_figures [measure::read $path] 1.2 2.4e9 8e6 800e-9 925e-9
+} -returnCodes error -result {DONE never rose after RSTN}
+
+
+# NOISE FIGURE
+source [file join $here .. tb post nf.tcl]
+
+test nf-known {a noiseless circuit at 290 K reads 0 dB frozen and 0.91 dB switched} -body {
+    set inoise [expr {sqrt(4 * 1.380649e-23 * 290.0 * 100.0)}]
+    lmap value [dict values [noise_figures $inoise 16.85]] {format %.2f $value}
+} -result {0.00 0.91}
+
+test nf-double {twice the noise power of the source reads 3.01 dB frozen} -body {
+    set inoise [expr {sqrt(2 * 4 * 1.380649e-23 * 290.0 * 100.0)}]
+    format %.2f [dict get [noise_figures $inoise 16.85] nf_frozen_db]
+} -result 3.01
+
+test nf-impossible {noise below the source's own is an error} -body {
+    noise_figures 1e-10 27
+} -returnCodes error -match glob -result {*below the source's own}
+
+# IIP3
+source [file join $here .. tb post iip3.tcl]
+
+test iip3-power {44.7 mV a side from 100 ohm differential is -20 dBm available} -body {
+    format %.2f [available_dbm 44.7e-3]
+} -result -20.00
+
+test iip3-known {IM3 40 dB under the fundamental at -20 dBm in gives +0 dBm, not -40} -body {
+    set path [file join $scratch iip3.dat]
+    synthetic $path 20e-12 300e-9 [list vod "{t} {expr {0.1*sin(2*acos(-1)*20e6*\$t) + 0.001*sin(2*acos(-1)*10e6*\$t) + 0.1*sin(2*acos(-1)*30e6*\$t)}}"]
+    set data [measure::read $path]
+    set value [iip3_dbm [measure::column $data time] [measure::column $data vod] 44.7e-3 200e-9 300e-9]
+    expr {abs($value) < 0.05}
+} -result 1
+
 cleanupTests

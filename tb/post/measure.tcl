@@ -1,6 +1,6 @@
 # Waveform measurements for the benches' post scripts. Data files are ngspice wrdata output
-# written with wr_singlescale and wr_vecnames: a header of names, then one time column and
-# one column a vector.
+# written with wr_singlescale and wr_vecnames: a header of names, then one scale column (time
+# or frequency) and one column a vector.
 
 namespace eval measure {
     namespace export read column mean amplitude rising first_after
@@ -14,13 +14,13 @@ proc measure::read {path} {
     set handle [open $path r]
     set lines [split [string trim [::read $handle]] "\n"]
     close $handle
-    if {[llength $lines] < 3} {
-        error "$path holds no waveform"
+    if {[llength $lines] < 2} {
+        error "$path holds no data"
     }
     set names [string tolower [lindex $lines 0]]
     set width [llength $names]
-    if {$width < 2 || [lindex $names 0] ne "time"} {
-        error "$path: the header '[lindex $lines 0]' does not start with time"
+    if {$width < 2 || [lindex $names 0] ni {time frequency}} {
+        error "$path: the header '[lindex $lines 0]' does not start with time or frequency"
     }
     set columns [lrepeat $width {}]
     set last -Inf
@@ -37,7 +37,7 @@ proc measure::read {path} {
         }
         set time [lindex $line 0]
         if {$time < $last} {
-            error "$path line $row: time runs backwards"
+            error "$path line $row: [lindex $names 0] runs backwards"
         }
         set last $time
         set index 0

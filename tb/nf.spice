@@ -1,0 +1,50 @@
+* nf: DSB noise figure estimate from .noise with the quad frozen, scaled for switching
+.include ../spice/papillon_ana.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ibias vdd ibias 20u
+ribias vdd ibias 1meg
+cibias vdd ibias 1p
+
+* LO QUIET, CLOCK AND ENABLE LOW, CODE 32
+rlop lop 0 50
+rlon lon 0 50
+rclk clk 0 50
+ren en 0 1k
+vd5 d5s 0 {vdd}
+rd5 d5s d5 1k
+rd4 d4 0 1k
+rd3 d3 0 1k
+rd2 d2 0 1k
+rd1 d1 0 1k
+rd0 d0 0 1k
+
+* DIFFERENTIAL SOURCE, 50 OHM A SIDE, 100 OHM IN ALL
+vsource rfp0 0 dc 0 ac 1
+rrfp rfp0 rfp 50
+rrfn 0 rfn 50
+
+xdut vdd 0 rfp rfn lop lon ibias clk clkbuf en q d5 d4 d3 d2 d1 d0 outp outn papillon_ana
+
+* BASEBAND LOAD
+rloadp outp 0 10k
+rloadn outn 0 10k
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+* The LO gates are AC-coupled, so no DC at LOP or LON can freeze the quad. The bench raises
+* the threshold of M6 and M7 by 1 V for this run instead, which leaves M5 and M8 carrying the
+* whole leg currents: the state at the top of an LO cycle.
+alter @n.xdut.xcore.xquad.xm6.nsg13_lv_nmos[delvto]=1
+alter @n.xdut.xcore.xquad.xm7.nsg13_lv_nmos[delvto]=1
+* Taken at the RF frequency, where the coupling caps shunt the gate bias resistors as they do
+* in operation. Load and DAC noise reach the output through the same impedance as the signal
+* current, so their input-referred share does not depend on the output pole.
+noise v(outp,outn) vsource lin 1 2.408g 2.408g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata nf.dat inoise_spectrum onoise_spectrum
+.endc

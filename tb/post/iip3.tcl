@@ -1,0 +1,31 @@
+# iip3: input-referred third-order intercept from the fundamental at 20 MHz and IM3 at 10 MHz
+source [file join [file dirname [info script]] measure.tcl]
+
+# Must match tb/iip3.spice: 44.7 mV a side open-circuit a tone, IF tones 20 and 30 MHz. The
+# window holds whole periods of 10 MHz and of every tone.
+set source_amplitude 44.7e-3
+set start 200e-9
+set stop 300e-9
+
+# Available power of the 100 ohm differential source, from the amplitude a side, in dBm.
+proc available_dbm {amplitude} {
+    set differential [expr {2.0 * $amplitude}]
+    return [expr {10.0 * log10($differential * $differential / (8.0 * 100.0) / 1e-3)}]
+}
+
+proc iip3_dbm {times output amplitude start stop} {
+    set fundamental [measure::amplitude $times $output 20e6 $start $stop]
+    set product [measure::amplitude $times $output 10e6 $start $stop]
+    if {$product <= 0 || $fundamental <= 0} {
+        error "no fundamental or no IM3 product"
+    }
+    return [expr {[available_dbm $amplitude] + 10.0 * log10($fundamental / $product)}]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "iip3.tcl"} {
+    measure::report {
+        set data [measure::read [file join $::env(SIGNOFF_DIR) iip3.dat]]
+        set times [measure::column $data time]
+        list pin_dbm [available_dbm $source_amplitude] iip3_dbm [iip3_dbm $times [measure::column $data vod] $source_amplitude $start $stop]
+    }
+}
