@@ -1,0 +1,189 @@
+strongarm comparator block bench
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include /work/main/build/xschem/strongarm.spice
+
+.param vdd=1.2
+.param vcm={0.58*vdd}
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VIDD vdd vdd_dut 0
+
+* INPUTS
+* Each side is the mixer output as the comparator sees it: 720 ohm, 1 pF and 10 kohm. The
+* source sits above the common mode by the divider ratio, and the differential pulses are
+* rewritten by the control section for every trial.
+VCM cm 0 {vcm*(1+720/10k)}
+VDP sp cm pulse(0 0 50n 1n 1n 1 10)
+VDN sn cm pulse(0 0 50n 1n 1n 1 10)
+XRSP sp inp vss rppd w=1u l=2.53u b=0 m=1
+XRSN sn inn vss rppd w=1u l=2.53u b=0 m=1
+XRLP inp vss vss rppd w=1u l=38.65u b=0 m=1
+XRLN inn vss vss rppd w=1u l=38.65u b=0 m=1
+XCLP inp vss cap_cmim w=25.8u l=25.8u m=1
+XCLN inn vss cap_cmim w=25.8u l=25.8u m=1
+VSS vss 0 0
+
+* CLOCK AND ENABLE
+* CLK starts high (reset) and falls every 62.5 ns from 15 ns. EN falls at 177 ns, inside a high
+* phase, for the idle current and hold check.
+VCLK clk_src 0 pulse({vdd} 0 15n 1n 1n 30.25n 62.5n)
+RCLK clk_src clk_in 50
+XBCLK clk clk_in vdd vss sg13g2_buf_1
+VEN en_src 0 pulse({vdd} 0 177n 1n 1n 1 10)
+XBEN en en_src vdd vss sg13g2_buf_1
+
+* DUT AND LOAD
+XDUT vdd_dut vss inp inn clk en q strongarm
+XLOAD q_load q vdd vss sg13g2_inv_1
+
+.options method=gear reltol=1e-4
+.save v(q) v(inp) v(inn) v(clk) v(vdd) i(vidd)
+
+.control
+* Every transient uses a 100 ps step, because with 20 ps ngspice stalled on a CLK breakpoint.
+let half = 0
+let ratio = 1
+let lo = -20m
+let hi = 20m
+let lonode = 0
+let hinode = 0
+
+* OFFSET SEARCH
+* Bracket first, then bisect on the source differential. Every trial is one evaluation from
+* reset. The differential at the pins just before the edge is kept for vos, so the mismatch of
+* the source resistors is not counted. State lives in the const plot, because each transient's
+* plot is destroyed after its measures are copied.
+let k = 0
+while k < 15
+  if k = 0
+    let d = lo
+  else
+    if k = 1
+      let d = hi
+    else
+      let d = (lo + hi) / 2
+    end
+  end
+  let dp = d / 2
+  let dn = -d / 2
+  alter @vdp[pulse] = [ $&dp $&dp 50n 1n 1n 1 10 ]
+  alter @vdn[pulse] = [ $&dn $&dn 50n 1n 1n 1 10 ]
+  tran 100p 42n
+  let din = v(inp) - v(inn)
+  meas tran vsupply find v(vdd) at=1n
+  meas tran qtrial find v(q) at=40n
+  meas tran dtrial find din at=14n
+  set vsupply = "$&vsupply"
+  set qtrial = "$&qtrial"
+  set dtrial = "$&dtrial"
+  setplot const
+  destroy all
+  let half = $vsupply / 2
+  if $qtrial > half
+    if k = 0
+      echo "Error: Q high with the input at -20 mV"
+    end
+    let hi = d
+    let hinode = $dtrial
+  else
+    if k = 1
+      echo "Error: Q low with the input at +20 mV"
+    end
+    let lo = d
+    let lonode = $dtrial
+  end
+  if k = 1
+    let ratio = (hinode - lonode) / (hi - lo)
+  end
+  let k = k + 1
+end
+let vos = (lonode + hinode) / 2
+let threshold = (lo + hi) / 2
+let overdrive = 1m / ratio
+
+* POSITIVE DECISION, KICKBACK, IDLE
+* A decision at 1 mV below the threshold presets Q low, and the next one at 1 mV above is timed.
+* Q must then stay high through the reset phase and the third decision, and while EN is low.
+let dp = (threshold - overdrive) / 2
+let dpe = (threshold + overdrive) / 2
+let dn = -dp
+let dne = -dpe
+alter @vdp[pulse] = [ $&dp $&dpe 50n 1n 1n 1 10 ]
+alter @vdn[pulse] = [ $&dn $&dne 50n 1n 1n 1 10 ]
+tran 100p 410n
+let din = v(inp) - v(inn)
+meas tran tclk when v(clk)=$&half fall=2
+meas tran tq when v(q)=$&half rise=1 td=70n
+meas tran qpre find v(q) at=70n
+meas tran qpos min v(q) from=85n to=170n
+meas tran qhold min v(q) from=180n to=405n
+let tbase = tclk - 0.5n
+let tkick = tclk + 10n
+let tend = tclk + 30n
+meas tran dbase find din at=$&tbase
+meas tran dmax max din from=$&tclk to=$&tkick
+meas tran dmin min din from=$&tclk to=$&tkick
+meas tran dlatemax max din from=$&tkick to=$&tend
+meas tran dlatemin min din from=$&tkick to=$&tend
+meas tran ion avg i(vidd) from=15n to=77.5n
+meas tran ioff avg i(vidd) from=210n to=400n
+let decide = (tq - tclk) * 1e9
+let kick = max(abs(dlatemax - dbase), abs(dlatemin - dbase)) * 1e3
+let kickpeak = max(abs(dmax - dbase), abs(dmin - dbase)) * 1e3
+let idle = ioff * 1e9
+let active = ion * 1e6
+if qpre > half
+  echo "Error: Q not preset low before the positive decision"
+end
+if qpos < half
+  echo "Error: Q not high for +1 mV through the next reset"
+end
+if qhold < half
+  echo "Error: Q not held with EN low"
+end
+set decide = "$&decide"
+set kick = "$&kick"
+set kickpeak = "$&kickpeak"
+set idle = "$&idle"
+set active = "$&active"
+setplot const
+destroy all
+
+* NEGATIVE DECISION
+let dp = (threshold + overdrive) / 2
+let dpe = (threshold - overdrive) / 2
+let dn = -dp
+let dne = -dpe
+alter @vdp[pulse] = [ $&dp $&dpe 50n 1n 1n 1 10 ]
+alter @vdn[pulse] = [ $&dn $&dne 50n 1n 1n 1 10 ]
+tran 100p 140n
+meas tran tclkn when v(clk)=$&half fall=2
+meas tran tqn when v(q)=$&half fall=1 td=70n
+meas tran qnpre find v(q) at=70n
+meas tran qneg max v(q) from=85n to=139n
+let decideneg = (tqn - tclkn) * 1e9
+let qneglevel = 0
+if qneg > half
+  let qneglevel = 1
+  echo "Error: Q not low for -1 mV through the next reset"
+end
+if qnpre < half
+  echo "Error: Q not preset high before the negative decision"
+end
+
+* FIGURES
+let vosmv = vos * 1e3
+echo "decide_ns = $decide"
+echo "decide_neg_ns = $&decideneg"
+echo "q_neg = $&qneglevel"
+echo "kick_mv = $kick"
+echo "kick_peak_mv = $kickpeak"
+echo "vos_mv = $&vosmv"
+echo "idd_off_na = $idle"
+echo "idd_on_ua = $active"
+.endc
+.end
