@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists clean cosim
+.PHONY: all netlists clean cosim sim test check-measure signoff
 
 all: netlists cosim
 
@@ -29,6 +29,26 @@ build/sar_cal.so: $(SAR_RTL)
 	cp rtl/sar_cal_cosim.sv build/sar_cal.v
 	cd build && ngspice vlnggen sar_cal.v $(CURDIR)/rtl/sar_cal.sv
 	@test -s $@
+
+# CHECKS
+# signoff run judges every configuration in signoff/; the pending list is printed first, since
+# it holds all that is not met yet.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check-measure:
+	@mkdir -p build
+	tclsh tests/measure.test | tee build/measure.log
+	@grep -q 'Failed	0$$' build/measure.log
+
+signoff: all
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff lock
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: all check-measure signoff
+
+sim: all
+	signoff sim signoff/papillon.toml top --corner tt --samples 0
 
 clean:
 	rm -rf build

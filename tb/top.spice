@@ -4,13 +4,14 @@
 .param leak=17
 .param flo=2.4g fif=8meg arf=2.5m
 .param frf={flo+fif}
-.param tramp=100n trelease=350n ttone=760n tstop=930n
+.param tramp=100n trelease=345n ttone=760n tstop=930n
 * Design leg bias: half of the tail, 60 x IBIAS.
 .param ileg=0.6m
 
-* Switches of the scaling runs: ramp 0 starts from the settled supply, aleak is the leakage
-* amplitude a side, itest a step of test current into OUTP at 165 ns.
-.param ramp=1 aleak=0 itest=0 tone=1
+* Switches of the scaling run: ramp 0 starts from the settled supply, itest is a step of test
+* current into OUTP at 100 ns, atrial a step of trial leakage at 187.5 ns. aleak is the leakage
+* amplitude a side in the calibration run.
+.param ramp=1 aleak=0 itest=0 atrial=0 tone=1
 
 * SUPPLY AND BIAS, RAMPED TOGETHER
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
@@ -25,8 +26,10 @@ rlop lop0 lop 50
 rlon lon0 lon 50
 
 * RF: LEAKAGE AT THE LO FREQUENCY PLUS THE TONE AFTER CALIBRATION, 50 OHM A SIDE
-vleakp rfp1 0 sin(0 {aleak} {flo})
-vleakn rfn1 0 sin(0 {-aleak} {flo})
+vleakp rfp2 0 sin(0 {aleak} {flo})
+vleakn rfn2 0 sin(0 {-aleak} {flo})
+vtrialp rfp1 rfp2 sin(0 {atrial} {flo} 187.5n)
+vtrialn rfn1 rfn2 sin(0 {-atrial} {flo} 187.5n)
 vtonep rfp0 rfp1 sin(0 {arf*tone} {frf} {ttone})
 vtonen rfn0 rfn1 sin(0 {-arf*tone} {frf} {ttone})
 rrfp rfp0 rfp 50
@@ -39,7 +42,7 @@ vrstn rstn0 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 rrstn rstn0 rstn 50
 
 * TEST CURRENT FOR THE LOAD'S TRANSRESISTANCE
-itest 0 outp pwl(0 0 165n 0 166n {itest})
+itest 0 outp pwl(0 0 100n 0 101n {itest})
 
 xdut vdd 0 rfp rfn lop lon ibias clk clkbuf en q d5 d4 d3 d2 d1 d0 outp outn papillon_ana
 
@@ -74,56 +77,57 @@ set wr_singlescale
 set wr_vecnames
 
 * LEAKAGE SCALING: SAR IN RESET, SETTLED SUPPLY
-* Run 1: no leakage, then a 10 uA test current into OUTP gives the load's transresistance.
+* One run in three windows of a clock period: no leakage; a 10 uA test current into OUTP, which
+* gives the load's transresistance; the test current and 10 mV a side of trial leakage, which
+* gives the offset per volt of leakage. The windows start 25 ns after each step.
 alterparam ramp=0
 alterparam aleak=0
 alterparam itest=10u
+alterparam atrial=10m
 alterparam tone=0
-alterparam tstop=290n
+alterparam tstop=275n
 reset
 run
 let vd = v(outp) - v(outn)
-meas tran vd_off avg vd from=100n to=162.5n
-meas tran vd_test avg vd from=225n to=287.5n
 let others = v(d4) + v(d3) + v(d2) + v(d1) + v(d0)
-meas tran en_max max v(en) from=0 to=287.5n
-meas tran others_max max others from=0 to=287.5n
-meas tran d5_min min v(d5) from=0 to=287.5n
-let transresistance = (vd_test - vd_off) / 10u
+meas tran vd_off avg vd from=37.5n to=100n
+meas tran vd_test avg vd from=125n to=187.5n
+meas tran vd_trial avg vd from=212.5n to=275n
+meas tran en_max max v(en) from=0 to=275n
+meas tran others_max max others from=0 to=275n
+meas tran d5_min min v(d5) from=0 to=275n
 if en_max > vsupply/2 or others_max > vsupply/2 or d5_min < vsupply/2
   echo "Error: guard: the SAR left code 32 or enabled the comparator while in reset"
   quit 1
 end
-echo "transresistance_ohm = $&transresistance"
-
-* Run 2: a trial leakage of 10 mV a side gives the offset per volt of leakage.
-alterparam aleak=10m
-alterparam itest=0
-alterparam tstop=165n
-reset
-run
-let vd = v(outp) - v(outn)
-meas tran vd_trial avg vd from=100n to=162.5n
-let pct_per_volt = -100 * (vd_trial - vd_off) / transresistance / ileg / 10m
+let transresistance = (vd_test - vd_off) / 10e-6
+let pct_per_volt = -100 * (vd_trial - vd_test) / transresistance / ileg / 10e-3
 let amplitude = leak / pct_per_volt
+echo "transresistance_ohm = $&transresistance"
+* Vectors stay in their run's plot, so the figures that the next run needs go into variables.
+set vd_off = "$&vd_off"
+set transresistance = "$&transresistance"
+set amplitude = "$&amplitude"
 
 * CALIBRATION: SUPPLY RAMP, RSTN RELEASED, THEN THE TONE
 alterparam ramp=1
-alterparam aleak=$&amplitude
+alterparam itest=0
+alterparam atrial=0
+alterparam aleak=$amplitude
 alterparam tone=1
 alterparam tstop=930n
 reset
 run
 let vd = v(outp) - v(outn)
 let others = v(d4) + v(d3) + v(d2) + v(d1) + v(d0)
-let window_start = trelease - 93.75n
-let window_stop = trelease - 31.25n
+let window_start = trelease - 63.75n
+let window_stop = trelease - 1.25n
 meas tran vd_pre avg vd from=$&window_start to=$&window_stop
 meas tran en_max max v(en) from=0 to=$&window_stop
 meas tran others_max max others from=$&tramp to=$&window_stop
 meas tran d5_min min v(d5) from=$&tramp to=$&window_stop
-let pre_pct = -100 * (vd_pre - vd_off) / transresistance / ileg
-echo "leak_amplitude_v = $&amplitude"
+let pre_pct = -100 * (vd_pre - ($vd_off)) / ($transresistance) / ileg
+echo "leak_amplitude_v = $amplitude"
 echo "pre_pct = $&pre_pct"
 if en_max > vsupply/2 or others_max > vsupply/2 or d5_min < vsupply/2
   echo "Error: guard: the SAR left code 32 or enabled the comparator before RSTN rose"

@@ -1,0 +1,100 @@
+# papillon-mix
+
+papillon-mix is a 2.4 GHz double-balanced CMOS downconversion mixer for IHP SG13G2 (sg13_lv
+devices, 1.08 to 1.32 V, -20 to 85 C) that trims its own output offset when the receiver wakes
+up. A Gilbert cell with a split PMOS load takes a 6-bit offset-binary PMOS current DAC into one
+leg against a fixed mid-scale source in the other (code 32 is null, range -24% to +23.25% of leg
+bias). A successive-approximation loop, closed through a StrongARM comparator on the baseband
+outputs, finds the code in 7 cycles of the 16 MHz calibration clock. The differential load is
+rppd, not PMOS output resistance, so gain and swing stay flat across codes.
+
+```
+ VDD ─┬─────────────────────┬──────────────────────────────┬──────────────┐
+      │ load: PMOS halves   │ dac: 63 binary + 32 mid-scale │ bias         │ cmfb: 5T OTA,
+      │ gate PCM            │ units, unselected into CT     │ IBIAS ─► NB  │ rppd + cap_cmim
+ OUTP ●──RL──CT──RL──● OUTN                                 │ NC PB VRF    │ CMS, VCMREF ─► PCM
+      │  RS──CMS──RS │                                      │ VLO VCMREF   │
+      quad: M5..M8, LO AC-coupled, bias VLO                 └──────────────┘
+      gm_pair: M1/M2, RF AC-coupled, bias VRF, tail M0 from NB
+ VSS ─┘
+ OUTP/OUTN ─► strongarm (EN, CLK low evaluates) ─► Q ─► sar_cal ─► D[5:0] ─► dac
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), from the `signoff sim` or
+`signoff run` named in its row.
+
+RESULTS_TABLE
+
+## Use
+
+```
+make test      # everything CI runs: netlists, d_cosim library, measurement tests, signoff run
+make sim       # the whole circuit (top) at the typical corner, printing its figures
+```
+
+`make test` ends with `signoff run signoff/papillon.toml`. Only its last line SIGNOFF PASS means
+signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
+
+CPU_TIMES
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: runs the benches over corners and mismatch and holds each figure to the locked limits |
+| IHP SG13G2 kit under PDK_ROOT | devices, models, standard cells, xschem symbols |
+| xschem | leaf-cell netlists |
+| ngspice 45 with XSPICE d_cosim | every bench |
+| Verilator (through `ngspice vlnggen`) | the SAR logic inside ngspice |
+| tclsh with tcltest | measurement scripts and their tests |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| RFP, RFN | input | RF, AC-coupled on chip |
+| LOP, LON | input | LO at 2.4 GHz, AC-coupled on chip, 0.3 V amplitude a side |
+| IBIAS | input | 20 uA into the IP |
+| CLK | input | 16 MHz calibration clock, CMOS levels, into a kit buffer |
+| RSTN | input | synchronous to CLK, released after a falling edge |
+| OUTP, OUTN | output | baseband, each into at most 1 pF and at least 10 kohm |
+| DONE | output | high once the code is final |
+| CODE[5:0] | output | trim code, offset binary, 32 is null |
+
+## Calibration
+
+CLK must run from power-up. While RSTN is low the SAR holds code 32 and the comparator is off.
+RSTN must stay low for at least RSTN_MIN after VDD, IBIAS and the LO are valid, so that the bias
+and the output common mode have settled before the first decision. The first rising edge that
+sees RSTN high enables the comparator, each of the next six resolves one bit, and the seventh
+applies the final code and raises DONE, after which the comparator's clock is gated off. The
+comparator evaluates while CLK is low, so the DAC and the outputs settle during the high phase.
+
+## Benches
+
+The benches are plain ngspice decks in tb/, run by signoff with the kit's models at each corner;
+their waveform measurements are Tcl scripts in tb/post/ with tests in tests/measure.test.
+
+| Bench | What it does |
+|---|---|
+| top | supply ramp with RSTN low, leakage scaling, wake-up calibration through d_cosim, then a tone at LO + 8 MHz |
+| conv | code forced on the D inputs, LO running, tone at LO + 8 MHz: gain_db, idd_ma |
+| flat | conv at codes 0 and 63 in one run: dgain_db |
+| cmfb | common-mode loop gain by double injection at PCM, at a DAC code |
+| startup | VDD and IBIAS ramped over tramp, LO quiet: bias_err_pct, vcm_err_mv |
+| iip3 | two tones 10 MHz apart at IF 20 and 30 MHz, IM3 at 10 MHz |
+| nf | an estimate: .noise at 2.408 GHz with the quad frozen, scaled by pi^2/8 for switching and both sidebands |
+| strongarm | the comparator alone: decision time, kickback, offset of one sample |
+
+Conversion gain is the differential voltage gain from the RF pins to the outputs. In top the
+leakage is an LO-frequency tone at the RF pins whose amplitude is scaled in the same run, with
+the SAR in reset, so that the change in offset current between leakage off and on is {leak}% of
+the design leg bias (0.6 mA); the sample's own mismatch offset stays on top, and pre_pct prints
+what was reached. The deck voids its run with an Error line unless the code is 32 and the
+comparator is off during scaling and pre_pct is within 0.5 of {leak}.
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in transient. Noise of the switches at the LO crossings is not in it.
