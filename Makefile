@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists clean cosim sim test check-measure signoff
+.PHONY: all netlists clean cosim sim test check-measure check-guard signoff
 
 all: netlists cosim
 
@@ -40,12 +40,16 @@ check-measure:
 	tclsh tests/measure.test | tee build/measure.log
 	@grep -q 'Failed	0$$' build/measure.log
 
+# A planted reset code of 0, in a copy of the project, must fire the top bench's guard.
+check-guard: all
+	bash tests/guard.sh
+
 signoff: all
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff lock
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: all check-measure signoff
+test: all check-measure check-guard signoff
 
 sim: all
 	signoff sim signoff/papillon.toml top --corner tt --samples 0
