@@ -1,10 +1,8 @@
 # top: residual offset, IF gain and common mode after DONE, calibration cycles and final code
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] conv.tcl]
 
-# Must match tb/top.spice: LO 2.4 GHz, IF 8 MHz, DONE near 750 ns, tone from 760 ns. The window
+# Must match tb/top.spice: LO and IF as in conv, DONE near 750 ns, tone from 760 ns. The window
 # holds one IF period, two clock periods and 300 LO periods.
-set lo 2.4e9
-set if_frequency 8e6
 set start 800e-9
 set stop [expr {$start + 1.0 / $if_frequency}]
 
@@ -41,11 +39,6 @@ proc final_code {times bits start stop threshold} {
 proc top_figures {data vdd lo if_frequency start stop} {
     set times [measure::column $data time]
     set half [expr {$vdd / 2.0}]
-    set output [measure::amplitude $times [measure::column $data vod] $if_frequency $start $stop]
-    set input [measure::amplitude $times [measure::column $data vid] [expr {$lo + $if_frequency}] $start $stop]
-    if {$input <= 0} {
-        error "no RF tone at the input"
-    }
     set offset [measure::mean $times [measure::column $data vod] $start $stop]
     set common [measure::mean $times [measure::column $data vcm] $start $stop]
     set reference [measure::mean $times [measure::column $data vcmref] $start $stop]
@@ -53,7 +46,7 @@ proc top_figures {data vdd lo if_frequency start stop} {
     list \
         offset_mv [expr {abs($offset) * 1e3}] \
         cal_cycles [calibration_cycles $times [measure::column $data clk] [measure::column $data rstn] [measure::column $data done] $half] \
-        if_gain_db [expr {20.0 * log10($output / $input)}] \
+        if_gain_db [gain_db $data $lo $if_frequency $start $stop] \
         vcm_err_mv [expr {abs($common - $reference) * 1e3}] \
         code [final_code $times $bits $start $stop $half]
 }
