@@ -4,7 +4,10 @@
 .param leak=17
 .param flo=2.4g fif=8meg arf=2.5m
 .param frf={flo+fif}
-.param tramp=100n trelease=345n ttone=760n tstop=930n
+* RSTN rises 1.25 ns after a falling edge of CLK, the minimum RSTN-low time after the ramp. DONE
+* follows about 405 ns later; the tone starts 10 ns after it and is read from 50 ns after it.
+.param tramp=100n trelease=970n
+.param ttone={trelease+415n} tstop={trelease+590n}
 * Design leg bias: half of the tail, 60 x IBIAS.
 .param ileg=0.6m
 
@@ -115,7 +118,8 @@ alterparam itest=0
 alterparam atrial=0
 alterparam aleak=$amplitude
 alterparam tone=1
-alterparam tstop=930n
+let tstop_main = trelease + 590n
+alterparam tstop=$&tstop_main
 reset
 run
 let vd = v(outp) - v(outn)

@@ -113,26 +113,26 @@ proc sar_record {path done_edges offset cm_error code} {
     foreach name {d5 d4 d3 d2 d1 d0} bit $bits {
         lappend columns $name "{t} {expr {1.2 * $bit}}"
     }
-    synthetic $path 5e-12 930e-9 $columns
+    synthetic $path 5e-12 1000e-9 $columns
 }
 
 test top-known {seven edges, -40 mV of offset, 50 mV low common mode, code 9, 6 dB} -body {
     set path [file join $scratch top.dat]
     sar_record $path 7 -0.040 -0.050 9
-    set figures [top_figures [measure::read $path] 1.2 2.4e9 8e6 800e-9 925e-9]
+    set figures [top_figures [measure::read $path] 1.2 2.4e9 8e6 50e-9]
     lmap value [dict values $figures] {format %.3g $value}
 } -result {40 7 6.02 50 9}
 
 test top-cycles {DONE one edge later reads one cycle more} -body {
     set path [file join $scratch top8.dat]
     sar_record $path 8 0.001 0.0 41
-    dict get [top_figures [measure::read $path] 1.2 2.4e9 8e6 800e-9 925e-9] cal_cycles
+    dict get [top_figures [measure::read $path] 1.2 2.4e9 8e6 50e-9] cal_cycles
 } -result 8
 
 test top-no-done {a run whose DONE never rises is an error} -body {
     set path [file join $scratch top_none.dat]
     sar_record $path 100 0.0 0.0 32
-    top_figures [measure::read $path] 1.2 2.4e9 8e6 800e-9 925e-9
+    top_figures [measure::read $path] 1.2 2.4e9 8e6 50e-9
 } -returnCodes error -result {DONE never rose after RSTN}
 
 

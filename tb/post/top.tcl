@@ -1,13 +1,11 @@
 # top: residual offset, IF gain and common mode after DONE, calibration cycles and final code
 source [file join [file dirname [info script]] conv.tcl]
 
-# Must match tb/top.spice: LO and IF as in conv, DONE near 750 ns, tone from 760 ns. The window
-# holds one IF period, two clock periods and 300 LO periods.
-set start 800e-9
-set stop [expr {$start + 1.0 / $if_frequency}]
+# The tone starts 10 ns after DONE (tb/top.spice). The window opens 50 ns after DONE and holds one
+# IF period, two clock periods and 300 LO periods.
+set settle 50e-9
 
-# Rising clock edges from the first that sees RSTN high to the one that raises DONE, both counted.
-proc calibration_cycles {times clock rstn done threshold} {
+proc done_time {times rstn done threshold} {
     set released [lindex [measure::rising $times $rstn $threshold] 0]
     if {$released eq ""} {
         error "RSTN never rose"
@@ -16,6 +14,12 @@ proc calibration_cycles {times clock rstn done threshold} {
     if {$finished eq ""} {
         error "DONE never rose after RSTN"
     }
+    return [list $released $finished]
+}
+
+# Rising clock edges from the first that sees RSTN high to the one that raises DONE, both counted.
+proc calibration_cycles {times clock rstn done threshold} {
+    lassign [done_time $times $rstn $done $threshold] released finished
     set edges [measure::rising $times $clock $threshold $released]
     set first [measure::first_after $edges $released "clock edge"]
     set count 0
@@ -36,9 +40,12 @@ proc final_code {times bits start stop threshold} {
     return $code
 }
 
-proc top_figures {data vdd lo if_frequency start stop} {
+proc top_figures {data vdd lo if_frequency settle} {
     set times [measure::column $data time]
     set half [expr {$vdd / 2.0}]
+    set finished [lindex [done_time $times [measure::column $data rstn] [measure::column $data done] $half] 1]
+    set start [expr {$finished + $settle}]
+    set stop [expr {$start + 1.0 / $if_frequency}]
     set offset [measure::mean $times [measure::column $data vod] $start $stop]
     set common [measure::mean $times [measure::column $data vcm] $start $stop]
     set reference [measure::mean $times [measure::column $data vcmref] $start $stop]
@@ -56,6 +63,6 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "top.tcl"} {
         if {![info exists ::env(SIGNOFF_VDD)]} {
             error "SIGNOFF_VDD is not set"
         }
-        top_figures [measure::read [file join $::env(SIGNOFF_DIR) top.dat]] $::env(SIGNOFF_VDD) $lo $if_frequency $start $stop
+        top_figures [measure::read [file join $::env(SIGNOFF_DIR) top.dat]] $::env(SIGNOFF_VDD) $lo $if_frequency $settle
     }
 }
