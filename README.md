@@ -25,7 +25,20 @@ rppd, not PMOS output resistance, so gain and swing stay flat across codes.
 Every figure below is from the schematic (no block is drawn yet), from the `signoff sim` or
 `signoff run` named in its row.
 
-RESULTS_TABLE
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| residual offset after trim, leak +17% | at most 20 mV | 0.50 mV (tt), 0.65 mV (ss_cold) | `signoff sim signoff/papillon.toml top --corner C --samples 0 --at leak=17` |
+| calibration cycles | at most 8 | 7 (tt, ss_cold) | same runs |
+| IF gain after calibration | at least 5 dB | 9.02 dB (tt), 10.25 dB (ss_cold) | same runs |
+| output common mode from VCMREF | at most 30 mV | 0.73 mV (tt), 0.09 mV (ss_cold) | same runs |
+| leakage reached before trim (pre_pct) | 17 +- 0.5 | 16.92 (tt), 17.10 (ss_cold) | same runs |
+| conversion gain, code 32 | at least 5 dB | 9.19 (tt), 10.41 (ss_cold), 7.73 (ss_hot), 9.59 (ff_cold) dB | `signoff sim signoff/papillon.toml conv --corner C` |
+| supply current, 1.2 V, 27 C, tt | at most 3 mA | 1.39 mA | conv at tt |
+| gain change, codes 0 and 63 | at most 0.5 dB | 0.057 dB (tt) | `signoff sim signoff/papillon.toml flat --corner tt` |
+| comparator decision, 1 mV | budget 3 ns | 1.30 ns (ss_cold) | `signoff sim signoff/papillon.toml strongarm --corner ss_cold --samples 0` |
+
+The whole set of rows at every corner and over the mismatch set is in the CI run's
+build/signoff/papillon/spec/table.md; CI_RUN
 
 ## Use
 
@@ -67,8 +80,10 @@ CPU_TIMES
 ## Calibration
 
 CLK must run from power-up. While RSTN is low the SAR holds code 32 and the comparator is off.
-RSTN must stay low for at least RSTN_MIN after VDD, IBIAS and the LO are valid, so that the bias
-and the output common mode have settled before the first decision. The first rising edge that
+RSTN must stay low for at least 870 ns after VDD, IBIAS and the LO are valid, so that the bias
+and the output common mode have settled before the first decision. The common-mode feedback
+recovers from the collapse of the outputs at the end of a fast ramp in up to about 0.75 us at
+ss_cold, and the top bench releases RSTN at exactly this minimum, 870 ns after a 100 ns ramp. The first rising edge that
 sees RSTN high enables the comparator, each of the next six resolves one bit, and the seventh
 applies the final code and raises DONE, after which the comparator's clock is gated off. The
 comparator evaluates while CLK is low, so the DAC and the outputs settle during the high phase.
