@@ -22,23 +22,34 @@ rppd, not PMOS output resistance, so gain and swing stay flat across codes.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff sim` or
-`signoff run` named in its row.
+All figures are from the schematic (no block is drawn yet) and from one whole CI run,
+`signoff run signoff/papillon.toml` in a clean clone (SIGNOFF OPEN: every binding row is met,
+and the rows of the model, the SAR bench and the SAR's flow stand in signoff/pending because
+they are not built yet). Worst over the four corners, both leakage signs and, where marked, the
+10-seed mismatch set at tt.
 
-| Figure | Limit | Value | Run |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| residual offset after trim, leak +17% | at most 20 mV | 0.50 mV (tt), 0.65 mV (ss_cold) | `signoff sim signoff/papillon.toml top --corner C --samples 0 --at leak=17` |
-| calibration cycles | at most 8 | 7 (tt, ss_cold) | same runs |
-| IF gain after calibration | at least 5 dB | 9.02 dB (tt), 10.25 dB (ss_cold) | same runs |
-| output common mode from VCMREF | at most 30 mV | 0.73 mV (tt), 0.09 mV (ss_cold) | same runs |
-| leakage reached before trim (pre_pct) | 17 +- 0.5 | 16.92 (tt), 17.10 (ss_cold) | same runs |
-| conversion gain, code 32 | at least 5 dB | 9.19 (tt), 10.41 (ss_cold), 7.73 (ss_hot), 9.59 (ff_cold) dB | `signoff sim signoff/papillon.toml conv --corner C` |
-| supply current, 1.2 V, 27 C, tt | at most 3 mA | 1.39 mA | conv at tt |
-| gain change, codes 0 and 63 | at most 0.5 dB | 0.057 dB (tt) | `signoff sim signoff/papillon.toml flat --corner tt` |
-| comparator decision, 1 mV | budget 3 ns | 1.30 ns (ss_cold) | `signoff sim signoff/papillon.toml strongarm --corner ss_cold --samples 0` |
+| residual offset after trim, corners | at most 20 mV | 2.86 mV | tt, leak -17 |
+| residual offset after trim, mismatch set | at most 20 mV | 4.88 mV | tt, leak +17, sample 6 |
+| calibration cycles | at most 8 | 7 | every run |
+| IF gain after calibration, typical | at least 5 dB | 9.02 dB | tt, leak +17 |
+| IF gain after calibration, corners | at least 5 dB | 7.57 dB | ss_hot, leak +17 |
+| output common mode from VCMREF, downconverting | at most 30 mV | 1.12 mV | ss_hot |
+| conversion gain, code 32 | at least 5 dB | 7.73 dB | ss_hot (10.41 dB at ss_cold) |
+| gain change, codes 0 and 63 | at most 0.5 dB | 0.075 dB | ff_cold |
+| supply current, 1.2 V, 27 C, tt | at most 3 mA | 1.39 mA | tt |
+| CMFB phase margin, codes 0, 32, 63 | at least 55 deg | 82.0 deg | ff_cold, code 63 |
+| bias current after a supply ramp | at most 5 % | 0.0011 % | ss_cold, 100 ns ramp |
+| output common mode after a supply ramp | at most 30 mV | 1.44 mV | ss_hot |
+| IIP3 (stretch, printed only) | at least -5 dBm | -7.88 dBm, unmet | tt |
+| DSB noise figure (stretch, estimate) | at most 18 dB | 11.5 dB | tt |
+| comparator decision for 1 mV (budget) | at most 3 ns | 1.30 ns | ss_cold |
+| comparator kickback 10 to 30 ns after the edge (budget) | at most 1 mV | under 0.001 mV | ss_cold |
+| comparator sigma(Vos) (budget) | at most 3 mV | 2.18 mV | tt, 10 samples |
 
-The whole set of rows at every corner and over the mismatch set is in the CI run's
-build/signoff/papillon/spec/table.md; CI_RUN
+The leakage reached 16.9 to 17.1 % of leg bias before trim in every run (pre_pct). The whole
+table, every value and its run folder are in build/signoff/papillon/spec/ after `make test`.
 
 ## Use
 
@@ -50,7 +61,11 @@ make sim       # the whole circuit (top) at the typical corner, printing its fig
 `make test` ends with `signoff run signoff/papillon.toml`. Only its last line SIGNOFF PASS means
 signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
 
-CPU_TIMES
+One top run at tt takes 9.3 minutes of CPU on one thread (measured in `signoff sim ... top
+--corner tt --samples 0 --at leak=17`). The whole of CI, `.ci/run` in a clean clone, took 42
+minutes of wall time on 8 cores, of which signoff's spec check was 40 minutes: the 28 top runs
+dominate, because RSTN stays low for 870 ns after the ramp (see Calibration). This is over the
+30-minute aim. On 2 cores it will take about three times as long.
 
 ## Tools
 
