@@ -53,6 +53,9 @@ simulation where a bench exists.
        leakage-scaling runs are counted.
      - medium
      - One top run is timed; simulated time is cut where it is slower, never corners or samples.
+       The leakage scaling was cut to one 275 ns run with three windows. One top run still takes
+       9.3 minutes and CI 42 minutes on 8 cores, because RSTN must stay low for 870 ns while the
+       common-mode loop recovers from the supply ramp; a faster recovery is the remaining cut.
      - the times of one top run and of whole CI in the README
    * - 7
      - The DAC range is -32 to +31 units: 17% leakage plus 3 sigma of mismatch needs about 29.
@@ -73,11 +76,12 @@ simulation where a bench exists.
      - offset_mv, vcm_err_mv, dgain_db and bias_err_pct are magnitudes, taken before any worst is
        picked; gain_err_db will be too.
      - tests/measure.test (a known negative offset and common-mode error read as magnitudes;
-       dgain_db in both orders)
+       dgain_db in both orders); bias_err_pct is an abs() in the startup deck, whose own test is
+       listed in signoff/pending
    * - 10
      - RSTN may be released before bias and common mode have settled after a fast supply ramp, so
        bit 5 is decided on a dead comparator.
      - medium
-     - A minimum time with RSTN low after VDD, IBIAS and LO are valid is specified in the README,
-       from the worst-corner start-up; top releases RSTN at that minimum.
+     - RSTN must stay low for at least 870 ns after VDD, IBIAS and LO are valid (README), from
+       the common-mode recovery of up to 0.75 us at ss_cold; top releases RSTN at that minimum.
      - top at every corner; startup rows at 100 ns and 10 us ramps
