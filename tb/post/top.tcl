@@ -18,8 +18,7 @@ proc done_time {times rstn done threshold} {
 }
 
 # Rising clock edges from the first that sees RSTN high to the one that raises DONE, both counted.
-proc calibration_cycles {times clock rstn done threshold} {
-    lassign [done_time $times $rstn $done $threshold] released finished
+proc calibration_cycles {times clock released finished threshold} {
     set edges [measure::rising $times $clock $threshold $released]
     set first [measure::first_after $edges $released "clock edge"]
     set count 0
@@ -43,7 +42,7 @@ proc final_code {times bits start stop threshold} {
 proc top_figures {data vdd lo if_frequency settle} {
     set times [measure::column $data time]
     set half [expr {$vdd / 2.0}]
-    set finished [lindex [done_time $times [measure::column $data rstn] [measure::column $data done] $half] 1]
+    lassign [done_time $times [measure::column $data rstn] [measure::column $data done] $half] released finished
     set start [expr {$finished + $settle}]
     set stop [expr {$start + 1.0 / $if_frequency}]
     set offset [measure::mean $times [measure::column $data vod] $start $stop]
@@ -52,7 +51,7 @@ proc top_figures {data vdd lo if_frequency settle} {
     set bits [lmap name {d5 d4 d3 d2 d1 d0} {measure::column $data $name}]
     list \
         offset_mv [expr {abs($offset) * 1e3}] \
-        cal_cycles [calibration_cycles $times [measure::column $data clk] [measure::column $data rstn] [measure::column $data done] $half] \
+        cal_cycles [calibration_cycles $times [measure::column $data clk] $released $finished $half] \
         if_gain_db [gain_db $data $lo $if_frequency $start $stop] \
         vcm_err_mv [expr {abs($common - $reference) * 1e3}] \
         code [final_code $times $bits $start $stop $half]
