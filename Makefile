@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists clean cosim sim test check-measure check-guard signoff
+.PHONY: all netlists layout clean cosim sim test check-measure check-guard signoff
 
-all: netlists cosim
+all: netlists layout cosim
 
 # XSCHEM NETLISTS
 # top_is_subckt keeps the .subckt line, so a deck run by hand can include the file.
@@ -14,6 +14,19 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) $<
+	@test -s $@
+
+# LAYOUT
+# Each script places the kit's device generators and writes its GDS into the folder it runs in.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := gm_pair quad load dac
+
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@
 
 # SAR LOGIC

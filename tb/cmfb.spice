@@ -57,7 +57,7 @@ rd0 d0s d0 1k
 
 * CM LOOP
 * The loop is opened at PCM, between the OTA output (pcmo) and the load gates (pcm).
-xcore vdd 0 rfp rfn lop lon outp outn ct cms pcm pb nb vrf vlo d5 d4 d3 d2 d1 d0 core
+xcore vdd 0 rfp rfn lop lon outp outn ct cms pcm pb nb vrf vlo vlo d5 d4 d3 d2 d1 d0 core
 xcmfb vdd 0 cms vcmref pcmo nc cmfb
 xbias vdd 0 ibias nb nc pb vrf vlo vcmref bias
 

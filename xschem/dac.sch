@@ -158,10 +158,3 @@ C {lab_pin.sym} 1180 -100 0 0 {name=lm6 lab=VSS}
 C {lab_pin.sym} 1220 -70 0 1 {name=lm7 lab=OUTN}
 C {lab_pin.sym} 1220 -100 0 1 {name=lm8 lab=VDD}
 T {32 units into OUTN, so code 32 is null. The switch is always on and copies the bits' drain conditions} 1260 -240 0 0 0.2 0.2 {}
-T {WIRE LOADS} 1200 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 80 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 50 0 0 {name=lw1 lab=S5}
-C {lab_pin.sym} 1200 110 0 0 {name=lw2 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 80 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 50 0 0 {name=lw3 lab=SM}
-C {lab_pin.sym} 1280 110 0 0 {name=lw4 lab=VSS}

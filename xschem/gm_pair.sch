@@ -45,13 +45,3 @@ C {sg13g2_pr/rppd.sym} 50 150 0 0 {name=R2 w=0.5e-6 l=19e-6 model=rppd body=VSS 
 C {lab_pin.sym} 50 120 0 0 {name=l19 lab=VRF}
 C {lab_pin.sym} 50 180 0 0 {name=l20 lab=GN}
 T {10 kohm: high against the gate at RF, 20 ns with the coupling cap} -70 210 0 0 0.2 0.2 {}
-T {WIRE LOADS} 200 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 150 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 120 0 0 {name=l21 lab=GP}
-C {lab_pin.sym} 200 180 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 150 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 280 120 0 0 {name=l23 lab=GN}
-C {lab_pin.sym} 280 180 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 150 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 360 120 0 0 {name=l25 lab=TAIL}
-C {lab_pin.sym} 360 180 0 0 {name=l26 lab=VSS}

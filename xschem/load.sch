@@ -40,16 +40,3 @@ C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RS2 w=0.5e-6 l=38.65e-6 model=rppd body=V
 C {lab_pin.sym} 300 -30 0 0 {name=l15 lab=CMS}
 C {lab_pin.sym} 300 30 0 0 {name=l16 lab=OUTN}
 T {20 kohm each: 4% of the differential load} 200 50 0 0 0.2 0.2 {}
-T {WIRE LOADS} -120 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -100 200 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} -100 170 0 0 {name=l17 lab=OUTP}
-C {lab_pin.sym} -100 230 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=l19 lab=OUTN}
-C {lab_pin.sym} 0 230 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 200 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 170 0 0 {name=l21 lab=CT}
-C {lab_pin.sym} 100 230 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 170 0 0 {name=l23 lab=CMS}
-C {lab_pin.sym} 200 230 0 0 {name=l24 lab=VSS}

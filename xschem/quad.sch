@@ -10,7 +10,8 @@ C {ipin.sym} -400 -240 0 0 {name=p3 lab=LOP}
 C {ipin.sym} -400 -210 0 0 {name=p4 lab=LON}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=OUTP}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=OUTN}
-C {ipin.sym} -400 -120 0 0 {name=p7 lab=VLO}
+C {ipin.sym} -400 -120 0 0 {name=p7 lab=VLOP}
+C {ipin.sym} -400 -105 0 0 {name=p9 lab=VLON}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=VSS}
 T {SWITCHING QUAD} -120 -330 0 0 0.3 0.3 {}
 T {20u/0.13u each: 0.3 V LO amplitude switches 0.6 mA with Vds under 0.2 V} -120 -310 0 0 0.2 0.2 {}
@@ -43,22 +44,9 @@ C {lab_pin.sym} -200 120 0 0 {name=l19 lab=LON}
 C {lab_pin.sym} -200 180 0 0 {name=l20 lab=LN}
 T {1 pF: ten times the two gates it drives} -320 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -50 150 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -50 120 0 0 {name=l21 lab=VLO}
+C {lab_pin.sym} -50 120 0 0 {name=l21 lab=VLOP}
 C {lab_pin.sym} -50 180 0 0 {name=l22 lab=LP}
 C {sg13g2_pr/rppd.sym} 50 150 0 0 {name=R2 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 50 120 0 0 {name=l23 lab=VLO}
+C {lab_pin.sym} 50 120 0 0 {name=l23 lab=VLON}
 C {lab_pin.sym} 50 180 0 0 {name=l24 lab=LN}
-T {10 kohm: 66 times the 1 pF reactance at 2.4 GHz} -70 210 0 0 0.2 0.2 {}
-T {WIRE LOADS} 200 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 150 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 120 0 0 {name=l25 lab=LP}
-C {lab_pin.sym} 200 180 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 150 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 280 120 0 0 {name=l27 lab=LN}
-C {lab_pin.sym} 280 180 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 150 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 360 120 0 0 {name=l29 lab=IP}
-C {lab_pin.sym} 360 180 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 440 150 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 440 120 0 0 {name=l31 lab=IN}
-C {lab_pin.sym} 440 180 0 0 {name=l32 lab=VSS}
+T {10 kohm: 66 times the 1 pF reactance at 2.4 GHz. One bias port a phase, so a bench can hold the quad in one state} -70 210 0 0 0.2 0.2 {}
