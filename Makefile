@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout clean cosim sim test check-measure check-guard signoff
+.PHONY: all netlists layout clean cosim sim test check-measure check-guard signoff crossings
 
 all: netlists layout cosim
 
@@ -66,6 +66,17 @@ test: all check-measure check-guard signoff
 
 sim: all
 	signoff sim signoff/papillon.toml top --corner tt --samples 0
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges that the four
+# corners leave out, plus slow and cold; a record for doc/corners.md, not a CI step.
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+
+crossings: all
+	signoff sim tb/crossings.toml conv --corner $(CROSSINGS) --samples 0 --out build/crossings/conv
+	signoff sim tb/crossings.toml cmfb --corner $(CROSSINGS) --samples 0 --out build/crossings/cmfb
+	signoff sim tb/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=1e-7 --out build/crossings/startup
+	signoff sim tb/crossings.toml strongarm --corner $(CROSSINGS) --samples 1 --out build/crossings/strongarm
 
 clean:
 	rm -rf build

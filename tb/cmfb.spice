@@ -1,17 +1,6 @@
 * cmfb: common-mode loop gain by double injection at PCM, quad frozen, DAC at {code}
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../build/xschem/gm_pair.spice
-.include ../build/xschem/quad.spice
-.include ../build/xschem/load.spice
-.include ../build/xschem/dac.spice
-.include ../build/xschem/cmfb.spice
-.include ../build/xschem/bias.spice
 .include ../spice/core.spice
 
-.param vdd=1.2
 .param code=32
 .param dac_code={code}
 .param bit5={floor(dac_code/32)}

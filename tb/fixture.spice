@@ -1,5 +1,9 @@
 * papillon-mix bench fixture: the analog top with its sources and loads, code forced on the D inputs
 .include ../spice/papillon_ana.spice
+* The cells that the core configuration does not list, which the whole-circuit one supplies itself
+.include ../build/xschem/cmfb.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/strongarm.spice
 
 .param code=32 arf=2.5m arf2=0 flo=2.4g fif=8meg fif2=18meg
 .param frf={flo+fif} frf2={flo+fif2}

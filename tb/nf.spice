@@ -1,5 +1,5 @@
 * nf: DSB noise figure estimate from .noise with the quad frozen, scaled for switching
-.include ../spice/papillon_ana.spice
+.include ../spice/core.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -25,7 +25,14 @@ vsource rfp0 0 dc 0 ac 1
 rrfp rfp0 rfp 50
 rrfn 0 rfn 50
 
-xdut vdd 0 rfp rfn lop lon ibias clk clkbuf en q d5 d4 d3 d2 d1 d0 outp outn papillon_ana
+* ANALOG TOP WITH THE QUAD FROZEN
+* The LOP phase's bias port takes VLO and the LON phase's is grounded, so M5 and M8 carry the
+* whole leg currents and M6 and M7 are off: the state at the top of an LO cycle.
+xcore vdd 0 rfp rfn lop lon outp outn ct cms pcm pb nb vrf vlo 0 d5 d4 d3 d2 d1 d0 core
+xcmfb vdd 0 cms vcmref pcm nc cmfb
+xbias vdd 0 ibias nb nc pb vrf vlo vcmref bias
+xcomp vdd 0 outp outn clkbuf en q strongarm
+xclkbuf clkbuf clk vdd 0 sg13g2_buf_1
 
 * BASEBAND LOAD
 rloadp outp 0 10k
@@ -34,11 +41,6 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-* The LO gates are AC-coupled, so no DC at LOP or LON can freeze the quad. The bench raises
-* the threshold of M6 and M7 by 1 V for this run instead, which leaves M5 and M8 carrying the
-* whole leg currents: the state at the top of an LO cycle.
-alter @n.xdut.xcore.xquad.xm6.nsg13_lv_nmos[delvto]=1
-alter @n.xdut.xcore.xquad.xm7.nsg13_lv_nmos[delvto]=1
 * Taken at the RF frequency, where the coupling caps shunt the gate bias resistors as they do
 * in operation. Load and DAC noise reach the output through the same impedance as the signal
 * current, so their input-referred share does not depend on the output pole.

@@ -1,21 +1,9 @@
 * startup: supply ramp over {tramp} with IBIAS following it, LO quiet, code 32, comparator off
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../build/xschem/gm_pair.spice
-.include ../build/xschem/quad.spice
-.include ../build/xschem/load.spice
-.include ../build/xschem/dac.spice
-.include ../build/xschem/cmfb.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/strongarm.spice
 .include ../spice/papillon_ana.spice
 
-.param vdd=1.2
 .param tramp=1e-5
-* Design supply current with IBIAS: tail 1.2 mA, output loads 0.14 mA, bias and CMFB 0.1 mA.
-.param idd_design=1.4m
+* Design supply current with IBIAS: tail 1.2 mA, output loads 0.14 mA, bias and CMFB 0.3 mA.
+.param idd_design=1.64m
 
 * SUPPLY AND BIAS, RAMPED TOGETHER
 vdd vdd0 0 pwl(0 0 {tramp} {vdd})
@@ -66,8 +54,9 @@ cq q 0 5f
 .csparam idd_design={idd_design}
 
 .control
-* One run: the check falls 2 us after the ramp, the settled value is taken 10 us after it.
-let tcheck = tramp + 2u
+* One run: the check falls 300 ns after the ramp, just before RSTN may rise in top, and the settled
+* value is taken 10 us after it.
+let tcheck = tramp + 300n
 let tstop = tramp + 10u
 tran 20n $&tstop
 

@@ -6,7 +6,7 @@
 .param frf={flo+fif}
 * RSTN rises 1.25 ns after a falling edge of CLK, the minimum RSTN-low time after the ramp. DONE
 * follows about 405 ns later; the tone starts 10 ns after it and is read from 50 ns after it.
-.param tramp=100n trelease=970n
+.param tramp=100n trelease=407.5n
 .param ttone={trelease+415n} tstop={trelease+590n}
 * Design leg bias: half of the tail, 60 x IBIAS.
 .param ileg=0.6m

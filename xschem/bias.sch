@@ -26,32 +26,32 @@ C {lab_pin.sym} -420 -380 0 0 {name=l6 lab=NBD}
 C {lab_pin.sym} -380 -350 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -380 -380 0 1 {name=l8 lab=VSS}
 T {NB diode, the unit of the 60x tail} -340 -405 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 -240 0 0 {name=RNB w=0.5e-6 l=38.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -240 0 0 {name=RNB w=0.5e-6 l=9.66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -270 0 0 {name=l9 lab=NBD}
 C {lab_pin.sym} -400 -210 0 0 {name=l10 lab=NB}
-T {20 kohm and 2 pF keep the diode noise out of the tail above 3 MHz} -340 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 -120 0 0 {name=CNB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {5 kohm and 1 pF: the tail follows NB within 20 ns after a supply ramp, and its noise is common mode} -340 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -120 0 0 {name=CNB model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 -150 0 0 {name=l11 lab=NB}
 C {lab_pin.sym} -400 -90 0 0 {name=l12 lab=VSS}
 T {PB MIRROR} 300 -650 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MPB l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MPB l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 280 -500 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 320 -470 0 1 {name=l15 lab=PB}
 C {lab_pin.sym} 320 -500 0 1 {name=l16 lab=VDD}
-T {PB diode: four DAC units at 18 uA} 360 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -380 0 0 {name=M1C l=0.5u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PB diode: sixteen DAC units at 74 uA, so PB settles within 30 ns of the ramp against 3.5 pF of DAC gates} 360 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -380 0 0 {name=M1C l=0.5u w=57.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -410 0 1 {name=l17 lab=PB}
 C {lab_pin.sym} 280 -380 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 320 -350 0 1 {name=l19 lab=MIRC}
 C {lab_pin.sym} 320 -380 0 1 {name=l20 lab=VSS}
-T {Cascode: holds the mirror drain at the diode voltage, so PB is 0.9 IBIAS at every corner} 360 -405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -260 0 0 {name=M1 l=0.5u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Cascode: holds the mirror drain at the diode voltage, so PB is 3.7 IBIAS at every corner} 360 -405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -260 0 0 {name=M1 l=0.5u w=14.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -290 0 1 {name=l21 lab=MIRC}
 C {lab_pin.sym} 280 -260 0 0 {name=l22 lab=NBD}
 C {lab_pin.sym} 320 -230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 320 -260 0 1 {name=l24 lab=VSS}
-T {3.7u, not 3.6u: offsets the narrow-finger shift} 360 -285 0 0 0.2 0.2 {}
+T {4 x 3.7u, not 3.6u: offsets the narrow-finger shift} 360 -285 0 0 0.2 0.2 {}
 T {NC DIODE} 1000 -650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MPC l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 1 {name=l25 lab=VDD}
@@ -66,43 +66,43 @@ C {lab_pin.sym} 1020 -350 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1020 -380 0 1 {name=l32 lab=VSS}
 T {NC diode, 1:1 with the OTA tail} 1060 -405 0 0 0.2 0.2 {}
 T {VRF REPLICA} -400 50 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 200 0 0 {name=MPR l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 200 0 0 {name=MPR l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} -420 200 0 0 {name=l34 lab=PB}
 C {lab_pin.sym} -380 230 0 1 {name=l35 lab=VRF}
 C {lab_pin.sym} -380 200 0 1 {name=l36 lab=VDD}
-T {18 uA} -340 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 320 0 0 {name=MRF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {148 uA: the RF coupling caps charge within 60 ns of the ramp} -340 175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 320 0 0 {name=MRF l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 290 0 1 {name=l37 lab=VRF}
 C {lab_pin.sym} -420 320 0 0 {name=l38 lab=VRF}
 C {lab_pin.sym} -380 350 0 1 {name=l39 lab=SRF}
 C {lab_pin.sym} -380 320 0 1 {name=l40 lab=VSS}
 T {M1 at its current density, 9 uA/um} -340 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 460 0 0 {name=RRF w=0.5e-6 l=22.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 460 0 0 {name=RRF w=4e-6 l=22.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 430 0 0 {name=l41 lab=SRF}
 C {lab_pin.sym} -400 490 0 0 {name=l42 lab=VSS}
-T {11.6 kohm: 0.21 V here puts the tail drain at 0.2 V at tt, as the diode sees more Vds than M1} -340 435 0 0 0.2 0.2 {}
+T {1.45 kohm: 0.21 V here puts the tail drain at 0.2 V at tt, as the diode sees more Vds than M1} -340 435 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -400 580 0 0 {name=CRF model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 550 0 0 {name=l43 lab=VRF}
 C {lab_pin.sym} -400 610 0 0 {name=l44 lab=VSS}
 T {1 pF} -340 555 0 0 0.2 0.2 {}
 T {VLO REPLICA} 300 50 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MPL l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MPL l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 280 200 0 0 {name=l46 lab=PB}
 C {lab_pin.sym} 320 230 0 1 {name=l47 lab=VLO}
 C {lab_pin.sym} 320 200 0 1 {name=l48 lab=VDD}
-T {27 uA. Leaves saturation near 1.08 V, so VLO then stops near 1 V} 360 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 320 0 0 {name=MLO l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {111 uA, for the LO coupling caps after a ramp. Leaves saturation near 1.08 V, so VLO then stops near 1 V} 360 175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 320 0 0 {name=MLO l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l49 lab=VLO}
 C {lab_pin.sym} 280 320 0 0 {name=l50 lab=VLO}
 C {lab_pin.sym} 320 350 0 1 {name=l51 lab=SLO}
 C {lab_pin.sym} 320 320 0 1 {name=l52 lab=VSS}
 T {Quad switch at 15 uA/um, half the leg} 360 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 460 0 0 {name=RLO w=0.5e-6 l=29.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 460 0 0 {name=RLO w=2e-6 l=29.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 430 0 0 {name=l53 lab=SLO}
 C {lab_pin.sym} 300 490 0 0 {name=l54 lab=VSS}
-T {15.4 kohm: IP and IN near 0.4 V at tt} 360 435 0 0 0.2 0.2 {}
+T {3.85 kohm: IP and IN near 0.4 V at tt} 360 435 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 580 0 0 {name=CLO model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 550 0 0 {name=l55 lab=VLO}
 C {lab_pin.sym} 300 610 0 0 {name=l56 lab=VSS}
@@ -145,11 +145,11 @@ C {lab_pin.sym} 2000 230 0 0 {name=l78 lab=B6}
 C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=RB7 w=0.5e-6 l=38.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 170 0 0 {name=l79 lab=B6}
 C {lab_pin.sym} 2100 230 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 350 0 0 {name=CCT model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 350 0 0 {name=CCT model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 320 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1000 380 0 0 {name=l82 lab=VCMREF}
-T {1.0 pF and 1.4 pF in the divider ratio, so VCMREF follows a supply step} 1060 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 470 0 0 {name=CCB model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
+T {1.4 pF above and 1.0 pF below, the divider's 7:5, so VCMREF follows a supply ramp} 1060 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 470 0 0 {name=CCB model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 440 0 0 {name=l83 lab=VCMREF}
 C {lab_pin.sym} 1000 500 0 0 {name=l84 lab=VSS}
 T {WIRE LOADS} 1000 560 0 0 0.3 0.3 {}

@@ -45,14 +45,14 @@ C {sg13g2_pr/rppd.sym} 300 -500 0 0 {name=RC w=1e-6 l=16e-6 model=rppd body=VSS 
 C {lab_pin.sym} 300 -530 0 0 {name=l21 lab=PCM}
 C {lab_pin.sym} 300 -470 0 0 {name=l22 lab=COMP}
 T {4.2 kohm: zero near 9 MHz, on the output CM pole} 360 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -380 0 0 {name=CC1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -380 0 0 {name=CC1 model=cap_cmim w=32.7e-6 l=32.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -410 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 300 -350 0 0 {name=l24 lab=COMP}
-T {2 pF + 2 pF: crossover 4 to 10 MHz with about 1.5 pF of load gates} 360 -405 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -260 0 0 {name=CC2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {1.6 pF + 2.4 pF: crossover 4 to 10 MHz with about 1.5 pF of load gates} 360 -405 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -260 0 0 {name=CC2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -290 0 0 {name=l25 lab=COMP}
 C {lab_pin.sym} 300 -230 0 0 {name=l26 lab=VSS}
-T {Split between the rails, so PCM starts near mid-supply after a fast ramp} 360 -285 0 0 0.2 0.2 {}
+T {Split 2:3 between the rails, so PCM starts at 0.4 VDD after a fast ramp, near its settled 0.39 to 0.57 VDD} 360 -285 0 0 0.2 0.2 {}
 T {WIRE LOADS} 300 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 300 -60 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 300 -90 0 0 {name=l27 lab=PCM}
