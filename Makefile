@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout clean cosim sim test check-measure check-guard signoff crossings
+.PHONY: all netlists layout picture clean cosim sim test check-measure check-guard signoff crossings
 
 all: netlists layout cosim
 
@@ -28,6 +28,12 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@
+
+# The README's picture of the drawn core, remade from the GDS and committed.
+PYTHON_EXE ?= python3
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py doc/plots/core_layout.png
 
 # SAR LOGIC
 # vlnggen names the library after its first .v argument, so the wrapper goes in as a .v copy.

@@ -47,15 +47,16 @@ simulation where a bench exists.
        load's output pole and can lose 6 degrees.
      - medium
      - 65 degrees at tt and 60 at every corner and code by design.
-     - row cmfb_pm at codes 0, 32 and 63 at every corner
+     - row cmfb_pm at codes 0, 32 and 63 at every corner; the cmfb bench at the passives'
+       crossings (ss with bcs and ff with wcs resistors and capacitors, both temperature ends) in
+       doc/corners.md
    * - 6
      - CPU time: 28 top runs at 5 minutes each are about 20 minutes on 8 cores before the
        leakage-scaling runs are counted.
      - medium
      - One top run is timed; simulated time is cut where it is slower, never corners or samples.
-       The leakage scaling was cut to one 275 ns run with three windows. One top run still takes
-       9.3 minutes and CI 42 minutes on 8 cores, because RSTN must stay low for 870 ns while the
-       common-mode loop recovers from the supply ramp; a faster recovery is the remaining cut.
+       The leakage scaling was cut to one 275 ns run with three windows, and the faster start-up
+       (doc/failures/startup-bias-order.md) brought RSTN from 970 ns to 407.5 ns.
      - the times of one top run and of whole CI in the README
    * - 7
      - The DAC range is -32 to +31 units: 17% leakage plus 3 sigma of mismatch needs about 29.
@@ -82,6 +83,75 @@ simulation where a bench exists.
      - RSTN may be released before bias and common mode have settled after a fast supply ramp, so
        bit 5 is decided on a dead comparator.
      - medium
-     - RSTN must stay low for at least 870 ns after VDD, IBIAS and LO are valid (README), from
-       the common-mode recovery of up to 0.75 us at ss_cold; top releases RSTN at that minimum.
-     - top at every corner; startup rows at 100 ns and 10 us ramps
+     - RSTN must stay low for at least 310 ns after VDD, IBIAS and LO are valid (README), from
+       the common-mode recovery of 225 ns at ss_cold; top releases RSTN at that minimum.
+     - top at every corner (pre_pct is read in the clock period before RSTN rises); startup
+       rows at 100 ns and 10 us ramps, read 300 ns after the ramp
+
+Review for the drawn core
+-------------------------
+
+The plan for the drawn core and the model was reviewed by reading once the first circuit met
+every binding row on the schematic. Its findings (11 to 15) and two cases from the review of that
+circuit (16 and 17) are listed with the run that covers them, as far as the drawn core reaches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Once a cell is drawn, a slip planted in its schematic reaches no simulation, and the noise
+       bench froze the quad by altering a device by its schematic name, which extraction
+       renumbers.
+     - high
+     - The circuit fault goes into the CMFB, which stays schematic. The quad has one bias port
+       for each LO phase, tied to VLO in the analog top; the noise bench ties the LON phase's
+       port low instead.
+     - fault_circuit (CMFB compensation caps entered in the wrong unit, caught by cmfb_pm);
+       nf on the extracted core
+   * - 12
+     - In the core's configuration a listed cell with no layout fails core_gain.
+     - medium
+     - The core configuration lists only the four drawn cells, and the bench fixture includes the
+       CMFB, bias and comparator netlists, which the whole-circuit configuration replaces with its
+       own.
+     - row core_gain
+   * - 13
+     - The quad-only run for the model's switching factor injected an IF current, which the
+       quad moves to 2.4 GHz.
+     - medium
+     - Inject at LO + 8 MHz through the transconductor's output impedance and read at 8 MHz.
+     - open: row model_gain, not built yet (signoff/pending)
+   * - 14
+     - A top run costs about 0.3 s of CPU a simulated ns, so even an instant start-up leaves
+       about 5.5 minutes.
+     - medium
+     - The aim is 6 minutes a top run on the schematic; the start-up repair is the lever used.
+       The extracted core costs more, because every finger of a drawn device is its own
+       transistor in the extracted netlist.
+     - the times of one top run and of whole CI in the README
+   * - 15
+     - Resistor and capacitor corners come only from a corner entry, so the passive crossings
+       can't be run with overridden supply and temperature.
+     - low
+     - tb/crossings.toml includes the whole-circuit configuration and adds the crossing corners;
+       `make crossings` runs them outside CI.
+     - doc/corners.md
+   * - 16
+     - Start-up: the outputs sat at VDD until the tail current arrived, collapsed, and recovered
+       850 ns after the start of a 100 ns ramp at ss_cold, so RSTN waited 870 ns.
+     - medium
+     - Faster PB, VRF, VLO and NB, VCMREF's capacitors in the resistor ratio, and the CMFB
+       compensation split 2:3 between the rails (doc/failures/startup-bias-order.md).
+     - startup rows (read 300 ns after the ramp); top at every corner, released at 407.5 ns
+   * - 17
+     - Decks named an absolute path of one machine and carried their own kit library lines.
+     - low
+     - Every deck takes its models and cells from signoff and includes project files by
+       relative path.
+     - the whole CI run in a clean clone

@@ -39,13 +39,13 @@ set ringY1 [expr {$rowY0 + ($rows - 1) * $pitchY + 3.2}]
 set ringW 0.5
 set edgeX0 0.5
 set edgeX1 45.5
-set invY 1.0                ;# inverter row origin
-set gateY 5.6               ;# bottom of the switch gate contacts
-set stripY0 5.97
-set stripY1 9.83
-set lineS 6.5               ;# bit source lines
-set lineP 7.6               ;# OUTP and OUTN
-set lineC 8.7               ;# CT
+set invY -3.0               ;# inverter row origin
+set gateY 1.6               ;# bottom of the switch gate contacts
+set stripY0 1.97
+set stripY1 5.83            ;# strip top for fingers up to 4 um
+set lineS 2.5               ;# bit source lines
+set lineP 3.6               ;# OUTP and OUTN
+set lineC 4.7               ;# CT
 
 # Unit cell pattern, top active row first. Every row reads the same backwards as
 # the row mirrored through the centre, so each bit is common-centroid about the
@@ -142,10 +142,11 @@ proc steer {name w nf cx} {
     }
     magic::gencell sg13g2::sg13_lv_pmos $name w $w l 0.13 nf $nf \
         viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates $connect
-    # strips up to the common line field
+    # strips over the whole finger and the common line field
+    set topY [expr {$::stripY1 + max($w - 4.0, 0.0)}]
     for {set f 0} {$f <= $nf} {incr f} {
         set sx [expr {$cx - 0.255 * $nf + 0.51 * $f}]
-        rect metal1 [expr {$sx - 0.13}] $::stripY0 [expr {$sx + 0.13}] $::stripY1
+        rect metal1 [expr {$sx - 0.13}] $::stripY0 [expr {$sx + 0.13}] $topY
     }
 }
 
@@ -164,28 +165,35 @@ proc gateTap {x} {
     via via1 $x [expr {$::gateY + 0.005}]
 }
 
-set bits {5 8 4.0 4 4 4.0 3 2 4.0 2 1 4.0 1 1 2.0 0 1 1.0}   ;# bit, fingers, finger width
-set x 2.4
+# Fingers are up to 8 um wide because the extracted netlist keeps one transistor
+# per finger, and every one of them costs simulation time. The inverter origins
+# are fixed, which keeps the D ports in place and each pair under its trunk.
+set bits {
+    5 4 8.0 5.51
+    4 2 8.0 13.43
+    3 1 8.0 18.29
+    2 1 4.0 22.08
+    1 1 2.0 25.56
+    0 1 1.0 29.04
+}   ;# bit, fingers, finger width, inverter origin
+set edgeY0 [expr {$invY - 1.0}]
 set outpStrips {}
 set ctStrips {}
-foreach {bit nf w} $bits {
-    set halfA [expr {0.255 * $nf + 0.15}]
+foreach {bit nf w invX} $bits {
+    set outB [expr {$invX + 0.97}]
     if {$nf == 1} {
-        set offset 0.0
+        set xp $outB
         set spread 1.44
-        set xp [expr {$x + 0.97}]
     } else {
-        set offset [expr {0.255 * $nf - 0.15}]
+        set halfA [expr {0.255 * $nf + 0.15}]
+        set xp [expr {$outB - 0.255 * $nf + 0.15}]
         set spread [expr {2 * $halfA + 0.6}]
-        set xp [expr {$x + $halfA}]
     }
     set xc [expr {$xp + $spread}]
     steer XMP$bit $w $nf $xp
     steer XMC$bit $w $nf $xc
 
     # inverters
-    set outB [expr {$xp + $offset}]
-    set invX [expr {$outB - 0.97}]
     box [um $invX] [um $invY] [um $invX] [um $invY]
     getcell sg13g2_inv_1
     box [um [expr {$invX + 1.44}]] [um $invY] [um [expr {$invX + 1.44}]] [um $invY]
@@ -199,8 +207,8 @@ foreach {bit nf w} $bits {
     # data input down to the cell edge
     set inX [expr {$invX + 0.47}]
     via via1 $inX [expr {$invY + 1.685}]
-    rect metal2 [expr {$inX - 0.15}] 0.0 [expr {$inX + 0.15}] [expr {$invY + 1.83}]
-    pin D$bit metal2 [expr {$inX - 0.15}] 0.0 [expr {$inX + 0.15}] 0.3
+    rect metal2 [expr {$inX - 0.15}] $edgeY0 [expr {$inX + 0.15}] [expr {$invY + 1.83}]
+    pin D$bit metal2 [expr {$inX - 0.15}] $edgeY0 [expr {$inX + 0.15}] [expr {$edgeY0 + 0.3}]
 
     # bit source line and trunk foot
     set sources [concat [strips $nf $xp 1] [strips $nf $xc 1]]
@@ -219,20 +227,20 @@ foreach {bit nf w} $bits {
         via via1 $sx $lineC
         lappend ctStrips $sx
     }
-    set x [expr {max($xc + $halfA, $invX + 2.88) + 0.6}]
 }
 
 # mid-scale switch, gate held at VSS
-set xm [expr {$x + 2.19}]
-steer XMMS 4.0 8 $xm
-set sources [strips 8 $xm 1]
+set msFingers 4
+set xm 34.71
+steer XMMS 8.0 $msFingers $xm
+set sources [strips $msFingers $xm 1]
 rect metal2 [expr {[lindex $sources 0] - 0.2}] [expr {$lineS - 0.15}] \
     [expr {[lindex $sources end] + 0.2}] [expr {$lineS + 0.15}]
 foreach sx $sources {
     via via1 $sx $lineS
 }
 set trunkX(SM) $xm
-set drains [strips 8 $xm 0]
+set drains [strips $msFingers $xm 0]
 foreach sx $drains {
     via via1 $sx $lineP
 }
