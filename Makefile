@@ -75,14 +75,15 @@ sim: all
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's ranges that the four
-# corners leave out, plus slow and cold; a record for doc/corners.md, not a CI step.
+# corners leave out, plus slow and cold; a record for doc/corners.md, not a CI step. The
+# comparator runs two mismatch samples, the fewest that signoff takes.
 CROSSINGS := ss_cold,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
 crossings: all
 	signoff sim tb/crossings.toml conv --corner $(CROSSINGS) --samples 0 --out build/crossings/conv
 	signoff sim tb/crossings.toml cmfb --corner $(CROSSINGS) --samples 0 --out build/crossings/cmfb
 	signoff sim tb/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=1e-7 --out build/crossings/startup
-	signoff sim tb/crossings.toml strongarm --corner $(CROSSINGS) --samples 1 --out build/crossings/strongarm
+	signoff sim tb/crossings.toml strongarm --corner $(CROSSINGS) --samples 2 --out build/crossings/strongarm
 
 clean:
 	rm -rf build

@@ -47,7 +47,8 @@ set lineS 2.5               ;# bit source lines
 set lineP 3.6               ;# OUTP and OUTN
 set lineC 4.7               ;# CT
 
-# Unit cell pattern, top active row first. Every row reads the same backwards as
+# Unit cell pattern, the output of layout/dac_pattern.py, top active row first. Every row reads
+# the same backwards as
 # the row mirrored through the centre, so each bit is common-centroid about the
 # single bit 0 unit.
 set pattern {
