@@ -12,7 +12,7 @@
 .param ileg=0.6m
 
 * Switches of the scaling run: ramp 0 starts from the settled supply, itest is a step of test
-* current into OUTP at 100 ns, atrial a step of trial leakage at 187.5 ns. aleak is the leakage
+* current into OUTP at 43.75 ns, atrial a step of trial leakage at 87.5 ns. aleak is the leakage
 * amplitude a side in the calibration run.
 .param ramp=1 aleak=0 itest=0 atrial=0 tone=1
 
@@ -31,8 +31,8 @@ rlon lon0 lon 50
 * RF: LEAKAGE AT THE LO FREQUENCY PLUS THE TONE AFTER CALIBRATION, 50 OHM A SIDE
 vleakp rfp2 0 sin(0 {aleak} {flo})
 vleakn rfn2 0 sin(0 {-aleak} {flo})
-vtrialp rfp1 rfp2 sin(0 {atrial} {flo} 187.5n)
-vtrialn rfn1 rfn2 sin(0 {-atrial} {flo} 187.5n)
+vtrialp rfp1 rfp2 sin(0 {atrial} {flo} 87.5n)
+vtrialn rfn1 rfn2 sin(0 {-atrial} {flo} 87.5n)
 vtonep rfp0 rfp1 sin(0 {arf*tone} {frf} {ttone})
 vtonen rfn0 rfn1 sin(0 {-arf*tone} {frf} {ttone})
 rrfp rfp0 rfp 50
@@ -45,7 +45,7 @@ vrstn rstn0 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 rrstn rstn0 rstn 50
 
 * TEST CURRENT FOR THE LOAD'S TRANSRESISTANCE
-itest 0 outp pwl(0 0 100n 0 101n {itest})
+itest 0 outp pwl(0 0 43.75n 0 44.75n {itest})
 
 xdut vdd 0 rfp rfn lop lon ibias clk clkbuf en q d5 d4 d3 d2 d1 d0 outp outn papillon_ana
 
@@ -80,25 +80,26 @@ set wr_singlescale
 set wr_vecnames
 
 * LEAKAGE SCALING: SAR IN RESET, SETTLED SUPPLY
-* One run in three windows of a clock period: no leakage; a 10 uA test current into OUTP, which
+* One run in three windows of 75 LO periods: no leakage; a 10 uA test current into OUTP, which
 * gives the load's transresistance; the test current and 10 mV a side of trial leakage, which
-* gives the offset per volt of leakage. The windows start 25 ns after each step.
+* gives the offset per volt of leakage. The windows start 12.5 ns, about ten output time
+* constants, after each step. The comparator is off, so the clock does not reach the outputs.
 alterparam ramp=0
 alterparam aleak=0
 alterparam itest=10u
 alterparam atrial=10m
 alterparam tone=0
-alterparam tstop=275n
+alterparam tstop=131.25n
 reset
 run
 let vd = v(outp) - v(outn)
 let others = v(d4) + v(d3) + v(d2) + v(d1) + v(d0)
-meas tran vd_off avg vd from=37.5n to=100n
-meas tran vd_test avg vd from=125n to=187.5n
-meas tran vd_trial avg vd from=212.5n to=275n
-meas tran en_max max v(en) from=0 to=275n
-meas tran others_max max others from=0 to=275n
-meas tran d5_min min v(d5) from=0 to=275n
+meas tran vd_off avg vd from=12.5n to=43.75n
+meas tran vd_test avg vd from=56.25n to=87.5n
+meas tran vd_trial avg vd from=100n to=131.25n
+meas tran en_max max v(en) from=0 to=131.25n
+meas tran others_max max others from=0 to=131.25n
+meas tran d5_min min v(d5) from=0 to=131.25n
 if en_max > vsupply/2 or others_max > vsupply/2 or d5_min < vsupply/2
   echo "Error: guard: the SAR left code 32 or enabled the comparator while in reset"
   quit 1
