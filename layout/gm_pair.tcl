@@ -34,11 +34,8 @@ set xc 38.2                 ;# symmetry axis
 set yTail 5.0               ;# tail row centre
 set yPair 13.0              ;# pair row centre
 set pitch 1.8               ;# pair unit pitch
-set tailGap 1.2             ;# tail device inner end from the axis
-set tailLength 20.55        ;# tail device length along its fingers
-set tailBottom 2.41         ;# tail device lower edge
-set strip 0.88              ;# tail strip pitch
-set spineHalf 1.0           ;# half width of the TAIL spine
+set tailPitch 11.36         ;# tail device pitch
+set strip 0.88              ;# tail finger pitch
 set pattern {D A B B A A B B A A B B A D}
 set capHalf 18.85             ;# half the bottom plate side
 set capBottom 19.0
@@ -47,41 +44,22 @@ set contact 9.78            ;# resistor contact offset from its centre
 set tieX 13.26              ;# pair row tie offset from the axis
 
 # TAIL ROW
-# The two tail devices lie on their side with the gate contacts at the outer ends. Their outer
-# strips and every other one between are drains, so the top strip runs under the TAIL bus and the
-# rest reach the spine on the axis.
-set tailFet {w 20.0 l 0.5 nf 6 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates 1}
-foreach {side sign rotation} {0 -1 90 1 1 270} {
-    set near [expr {$xc + $sign * $tailGap}]
-    set far [expr {$xc + $sign * ($tailGap + $tailLength)}]
-    place sg13_lv_nmos m0_$side [expr {($near + $far) / 2}] [expr {$tailBottom + 2.79}] $rotation {*}$tailFet
+set tailFet {w 5.0 l 0.5 nf 12 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates 1}
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {$xc + ($k - 1.5) * $tailPitch}]
+    place sg13_lv_nmos m0_$k $x $yTail 0 {*}$tailFet
 
-    for {set k 0} {$k <= 6} {incr k} {
-        set sy [expr {$tailBottom + 0.15 + $k * $strip}]
-        if {$k % 2 == 1} {
+    for {set f 0} {$f <= 12} {incr f} {
+        set sx [expr {$x + ($f - 6) * $strip}]
+        if {$f % 2 == 0} {
             # source to the VSS plate
-            set x0 [expr {$far - $sign * 0.6}]
-            set x1 [expr {$near + $sign * 0.45}]
-            rect via1 [expr {min($x0, $x1)}] [expr {$sy - 0.1}] [expr {max($x0, $x1)}] [expr {$sy + 0.1}]
-        } elseif {$k == 0} {
-            # drain to the spine
-            set x0 [expr {$near + $sign * 0.3}]
-            set x1 [expr {$xc + $sign * $spineHalf}]
-            rect metal1 [expr {min($x0, $x1)}] [expr {$sy - 0.13}] [expr {max($x0, $x1)}] [expr {$sy + 0.13}]
-        } elseif {$k < 6} {
-            # A strip between two fingers carries 0.2 mA, so it is widened to 0.4 um for electromigration.
-            set x0 [expr {$far - $sign * 0.6}]
-            set x1 [expr {$xc + $sign * $spineHalf}]
-            rect metal1 [expr {min($x0, $x1)}] [expr {$sy - 0.2}] [expr {max($x0, $x1)}] [expr {$sy + 0.2}]
+            rect via1 [expr {$sx - 0.1}] [expr {$yTail - 2.2}] [expr {$sx + 0.1}] [expr {$yTail - 0.4}]
+        } else {
+            # drain up to the TAIL bus
+            rect metal1 [expr {$sx - 0.13}] [expr {$yTail + 2.4}] [expr {$sx + 0.13}] [expr {$yTail + 2.9}]
         }
     }
-
-    # gate down to the NB bus
-    set x0 [expr {$far + $sign * 0.3}]
-    set x1 [expr {$far - $sign * 0.23}]
-    rect metal1 [expr {min($x0, $x1)}] 1.4 [expr {max($x0, $x1)}] [expr {$tailBottom + 0.6}]
 }
-rect metal1 [expr {$xc - $spineHalf}] [expr {$tailBottom + 0.02}] [expr {$xc + $spineHalf}] [expr {$yTail + 2.8}]
 
 # substrate tie row
 set rowHalf 23.0
@@ -91,14 +69,13 @@ rect metal1 [expr {$xc - $rowHalf}] 0.2 [expr {$xc + $rowHalf}] 1.0
 rect via1 [expr {$xc - 22.5}] 0.5 [expr {$xc + 22.5}] 0.7
 
 # VSS plate
-rect metal2 [expr {$xc - 22.6}] 0.2 [expr {$xc + 22.6}] [expr {$tailBottom + 0.15 + 5 * $strip + 0.25}]
+rect metal2 [expr {$xc - 22.6}] 0.2 [expr {$xc + 22.6}] [expr {$yTail - 0.2}]
 
 # NB bus
-rect metal1 [expr {$xc - 24.5}] 1.4 [expr {$xc + 22.6}] 2.2
+rect metal1 [expr {$xc - 24.5}] 1.4 [expr {$xc + 22.6}] [expr {$yTail - 2.545}]
 
 # TAIL bus
-set busHalf [expr {$tailGap + $tailLength - 0.5}]
-rect metal1 [expr {$xc - $busHalf}] [expr {$yTail + 2.8}] [expr {$xc + $busHalf}] [expr {$yTail + 5.2}]
+rect metal1 [expr {$xc - 22.6}] [expr {$yTail + 2.8}] [expr {$xc + 22.6}] [expr {$yTail + 5.2}]
 
 # PAIR ROW
 set pairFet {w 5.0 l 0.13 nf 2 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1}

@@ -18,18 +18,18 @@ C {ipin.sym} -600 0 0 0 {name=p11 lab=D0}
 C {iopin.sym} -600 30 0 0 {name=p12 lab=VSS}
 T {BINARY UNITS, ONE DEVICE A BIT} -400 -400 0 0 0.3 0.3 {}
 T {Unit 4u/1u at 4.5 uA (0.75% of leg bias), saturated down to 0.2 V. Each bit is one device of 2^k units, so its mismatch scales with area} -400 -380 0 0 0.2 0.2 {}
-T {Steering switches 1u/0.13u a unit: equal Vds in every bit. Unselected current goes to CT, so each output takes the same current at every code} -400 -360 0 0 0.2 0.2 {}
+T {Steering switches 1u/0.13u a unit, in fingers of up to 8 um: equal Vds in every bit. Unselected current goes to CT, so each output takes the same current at every code} -400 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=MS5 l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 1 {name=ls5a lab=VDD}
 C {lab_pin.sym} -420 -200 0 0 {name=ls5b lab=PB}
 C {lab_pin.sym} -380 -170 0 1 {name=ls5c lab=S5}
 C {lab_pin.sym} -380 -200 0 1 {name=ls5d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 -100 0 0 {name=MP5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 -100 0 0 {name=MP5 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -130 0 1 {name=lp5a lab=S5}
 C {lab_pin.sym} -460 -100 0 0 {name=lp5b lab=D5B}
 C {lab_pin.sym} -420 -70 0 1 {name=lp5c lab=OUTP}
 C {lab_pin.sym} -420 -100 0 1 {name=lp5d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 -100 0 0 {name=MC5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -100 0 0 {name=MC5 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -130 0 1 {name=lc5a lab=S5}
 C {lab_pin.sym} -360 -100 0 0 {name=lc5b lab=D5T}
 C {lab_pin.sym} -320 -70 0 1 {name=lc5c lab=CT}
@@ -45,12 +45,12 @@ C {lab_pin.sym} -120 -230 0 1 {name=ls4a lab=VDD}
 C {lab_pin.sym} -160 -200 0 0 {name=ls4b lab=PB}
 C {lab_pin.sym} -120 -170 0 1 {name=ls4c lab=S4}
 C {lab_pin.sym} -120 -200 0 1 {name=ls4d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -100 0 0 {name=MP4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -100 0 0 {name=MP4 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -130 0 1 {name=lp4a lab=S4}
 C {lab_pin.sym} -200 -100 0 0 {name=lp4b lab=D4B}
 C {lab_pin.sym} -160 -70 0 1 {name=lp4c lab=OUTP}
 C {lab_pin.sym} -160 -100 0 1 {name=lp4d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 -100 0 0 {name=MC4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -100 0 0 {name=MC4 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 -130 0 1 {name=lc4a lab=S4}
 C {lab_pin.sym} -100 -100 0 0 {name=lc4b lab=D4T}
 C {lab_pin.sym} -60 -70 0 1 {name=lc4c lab=CT}
@@ -66,12 +66,12 @@ C {lab_pin.sym} 140 -230 0 1 {name=ls3a lab=VDD}
 C {lab_pin.sym} 100 -200 0 0 {name=ls3b lab=PB}
 C {lab_pin.sym} 140 -170 0 1 {name=ls3c lab=S3}
 C {lab_pin.sym} 140 -200 0 1 {name=ls3d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -100 0 0 {name=MP3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -100 0 0 {name=MP3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -130 0 1 {name=lp3a lab=S3}
 C {lab_pin.sym} 60 -100 0 0 {name=lp3b lab=D3B}
 C {lab_pin.sym} 100 -70 0 1 {name=lp3c lab=OUTP}
 C {lab_pin.sym} 100 -100 0 1 {name=lp3d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=MC3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=MC3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 1 {name=lc3a lab=S3}
 C {lab_pin.sym} 160 -100 0 0 {name=lc3b lab=D3T}
 C {lab_pin.sym} 200 -70 0 1 {name=lc3c lab=CT}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1220 -230 0 1 {name=lm1 lab=VDD}
 C {lab_pin.sym} 1180 -200 0 0 {name=lm2 lab=PB}
 C {lab_pin.sym} 1220 -170 0 1 {name=lm3 lab=SM}
 C {lab_pin.sym} 1220 -200 0 1 {name=lm4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MMS l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MMS l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=lm5 lab=SM}
 C {lab_pin.sym} 1180 -100 0 0 {name=lm6 lab=VSS}
 C {lab_pin.sym} 1220 -70 0 1 {name=lm7 lab=OUTN}
