@@ -6,7 +6,9 @@ up. A Gilbert cell with a split PMOS load takes a 6-bit offset-binary PMOS curre
 leg against a fixed mid-scale source in the other (code 32 is null, range -24% to +23.25% of leg
 bias). A successive-approximation loop, closed through a StrongARM comparator on the baseband
 outputs, finds the code in 7 cycles of the 16 MHz calibration clock. The differential load is
-rppd, not PMOS output resistance, so gain and swing stay flat across codes.
+rppd, not PMOS output resistance, so gain and swing stay flat across codes. The core
+(transconductor, quad, load and DAC) is drawn with Magic scripts and simulated extracted; the
+CMFB amplifier, bias and comparator are schematics.
 
 ```
  VDD ─┬─────────────────────┬──────────────────────────────┬──────────────┐
@@ -14,7 +16,7 @@ rppd, not PMOS output resistance, so gain and swing stay flat across codes.
       │ gate PCM            │ units, unselected into CT     │ IBIAS ─► NB  │ rppd + cap_cmim
  OUTP ●──RL──CT──RL──● OUTN                                 │ NC PB VRF    │ CMS, VCMREF ─► PCM
       │  RS──CMS──RS │                                      │ VLO VCMREF   │
-      quad: M5..M8, LO AC-coupled, bias VLO                 └──────────────┘
+      quad: M5..M8, LO AC-coupled, bias VLO (one port a phase) └───────────┘
       gm_pair: M1/M2, RF AC-coupled, bias VRF, tail M0 from NB
  VSS ─┘
  OUTP/OUTN ─► strongarm (EN, CLK low evaluates) ─► Q ─► sar_cal ─► D[5:0] ─► dac
@@ -51,14 +53,40 @@ they are not built yet). Worst over the four corners, both leakage signs and, wh
 The leakage reached 16.9 to 17.1 % of leg bias before trim in every run (pre_pct). The whole
 table, every value and its run folder are in build/signoff/papillon/spec/ after `make test`.
 
+## Layout
+
+![The four drawn cells, gm_pair, quad, load and dac from left to right](doc/plots/core_layout.png)
+
+The picture is generated from the GDS by layout/picture.py (`make picture`). Each cell is one
+Magic Tcl script in layout/ that places the kit's own device generators and wires them by
+coordinates. DRC (the kit's KLayout deck), LVS and extraction are signoff's, in
+signoff/core.toml; the figures below are from its run on this tree (SIGNOFF PASS).
+
+| Cell | Size (um) | Extracted transistors | Wiring (fF) | Matching |
+|---|---|---|---|---|
+| gm_pair | 76.4 x 56.5 | 76 | 182 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA D, tail row beside them, coupling caps and bias rppd beside the pair |
+| quad | 60.8 x 43.1 | 20 | 104 | halves in a mirrored row D M5 M6 M7 M8, M8 M7 M6 M5 D, LO feeds and bias rppd as mirror images |
+| load | 42.9 x 50.3 | 10 | 67 | PMOS halves A B B A with dummies, RL and RS as interleaved segments with dummies |
+| dac | 45.0 x 51.6 | 195 | 346 | 95 units in one 5 x 19 common-centroid array (layout/dac_pattern.py) inside a ring of 52 dummies, switches and kit inverters below |
+
+The extracted netlist has one transistor for each drawn finger, so the whole circuit simulates
+about twice as slowly extracted as from the schematic. Fingers are wider (20 um in the load, 8 um
+in the DAC switches) only where the finger width sets no current ratio
+(doc/failures/gm-pair-tail-finger-width.md).
+
 ## Use
 
 ```
-make test      # everything CI runs: netlists, d_cosim library, measurement tests, signoff run
+make test      # everything CI runs: netlists, layout, d_cosim library, measurement tests, signoff run
 make sim       # the whole circuit (top) at the typical corner, printing its figures
+make layout    # the four drawn cells' GDS in build/layout/
+make picture   # doc/plots/core_layout.png from that GDS
+make crossings # the block benches at the range crossings, outside CI (doc/corners.md)
 ```
 
-`make test` ends with `signoff run signoff/papillon.toml`. Only its last line SIGNOFF PASS means
+`make test` ends with `signoff run` on signoff/core.toml (the drawn core: DRC, LVS, and
+core_gain extracted at every corner) and on signoff/papillon.toml (the whole circuit). signoff is
+a tool that the project needs, installed on the machine. Only its last line SIGNOFF PASS means
 signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
 
 One top run at tt takes 9.3 minutes of CPU on one thread (measured in `signoff sim ... top
@@ -74,6 +102,8 @@ dominate, because RSTN stays low for 870 ns after the ramp (see Calibration). Th
 | signoff | the project's sign-off: runs the benches over corners and mismatch and holds each figure to the locked limits |
 | IHP SG13G2 kit under PDK_ROOT | devices, models, standard cells, xschem symbols |
 | xschem | leaf-cell netlists |
+| Magic with the kit's device generators | the drawn core (layout/), and signoff's extraction and LVS with Netgen |
+| KLayout | the kit's DRC deck, run by signoff; its Python module ($PYTHON_EXE) draws doc/plots/core_layout.png |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Verilator (through `ngspice vlnggen`) | the SAR logic inside ngspice |
 | tclsh with tcltest | measurement scripts and their tests |
@@ -95,11 +125,12 @@ dominate, because RSTN stays low for 870 ns after the ramp (see Calibration). Th
 ## Calibration
 
 CLK must run from power-up. While RSTN is low the SAR holds code 32 and the comparator is off.
-RSTN must stay low for at least 870 ns after VDD, IBIAS and the LO are valid, so that the bias
-and the output common mode have settled before the first decision. The common-mode feedback
-recovers from the collapse of the outputs at the end of a fast ramp in up to about 0.75 us at
-ss_cold, and the top bench releases RSTN at exactly this minimum, 870 ns after a 100 ns ramp. The first rising edge that
-sees RSTN high enables the comparator, each of the next six resolves one bit, and the seventh
+RSTN must stay low for at least 310 ns after VDD, IBIAS and the LO are valid, so that the bias
+and the output common mode have settled before the first decision. The slowest case is ss_cold,
+where the outputs come within 30 mV of VCMREF 225 ns after the end of a 100 ns supply ramp
+(doc/failures/startup-bias-order.md). The top bench releases RSTN at this minimum, 1.25 ns after
+the falling clock edge at 406.25 ns, 307.5 ns after the ramp. The first rising edge that sees
+RSTN high enables the comparator, each of the next six resolves one bit, and the seventh
 applies the final code and raises DONE, after which the comparator's clock is gated off. The
 comparator evaluates while CLK is low, so the DAC and the outputs settle during the high phase.
 
@@ -119,6 +150,10 @@ their waveform measurements are Tcl scripts in tb/post/ with tests in tests/meas
 | nf | an estimate: .noise at 2.408 GHz with the quad frozen, scaled by pi^2/8 for switching and both sidebands |
 | strongarm | the comparator alone: decision time, kickback, offset of one sample |
 
+`make crossings` runs conv, cmfb, startup and strongarm once at the crossings of the supply,
+temperature, process and passive ranges that the four corners leave out, from tb/crossings.toml,
+outside CI. The results are in doc/corners.md.
+
 Conversion gain is the differential voltage gain from the RF pins to the outputs. In top the
 leakage is an LO-frequency tone at the RF pins whose amplitude is scaled in the same run, with
 the SAR in reset, so that the change in offset current between leakage off and on is {leak}% of
@@ -127,4 +162,17 @@ what was reached. The deck voids its run with an Error line unless the code is 3
 comparator is off during scaling and pre_pct is within 0.5 of {leak}.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices
-are silent in transient. Noise of the switches at the LO crossings is not in it.
+are silent in transient. The quad is held in one state through its two bias ports (VLOP at VLO,
+VLON grounded). Noise of the switches at the LO crossings is not in it.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff applies to a copy of the project.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault_circuit | the CMFB compensation caps entered as 3.27u and 4u instead of 32.7u and 40u | cmfb_pm (signoff/papillon.toml) |
+| fault_layout | one DAC unit wired to the bit 5 drain track instead of bit 4 | LVS (signoff/core.toml) |
+
+tests/guard.sh also plants a reset code of 0 in the SAR and checks that the top bench's guard
+voids the run.
