@@ -27,18 +27,16 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # FLOORPLAN
-set pitch 2.9               ;# load device pitch
-set dummyX 6.75             ;# dummy device centre offset from the axis
-set pattern {A B B A}
-set fetY -7.5               ;# device origin, which puts the gate contacts on the bus
-set rail {-19.8 -17.8}      ;# VDD rail
-set tieX 8.84               ;# centre of the side tie columns
+set pitch 4.6               ;# load device pitch
+set dummyX 19.82            ;# dummy device centre offset from the axis
+set pattern {A B B A A B B A}
+set rail {-4.8 -2.8}        ;# VDD rail
 set outpStrap {-2.35 -0.35}
 set outnStrap {0.05 2.05}
 set gateBus {2.545 3.345}
 set outpLine {4.0 5.0}      ;# resistor side of OUTP
 set outnLine {5.4 6.4}      ;# resistor side of OUTN
-set riserX 2.9
+set riserX 4.6
 set base 7.0                ;# lower pSD edge of every resistor segment
 set loadX -9.0              ;# centre of the RL group
 set senseX 9.0              ;# centre of the RS group
@@ -48,20 +46,18 @@ set tieRow {29.3 30.1}
 set edge 22.0
 
 # LOAD ROW
-# Each half is two w 20 x nf 2 devices with outer strips as sources and the drain in the middle.
+# Each half is four w 5 x nf 4 devices with outer strips as sources.
 # The gate contacts sit on top, joined by the PCM bus.
-set loadFet {w 20.0 l 0.5 nf 2 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1}
-set stubLow [expr {[lindex $rail 1] - 0.1}]
-set stubHigh [expr {$fetY - 9.9}]
-for {set i 0} {$i < 4} {incr i} {
+set loadFet {w 5.0 l 0.5 nf 4 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1}
+for {set i 0} {$i < 8} {incr i} {
     set kind [lindex $pattern $i]
-    set x [expr {($i - 1.5) * $pitch}]
+    set x [expr {($i - 3.5) * $pitch}]
     # bounding box centre sits 0.065 below the device origin
-    place sg13_lv_pmos m_$i $x [expr {$fetY - 0.065}] {*}$loadFet
+    place sg13_lv_pmos m_$i $x -0.065 {*}$loadFet
 
-    foreach side {-0.88 0.88} {
+    foreach side {-1.76 0 1.76} {
         set sx [expr {$x + $side}]
-        rect metal1 [expr {$sx - 0.13}] $stubLow [expr {$sx + 0.13}] $stubHigh
+        rect metal1 [expr {$sx - 0.13}] -2.9 [expr {$sx + 0.13}] -2.4
     }
 
     if {$kind eq "A"} {
@@ -69,38 +65,31 @@ for {set i 0} {$i < 4} {incr i} {
     } else {
         lassign $outnStrap d0 d1
     }
-    rect via1 [expr {$x - 0.1}] [expr {$d0 + 0.1}] [expr {$x + 0.1}] [expr {$d1 - 0.1}]
+    foreach side {-0.88 0.88} {
+        set sx [expr {$x + $side}]
+        rect via1 [expr {$sx - 0.1}] [expr {$d0 + 0.1}] [expr {$sx + 0.1}] [expr {$d1 - 0.1}]
+    }
 }
 
 # dummies: strips and gate shorted to the rail
 foreach sign {-1 1} {
     set x [expr {$sign * $dummyX}]
-    place sg13_lv_pmos dummy_$sign $x [expr {$fetY - 0.065}] w 20.0 l 0.5 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1
-    rect metal1 [expr {$x - 0.57}] $stubLow [expr {$x + 0.57}] 2.705
+    place sg13_lv_pmos dummy_$sign $x -0.065 w 5.0 l 0.5 nf 2 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1
+    rect metal1 [expr {$x - 1.01}] -2.9 [expr {$x + 1.01}] 2.705
 }
 
-set rowHalf [expr {1.5 * $pitch + 1.03}]
+set rowHalf [expr {3.5 * $pitch + 1.91}]
 rect metal2 -$rowHalf [lindex $outpStrap 0] $rowHalf [lindex $outpStrap 1]
 rect metal2 -$rowHalf [lindex $outnStrap 0] $rowHalf [lindex $outnStrap 1]
 
-set gateHalf [expr {1.5 * $pitch + 0.88}]
+set gateHalf [expr {3.5 * $pitch + 1.76}]
 rect metal1 -$gateHalf [lindex $gateBus 0] $gateHalf [lindex $gateBus 1]
 
 # NWELL TIE
-# The row is 20 um tall, so a tie column stands beside each dummy as well as under the rail.
-# Without the columns the top of the row is over 20 um from a tie (LU.a).
-lassign $rail r0 r1
-set wellTieHalf [expr {$tieX + 0.5}]
-rect nwell [expr {-$wellTieHalf - 0.6}] [expr {$r0 - 0.4}] [expr {$wellTieHalf + 0.6}] 3.0
-rect nsd -$wellTieHalf [expr {$r0 + 0.2}] $wellTieHalf [expr {$r0 + 1.2}]
-rect nsc [expr {-$wellTieHalf + 0.17}] [expr {$r0 + 0.37}] [expr {$wellTieHalf - 0.17}] [expr {$r0 + 1.03}]
-rect metal1 -$wellTieHalf $r0 $wellTieHalf $r1
-foreach sign {-1 1} {
-    set x [expr {$sign * $tieX}]
-    rect nsd [expr {$x - 0.5}] [expr {$r0 + 0.2}] [expr {$x + 0.5}] 2.4
-    rect nsc [expr {$x - 0.33}] [expr {$r0 + 0.37}] [expr {$x + 0.33}] 2.23
-    rect metal1 [expr {$x - 0.7}] $r0 [expr {$x + 0.7}] 2.6
-}
+rect nwell -$edge -5.2 $edge 3.0
+rect nsd [expr {-$edge + 0.6}] -4.6 [expr {$edge - 0.6}] -3.6
+rect nsc [expr {-$edge + 0.77}] -4.43 [expr {$edge - 0.77}] -3.77
+rect metal1 [expr {-$edge + 0.6}] [lindex $rail 0] [expr {$edge - 0.6}] [lindex $rail 1]
 
 # RISERS
 # OUTP and OUTN climb on metal3 at mirrored places, each over the other's strap.

@@ -12,17 +12,17 @@ C {iopin.sym} -400 -210 0 0 {name=p4 lab=CT}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=CMS}
 C {ipin.sym} -400 -150 0 0 {name=p6 lab=PCM}
 T {FIXED PMOS HALVES} -120 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 0 {name=M3 l=0.5u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 0 {name=M3 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -120 -200 0 0 {name=l2 lab=PCM}
 C {lab_pin.sym} -80 -170 0 1 {name=l3 lab=OUTP}
 C {lab_pin.sym} -80 -200 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 1 {name=M4 l=0.5u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 1 {name=M4 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -230 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 220 -200 0 1 {name=l6 lab=PCM}
 C {lab_pin.sym} 180 -170 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} 180 -200 0 0 {name=l8 lab=VDD}
-T {80u/0.5u: 0.46 mA with PCM at 0.40 V at ss_cold, in the CMFB's range, and ro 12 kohm. 20 um fingers, since the CMFB sets their current} -60 -270 0 0 0.2 0.2 {}
+T {80u/0.5u: 0.46 mA with PCM at 0.40 V at ss_cold, in the CMFB's range, and ro 12 kohm} -60 -270 0 0 0.2 0.2 {}
 T {DIFFERENTIAL LOAD} -120 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -100 0 0 0 {name=RL1 w=2e-6 l=8.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -30 0 0 {name=l9 lab=OUTP}

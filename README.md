@@ -66,13 +66,13 @@ signoff/core.toml; the figures below are from its run on this tree (SIGNOFF PASS
 |---|---|---|---|---|
 | gm_pair | 76.4 x 56.5 | 76 | 182 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA D, tail row beside them, coupling caps and bias rppd beside the pair |
 | quad | 60.8 x 43.1 | 20 | 104 | halves in a mirrored row D M5 M6 M7 M8, M8 M7 M6 M5 D, LO feeds and bias rppd as mirror images |
-| load | 42.9 x 50.3 | 10 | 67 | PMOS halves A B B A with dummies, RL and RS as interleaved segments with dummies |
+| load | 44.0 x 35.3 | 36 | 85 | PMOS halves in four devices each, A B B A A B B A with dummies, RL and RS as interleaved segments with dummies |
 | dac | 45.0 x 51.6 | 195 | 346 | 95 units in one 5 x 19 common-centroid array (layout/dac_pattern.py) inside a ring of 52 dummies, switches and kit inverters below |
 
 The extracted netlist has one transistor for each drawn finger, so the whole circuit simulates
-about twice as slowly extracted as from the schematic. Fingers are wider (20 um in the load, 8 um
-in the DAC switches) only where the finger width sets no current ratio
-(doc/failures/gm-pair-tail-finger-width.md).
+about twice as slowly extracted as from the schematic. Only the DAC's steering switches have
+wider fingers (8 um) to cut that cost, because elsewhere the finger width sets a mirror ratio or
+a bias point (doc/failures/gm-pair-tail-finger-width.md).
 
 ## Use
 

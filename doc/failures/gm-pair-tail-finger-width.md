@@ -7,4 +7,4 @@ With the tail M0 redrawn as 12 fingers of 20 um, to cut the number of transistor
 The tail is a 60:1 mirror of the 4u/0.5u NB diode in the bias block. Its 5 um fingers see nearly the same narrow-width threshold shift as the diode's single 4 um finger, and the schematic's ng=48 stands for exactly those fingers. At 20 um a finger the shift is gone, so at the same NB the tail carried about half as much again.
 
 ## Fix
-The tail is back to 48 fingers of 5 um. Fingers were widened only where the finger width sets no current ratio: the load PMOS halves, whose current the CMFB sets (20 um), and the DAC's steering switches (8 um).
+The tail is back to 48 fingers of 5 um. The load PMOS halves were tried with 20 um fingers too, since the CMFB sets their current. Extracted at ss_cold, PCM then settled 40 mV lower (0.376 V), further from where the CMFB compensation starts it after a ramp, and the outputs came within 30 mV of VCMREF only 282 ns after the ramp instead of 225 ns, too late for RSTN at 307.5 ns. The load is back to 5 um fingers as well. Only the DAC's steering switches keep wider fingers (8 um), where the finger width sets neither a current ratio nor a bias point.
