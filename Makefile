@@ -23,7 +23,7 @@ DRAWN := gm_pair quad load dac
 
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null

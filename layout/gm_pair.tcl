@@ -1,14 +1,6 @@
 load gm_pair -silent
+source [file join [file dirname [info script]] draw.tcl]
 box 0 0 0 0
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
 
 # Device origins are at their centres, so place by the centre of the bounding box.
 proc place {kind name cx cy rotation args} {
@@ -21,12 +13,6 @@ proc place {kind name cx cy rotation args} {
     lassign [box values] x0 y0 x1 y1
     move to [um [expr {$cx - ($x1 - $x0) / 2.0}]] [um [expr {$cy - ($y1 - $y0) / 2.0}]]
     select clear
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name center $layer
-    port make
 }
 
 # FLOORPLAN
