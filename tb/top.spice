@@ -83,7 +83,8 @@ set wr_vecnames
 * One run in three windows of 75 LO periods: no leakage; a 10 uA test current into OUTP, which
 * gives the load's transresistance; the test current and 10 mV a side of trial leakage, which
 * gives the offset per volt of leakage. The windows start 12.5 ns, about ten output time
-* constants, after each step. The comparator is off, so the clock does not reach the outputs.
+* constants, after each step. The comparator's clock is gated off in reset, so the windows need
+* not be whole clock periods.
 alterparam ramp=0
 alterparam aleak=0
 alterparam itest=10u

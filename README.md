@@ -24,34 +24,38 @@ CMFB amplifier, bias and comparator are schematics.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and from one whole CI run,
-`signoff run signoff/papillon.toml` in a clean clone (SIGNOFF OPEN: every binding row is met,
-and the rows of the model, the SAR bench and the SAR's flow stand in signoff/pending because
-they are not built yet). Worst over the four corners, both leakage signs and, where marked, the
+The figures are from one whole CI run, `.ci/run` in a clean clone of commit 39cadae (66 minutes on
+8 cores, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/papillon.toml, where
+only the rows of the model, the SAR bench and the SAR's flow stand open because they are not built
+yet). "Extracted" means the drawn core (gm_pair, quad, load, dac) as Magic extracted it, with the
+CMFB amplifier, bias and comparator from their schematics; signoff's table calls such a mixed
+netlist "schematic". Worst over the four corners, both leakage signs and, where marked, the
 10-seed mismatch set at tt.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| residual offset after trim, corners | at most 20 mV | 2.86 mV | tt, leak -17 |
-| residual offset after trim, mismatch set | at most 20 mV | 4.88 mV | tt, leak +17, sample 6 |
-| calibration cycles | at most 8 | 7 | every run |
-| IF gain after calibration, typical | at least 5 dB | 9.02 dB | tt, leak +17 |
-| IF gain after calibration, corners | at least 5 dB | 7.57 dB | ss_hot, leak +17 |
-| output common mode from VCMREF, downconverting | at most 30 mV | 1.12 mV | ss_hot |
-| conversion gain, code 32 | at least 5 dB | 7.73 dB | ss_hot (10.41 dB at ss_cold) |
-| gain change, codes 0 and 63 | at most 0.5 dB | 0.075 dB | ff_cold |
-| supply current, 1.2 V, 27 C, tt | at most 3 mA | 1.39 mA | tt |
-| CMFB phase margin, codes 0, 32, 63 | at least 55 deg | 82.0 deg | ff_cold, code 63 |
-| bias current after a supply ramp | at most 5 % | 0.0011 % | ss_cold, 100 ns ramp |
-| output common mode after a supply ramp | at most 30 mV | 1.44 mV | ss_hot |
-| IIP3 (stretch, printed only) | at least -5 dBm | -7.88 dBm, unmet | tt |
-| DSB noise figure (stretch, estimate) | at most 18 dB | 11.5 dB | tt |
-| comparator decision for 1 mV (budget) | at most 3 ns | 1.30 ns | ss_cold |
-| comparator kickback 10 to 30 ns after the edge (budget) | at most 1 mV | under 0.001 mV | ss_cold |
-| comparator sigma(Vos) (budget) | at most 3 mV | 2.18 mV | tt, 10 samples |
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| residual offset after trim, corners | at most 20 mV | 2.59 mV | ss_cold, leak -17 | extracted |
+| residual offset after trim, mismatch set | at most 20 mV | 6.85 mV | tt, leak +17, sample 2 | extracted |
+| calibration cycles | at most 8 | 7 | every run | extracted |
+| IF gain after calibration, typical | at least 5 dB | 8.38 dB | tt, leak +17 | extracted |
+| IF gain after calibration, corners | at least 5 dB | 6.89 dB | ss_hot, leak +17 | extracted |
+| output common mode from VCMREF, downconverting | at most 30 mV | 1.21 mV | ss_hot, leak +17 | extracted |
+| conversion gain, code 32 (gain, and core_gain in the core's configuration) | at least 5 dB | 7.06 dB | ss_hot (9.75 dB at ss_cold) | extracted |
+| gain change, codes 0 and 63 | at most 0.5 dB | 0.075 dB | ff_cold | extracted |
+| supply current, 1.2 V, 27 C, tt | at most 3 mA | 1.64 mA | tt | extracted |
+| CMFB phase margin, codes 0, 32, 63 | at least 55 deg | 80.4 deg | ff_cold, code 32 | extracted |
+| bias current after a supply ramp | at most 5 % | 0.063 % | ss_hot, 100 ns ramp | extracted |
+| output common mode 300 ns after a supply ramp | at most 30 mV | 1.74 mV | ss_cold, 100 ns ramp | extracted |
+| IIP3 (stretch, printed only) | at least -5 dBm | -7.69 dBm, unmet | tt | extracted |
+| DSB noise figure (stretch, estimate) | at most 18 dB | 11.9 dB | tt | extracted |
+| comparator decision for 1 mV (budget) | at most 3 ns | 1.30 ns | ss_cold | schematic |
+| comparator kickback 10 to 30 ns after the edge (budget) | at most 1 mV | under 0.001 mV | ss_cold | schematic |
+| comparator sigma(Vos) (budget) | at most 3 mV | 2.18 mV | tt, 10 samples | schematic |
 
-The leakage reached 16.9 to 17.1 % of leg bias before trim in every run (pre_pct). The whole
+The leakage reached 16.78 to 16.93 % of leg bias before trim in every run (pre_pct). The whole
 table, every value and its run folder are in build/signoff/papillon/spec/ after `make test`.
+DRC, LVS and the extracted core_gain of the four drawn cells are signed in signoff/core.toml
+(SIGNOFF PASS in the same run).
 
 ## Layout
 
@@ -60,7 +64,8 @@ table, every value and its run folder are in build/signoff/papillon/spec/ after 
 The picture is generated from the GDS by layout/picture.py (`make picture`). Each cell is one
 Magic Tcl script in layout/ that places the kit's own device generators and wires them by
 coordinates. DRC (the kit's KLayout deck), LVS and extraction are signoff's, in
-signoff/core.toml; the figures below are from its run on this tree (SIGNOFF PASS).
+signoff/core.toml; sizes and wiring below are from its run in the CI run named under Results,
+and the transistor counts from `signoff extract` on the same layouts.
 
 | Cell | Size (um) | Extracted transistors | Wiring (fF) | Matching |
 |---|---|---|---|---|
@@ -89,11 +94,14 @@ core_gain extracted at every corner) and on signoff/papillon.toml (the whole cir
 a tool that the project needs, installed on the machine. Only its last line SIGNOFF PASS means
 signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
 
-One top run at tt takes 9.3 minutes of CPU on one thread (measured in `signoff sim ... top
---corner tt --samples 0 --at leak=17`). The whole of CI, `.ci/run` in a clean clone, took 42
-minutes of wall time on 8 cores, of which signoff's spec check was 40 minutes: the 28 top runs
-dominate, because RSTN stays low for 870 ns after the ramp (see Calibration). This is over the
-30-minute aim. On 2 cores it will take about three times as long.
+One top run at tt on the extracted core takes 13.4 minutes of CPU on one thread, alone on the
+machine (`signoff sim signoff/papillon.toml top --corner tt --samples 0 --at leak=17 -j 1`). That
+is over the 6-minute aim: the start-up repair brought RSTN from 970 ns to 407.5 ns and the
+leakage scaling from 275 ns to 131 ns, but the extracted netlist has one transistor for each drawn
+finger (327 in the core against 47 in its schematics). The whole of CI, `.ci/run` in a clean
+clone, took 66 minutes of wall time on 8 cores, of which signoff's spec check of the whole
+circuit was 60 minutes, over the 30-minute aim: the 28 top runs dominate, each about 14 minutes
+with eight sharing the machine. On 2 cores it will take about three times as long.
 
 ## Tools
 
