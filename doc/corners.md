@@ -2,9 +2,10 @@
 
 The rows of the specification are signed at four corners (tt, ss_cold, ss_hot, ff_cold) in CI.
 We ran each block's shortest bench once more at the crossings of the specification's ranges
-that those four leave out, from tb/crossings.toml with `make crossings`, on the drawn and
-extracted core with the CMFB, bias and comparator as schematics. Nothing failed, so no block was
-mended and no crossing was added to CI.
+that those four leave out, from tb/crossings.toml with `make crossings` on commit 454009b (the
+circuits and layouts of the CI run in the README), on the drawn and extracted core with the CMFB,
+bias and comparator as schematics. Nothing failed, so no block was mended and no crossing was
+added to CI.
 
 | Case | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -24,18 +25,18 @@ two mismatch samples that the run took.
 
 | Case | conv gain | margin | cmfb phase margin | margin | startup bias error | startup CM error | margin | decision | offset, two samples |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 9.73 dB | 4.73 dB | 94.1 deg | 39.1 deg | 0.17 % | 15.8 mV | 14.2 mV | 1.30 ns | -1.14, -0.47 mV |
-| ff_hot_low | 6.91 dB | 1.91 dB | 91.2 deg | 36.2 deg | 0.012 % | 0.38 mV | 29.6 mV | 0.81 ns | -1.18, 1.21 mV |
-| ss_bcs_cold | 8.50 dB | 3.50 dB | 87.0 deg | 32.0 deg | 0.011 % | 1.26 mV | 28.7 mV | 1.29 ns | -1.15, -0.44 mV |
-| ss_bcs_hot | 6.93 dB | 1.93 dB | 88.2 deg | 33.2 deg | 0.047 % | 2.32 mV | 27.7 mV | 1.27 ns | -1.51, 0.37 mV |
-| ff_wcs_cold | 10.10 dB | 5.10 dB | 85.9 deg | 30.9 deg | 0.017 % | 0.39 mV | 29.6 mV | 0.53 ns | -1.02, 0.46 mV |
-| ff_wcs_hot | 8.51 dB | 3.51 dB | 90.9 deg | 35.9 deg | 0.0036 % | 0.94 mV | 29.1 mV | 0.59 ns | -0.90, 1.62 mV |
+| ss_cold | 9.75 dB | 4.75 dB | 93.5 deg | 38.5 deg | 0.030 % | 1.74 mV | 28.3 mV | 1.30 ns | -1.14, -0.47 mV |
+| ff_hot_low | 6.94 dB | 1.94 dB | 90.7 deg | 35.7 deg | 0.011 % | 1.76 mV | 28.2 mV | 0.81 ns | -1.18, 1.21 mV |
+| ss_bcs_cold | 8.50 dB | 3.50 dB | 86.7 deg | 31.7 deg | 0.0054 % | 0.19 mV | 29.8 mV | 1.29 ns | -1.15, -0.44 mV |
+| ss_bcs_hot | 6.95 dB | 1.95 dB | 87.9 deg | 32.9 deg | 0.018 % | 1.15 mV | 28.9 mV | 1.27 ns | -1.51, 0.37 mV |
+| ff_wcs_cold | 10.11 dB | 5.11 dB | 85.2 deg | 30.2 deg | 0.016 % | 0.91 mV | 29.1 mV | 0.53 ns | -1.02, 0.46 mV |
+| ff_wcs_hot | 8.53 dB | 3.53 dB | 90.4 deg | 35.4 deg | 0.084 % | 4.99 mV | 25.0 mV | 0.59 ns | -0.90, 1.62 mV |
 
 The supply current in conv stayed between 1.52 mA (ss_bcs_cold) and 1.77 mA (ff_wcs_hot), and
-the comparator's kickback 10 to 30 ns after the edge under 0.0001 mV in every case. The decision
+the comparator's kickback 10 to 30 ns after the edge at most 0.000015 mV (ff_wcs_hot). The decision
 time for 1 mV has 1.7 ns of margin to its 3 ns budget in the worst case (ss_cold).
 
 The least conversion gain is at ff_hot_low and ss_bcs_hot, where low rppd and hot devices meet,
-1.9 dB above the limit and close to ss_hot's own figure in CI. The CMFB keeps at least 86 degrees,
+1.9 dB above the limit and close to ss_hot's own 7.06 dB in CI. The CMFB keeps at least 85 degrees,
 so the compensation zero's spread with the passives' corners (finding 5 of the design review)
 costs little. The start-up at ss_cold is the slowest case and sets the RSTN minimum (README).
