@@ -16,7 +16,7 @@ CMFB amplifier, bias and comparator are schematics.
       │ gate PCM            │ units, unselected into CT     │ IBIAS ─► NB  │ rppd + cap_cmim
  OUTP ●──RL──CT──RL──● OUTN                                 │ NC PB VRF    │ CMS, VCMREF ─► PCM
       │  RS──CMS──RS │                                      │ VLO VCMREF   │
-      quad: M5..M8, LO AC-coupled, bias VLO (one port a phase) └───────────┘
+      quad: M5..M8, LO AC-coupled, VLOP, VLON from VLO      └──────────────┘
       gm_pair: M1/M2, RF AC-coupled, bias VRF, tail M0 from NB
  VSS ─┘
  OUTP/OUTN ─► strongarm (EN, CLK low evaluates) ─► Q ─► sar_cal ─► D[5:0] ─► dac
