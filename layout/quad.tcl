@@ -1,9 +1,5 @@
 load quad -silent
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # single-cut via with square pads
 proc via {type x y {pad 0.3}} {
@@ -27,8 +23,7 @@ proc place {generator name x y args} {
 
 proc label_port {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
+    pin $name $layer $x1 $y1 $x2 $y2
 }
 
 # FLOORPLAN
