@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout picture clean cosim sim test check-measure check-guard signoff crossings
+.PHONY: all netlists layout picture clean cosim sim test check-measure check-guard signoff crossings residual iip3-levels
 
 all: netlists layout cosim
 
@@ -49,6 +49,17 @@ build/sar_cal.so: $(SAR_RTL)
 	cd build && ngspice vlnggen sar_cal.v $(CURDIR)/rtl/sar_cal.sv
 	@test -s $@
 
+# SAR BENCH AND FLOW
+# The same scripts as signoff's sar and flow benches, writing into build/sar and build/flow.
+.PHONY: sar flow
+
+sar:
+	@mkdir -p build/sar
+	SIGNOFF_DIR=$(CURDIR)/build/sar bash tb/sar/run.sh
+
+flow:
+	tclsh flow/flow.tcl
+
 # CHECKS
 # signoff run judges every configuration in signoff/; the pending list is printed first, since
 # it holds all that is not met yet.
@@ -58,6 +69,8 @@ check-measure:
 	@mkdir -p build
 	tclsh tests/measure.test | tee build/measure.log
 	@grep -q 'Failed	0$$' build/measure.log
+	tclsh tests/model.test | tee build/model-test.log
+	@grep -q 'Failed	0$$' build/model-test.log
 
 # A planted reset code of 0, in a copy of the project, must fire the top bench's guard.
 check-guard: all
@@ -85,5 +98,55 @@ crossings: all
 	signoff sim tb/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=1e-7 --out build/crossings/startup
 	signoff sim tb/crossings.toml strongarm --corner $(CROSSINGS) --samples 2 --out build/crossings/strongarm
 
+# RECORDS
+# Too long for CI, so kept in doc/records.md: the model's residual offset against leakage at
+# every corner, with parameters from the model bench's own block runs, and IM3 against input
+# level on the transistors, three levels 5 dB apart around the iip3 bench's -20 dBm.
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+
+residual: all
+	rm -rf build/records/model
+	signoff sim signoff/papillon.toml model --corner $(CORNERS) --samples 0 --out build/records/model
+	tclsh model/residual.tcl build/records/model/spec/model build/records/residual.csv
+
+iip3-levels: all
+	rm -rf build/records/iip3
+	signoff sim signoff/papillon.toml iip3 --corner tt --samples 0 --at arf=25.1m,44.7m,79.5m --out build/records/iip3
+	tclsh tb/post/iip3_levels.tcl build/records/iip3/spec/iip3
+
 clean:
 	rm -rf build
+
+# PLOTS
+# The datasheet's plots, outside CI. VALUES and TOP_DAT come from the CI run that the datasheet
+# quotes; after `make test` give VALUES=build/signoff/papillon/spec/values.csv, one of its top.dat
+# files, and PLOT_RUN and TOP_RUN that name them. The CMFB plot comes from its own run of the cmfb
+# bench.
+VALUES ?= build/ci39cadae/values.csv
+TOP_DAT ?= build/ci39cadae/top_tt_leak_17/top.dat
+PLOT_RUN ?= CI on 39cadae
+TOP_RUN ?= CI on 39cadae, tt, leak +17
+RESIDUAL ?= build/records/residual.csv
+RESIDUAL_RUN ?= model record
+NEED_GNUPLOT := @command -v gnuplot >/dev/null || { echo "Error: gnuplot is not installed (apt-get install -y gnuplot-nox)" >&2; exit 1; }
+
+.PHONY: plots plots-residual check-plots
+
+check-plots:
+	$(NEED_GNUPLOT)
+	@mkdir -p build
+	tclsh tests/plots.test | tee build/plots.log
+	@grep -q 'Failed	0$$' build/plots.log
+
+plots: check-plots netlists layout
+	$(NEED_GNUPLOT)
+	tclsh doc/plots/plots.tcl gain $(VALUES) doc/plots/gain.png "$(PLOT_RUN)"
+	tclsh doc/plots/plots.tcl calibration $(TOP_DAT) doc/plots/calibration.png "$(TOP_RUN)"
+	rm -rf build/plots/cmfb
+	signoff sim signoff/papillon.toml cmfb --corner tt --samples 0 --at code=32 --out build/plots/cmfb
+	tclsh doc/plots/plots.tcl cmfb build/plots/cmfb doc/plots/cmfb.png "make plots"
+
+# The model's residual record does not exist yet, so its plot has a target of its own.
+plots-residual: check-plots
+	$(NEED_GNUPLOT)
+	tclsh doc/plots/plots.tcl residual $(RESIDUAL) doc/plots/residual.png "$(RESIDUAL_RUN)"

@@ -83,8 +83,8 @@ simulation where a bench exists.
      - RSTN may be released before bias and common mode have settled after a fast supply ramp, so
        bit 5 is decided on a dead comparator.
      - medium
-     - RSTN must stay low for at least 310 ns after VDD, IBIAS and LO are valid (README), from
-       the common-mode recovery of 225 ns at ss_cold; top releases RSTN at that minimum.
+     - RSTN must stay low for at least 300 ns after VDD, IBIAS and LO are valid (README), from
+       the common-mode recovery of 225 ns at ss_cold; top releases RSTN 307.5 ns after the ramp.
      - top at every corner (pre_pct is read in the clock period before RSTN rises); startup
        rows at 100 ns and 10 us ramps, read 300 ns after the ramp
 

@@ -88,5 +88,6 @@ let ugf_mhz = crossing_hz/1e6
 echo "loop_gain_db = $&loop_dc_db"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
+wrdata cmfb_loop.dat loop_db loop_phase
 .endc
 .end

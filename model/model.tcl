@@ -1,0 +1,176 @@
+# model: block runs at the corner, the real-number model in Icarus, and conv's gain on transistors
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tb post conv.tcl]
+
+# FIGURE LINES
+# A block deck echoes "name = number"; every name that the model needs must be there once.
+proc figures {log names} {
+    set found [dict create]
+    foreach line [split $log "\n"] {
+        if {[regexp {^([a-z_0-9]+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
+            if {[dict exists $found $name]} {
+                error "$name printed twice"
+            }
+            dict set found $name $value
+        }
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no figure $name"
+        }
+        dict set result $name [dict get $found $name]
+    }
+    return $result
+}
+
+# DECKS
+# Each deck gets the corner's header and cell netlist from signoff, then the project's levels
+# above the leaves where it needs them, then the held values, then its own lines without its
+# title and includes.
+proc compose {dir name title sources params} {
+    global root env
+    set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    foreach {parameter value} $params {
+        lappend lines ".param $parameter=$value"
+    }
+    set first 1
+    foreach source $sources {
+        set handle [open [file join $root $source] r]
+        set text [read $handle]
+        close $handle
+        set body [lrange [split $text "\n"] 1 end]
+        foreach line $body {
+            if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> included]} {
+                if {[string match *papillon_ana.spice $included]} {
+                    lappend lines ".include [file join $root spice papillon_ana.spice]"
+                }
+                continue
+            }
+            lappend lines $line
+        }
+    }
+    lappend lines ".end"
+    set path [file join $dir $name.spice]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return $path
+}
+
+proc simulate {dir name} {
+    set deck [file join $dir $name.spice]
+    set log [file join $dir $name.log]
+    if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
+        error "ngspice failed on $name ($message); see $log"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text "\n"] {
+        if {[string match Error* $line] || [string match "*Error:*" $line]} {
+            error "$name: $line"
+        }
+    }
+    return $text
+}
+
+proc spiceinit {dir} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    foreach library {mosvar psp103 psp103_nqs r3_cmc} {
+        puts $handle "osdi [file join $osdi $library.osdi]"
+    }
+    close $handle
+}
+
+# SWITCHING FACTOR
+# The quad run injects this much a side at LO + IF, so twice it differential; the factor is the
+# differential output current at the IF over that.
+set injected 20e-6
+
+proc switching_factor {data frequency start stop injected} {
+    set times [measure::column $data time]
+    set current [measure::amplitude $times [measure::column $data iout] $frequency $start $stop]
+    return [expr {$current / (2.0 * $injected)}]
+}
+
+proc gain_error_db {model transistors} {
+    return [expr {abs($model - $transistors)}]
+}
+
+# MODEL
+proc plusargs {parameters} {
+    set arguments {}
+    dict for {name value} $parameters {
+        lappend arguments "+$name=$value"
+    }
+    return $arguments
+}
+
+proc model_gain_db {dir parameters} {
+    global root
+    set image [file join $dir gain_tb.vvp]
+    exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] \
+        [file join $root rtl sar_cal.sv] [file join $root model gain_tb.sv]
+    set log [exec vvp -n $image {*}[plusargs $parameters]]
+    return [dict get [figures $log gain_db] gain_db]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
+    measure::report {
+        set dir $::env(SIGNOFF_DIR)
+        spiceinit $dir
+
+        # QUAD WHILE SWITCHING
+        # The other blocks are held at the quad run's mean node voltages, because the pair's
+        # drains sit higher while the LO swings than at the operating point with the LO at rest.
+        compose $dir quad "model quad" {model/quad.spice} [list ainj $injected]
+        simulate $dir quad
+        set data [measure::read [file join $dir quad.dat]]
+        set switching [switching_factor $data $if_frequency $start $stop $injected]
+        set held [dict create]
+        foreach {parameter vector} {v_ip vip v_in vin v_outp voutp v_outn voutn v_ct vct} {
+            dict set held $parameter [measure::mean [measure::column $data time] \
+                [measure::column $data $vector] $start $stop]
+        }
+
+        # BLOCK RUNS
+        compose $dir gm_pair "model gm_pair" {model/gm_pair.spice} [dict filter $held key v_ip v_in]
+        set pair [figures [simulate $dir gm_pair] {i_leg coupling gm}]
+
+        compose $dir load "model load" {model/load.spice} [list i_leg [dict get $pair i_leg]]
+        set load [figures [simulate $dir load] {r_dc r_if cm_error_mv}]
+
+        compose $dir dac "model dac" {model/dac.spice} [dict filter $held key v_outp v_outn v_ct]
+        set dac [figures [simulate $dir dac] {i_zero i_unit i_mid}]
+
+        compose $dir strongarm "model strongarm" {tb/strongarm.spice} {}
+        set comparator [figures [simulate $dir strongarm] {vos_mv}]
+
+        # PARAMETERS, KEPT FOR THE MODEL'S RECORDS
+        set parameters [dict create \
+            gm [dict get $pair gm] coupling [dict get $pair coupling] switching $switching \
+            r_dc [dict get $load r_dc] r_if [dict get $load r_if] f_if $if_frequency \
+            i_unit [dict get $dac i_unit] i_zero [dict get $dac i_zero] i_mid [dict get $dac i_mid] \
+            i_leg [dict get $pair i_leg] vos [expr {[dict get $comparator vos_mv] * 1e-3}]]
+        set handle [open [file join $dir parameters.txt] w]
+        puts $handle [join [plusargs $parameters] "\n"]
+        close $handle
+
+        # MODEL AND TRANSISTORS
+        set model [model_gain_db $dir $parameters]
+        compose $dir conv "model conv" {tb/fixture.spice tb/conv.spice} {}
+        simulate $dir conv
+        set transistors [gain_db [measure::read [file join $dir conv.dat]] $lo $if_frequency $start $stop]
+
+        list gain_model_db $model gain_transistor_db $transistors \
+            gain_err_db [gain_error_db $model $transistors] \
+            gm_ms [expr {[dict get $pair gm] * 1e3}] coupling [dict get $pair coupling] \
+            switching $switching r_dc_ohm [dict get $load r_dc] r_if_ohm [dict get $load r_if] \
+            i_unit_ua [expr {[dict get $dac i_unit] * 1e6}] i_mid_ua [expr {[dict get $dac i_mid] * 1e6}] \
+            i_leg_ua [expr {[dict get $pair i_leg] * 1e6}] vos_mv [dict get $comparator vos_mv] \
+            load_cm_error_mv [dict get $load cm_error_mv]
+    }
+}

@@ -1,0 +1,75 @@
+# Residual offset after calibration against leakage, from the model with each corner's block runs
+# Usage: tclsh model/residual.tcl RUNS OUTPUT.csv, where RUNS holds one folder a corner, each with
+# the parameters.txt that the model bench wrote there.
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc parameters {path} {
+    if {![file readable $path]} {
+        error "no parameter file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    foreach line $lines {
+        if {![regexp {^\+[a-z_]+=[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $line]} {
+            error "$path: '$line' is not a parameter"
+        }
+    }
+    if {[llength $lines] < 11} {
+        error "$path holds [llength $lines] parameters, not 11"
+    }
+    return $lines
+}
+
+# Rows of the bench's table, each "leak_pct,code,residual_mv,saturated".
+proc sweep {image arguments} {
+    set rows {}
+    set log [exec vvp -n $image {*}$arguments]
+    foreach line [split $log "\n"] {
+        if {[string match Error* $line]} {
+            error $line
+        }
+        if {[regexp {^(-?[0-9]+),([0-9]+),(-?[0-9.]+),([01])$} $line -> leak code residual saturated]} {
+            lappend rows [list $leak $code $residual $saturated]
+        }
+    }
+    if {[llength $rows] != 49} {
+        error "[llength $rows] leakage steps, not 49"
+    }
+    return $rows
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "residual.tcl"} {
+    lassign $argv runs output
+    if {$output eq ""} {
+        puts stderr "Usage: tclsh model/residual.tcl RUNS OUTPUT.csv"
+        exit 2
+    }
+    file mkdir [file dirname $output]
+    set image [file join [file dirname $output] residual_tb.vvp]
+    exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] \
+        [file join $root rtl sar_cal.sv] [file join $root model residual_tb.sv]
+
+    set handle [open $output w]
+    puts $handle "corner,leak_pct,code,residual_mv,saturated"
+    foreach corner {tt ss_cold ss_hot ff_cold} {
+        set rows [sweep $image [parameters [file join $runs $corner parameters.txt]]]
+        set worst 0.0
+        set worst_inside 0.0
+        set saturated {}
+        foreach row $rows {
+            lassign $row leak code residual flag
+            puts $handle "$corner,$leak,$code,$residual,$flag"
+            set worst [expr {max($worst, abs($residual))}]
+            if {abs($leak) <= 17} {
+                set worst_inside [expr {max($worst_inside, abs($residual))}]
+            }
+            if {$flag} {
+                lappend saturated $leak
+            }
+        }
+        puts [format "%-8s worst %.2f mV over -24..24 %%, %.2f mV over -17..17 %%, saturated at %s" \
+            $corner $worst $worst_inside [expr {$saturated eq "" ? "none" : [join $saturated " "]}]]
+    }
+    close $handle
+}

@@ -1,0 +1,126 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root model model.tcl]
+source [file join $root model residual.tcl]
+source [file join $root tb post iip3_levels.tcl]
+
+proc synthetic {path step stop columns} {
+    set handle [open $path w]
+    puts $handle "time [dict keys $columns]"
+    set count [expr {round($stop / $step)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        set row [list $t]
+        foreach lambda [dict values $columns] {
+            lappend row [apply $lambda $t]
+        }
+        puts $handle $row
+    }
+    close $handle
+}
+
+proc write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+set scratch [makeDirectory model_scratch]
+set pi [expr {acos(-1)}]
+
+# BLOCK FIGURES
+test figures-known {echoed figures are read by name, in any order} -body {
+    set found [figures "Doing analysis\ngm = 0.00757218\ncoupling = 0.948848\ni_leg = 5.67E-04\n" {i_leg gm}]
+    list [dict get $found gm] [dict get $found i_leg]
+} -result {0.00757218 5.67E-04}
+
+test figures-missing {a figure that the deck did not print is an error} -body {
+    figures "gm = 0.0075\n" {gm coupling}
+} -returnCodes error -result {no figure coupling}
+
+test figures-garbled {a figure printed as nan is missing, not zero} -body {
+    figures "gm = nan\n" {gm}
+} -returnCodes error -result {no figure gm}
+
+test figures-twice {a figure printed twice is an error} -body {
+    figures "gm = 1\ngm = 2\n" {gm}
+} -returnCodes error -result {gm printed twice}
+
+# SWITCHING FACTOR
+test switching-known {16.4 uA differential at 8 MHz from 2 x 20 uA injected is 0.41, under LO ripple} -body {
+    set path [file join $scratch quad.dat]
+    synthetic $path 10e-12 300e-9 [list iout "{t} {expr {16.4e-6*cos(2*$pi*8e6*\$t+0.7) + 50e-6*sin(2*$pi*4.8e9*\$t) + 3e-6}}"]
+    set value [switching_factor [measure::read $path] 8e6 175e-9 300e-9 20e-6]
+    expr {abs($value - 0.41) < 0.41 * 0.005}
+} -result 1
+
+test switching-missing {a quad run without its data file is an error} -body {
+    switching_factor [measure::read [file join $scratch none.dat]] 8e6 175e-9 300e-9 20e-6
+} -returnCodes error -match glob -result {no data file*}
+
+test gain-error-both-orders {the gain error is the same whichever gain is larger} -body {
+    list [format %.3f [gain_error_db 8.33 8.54]] [format %.3f [gain_error_db 8.54 8.33]]
+} -result {0.210 0.210}
+
+# RESIDUAL RECORD
+test parameters-garbled {a parameter file with a garbled line is an error} -body {
+    set path [file join $scratch parameters.txt]
+    write $path "+gm=7.5e-3\n+coupling=abc\n"
+    parameters $path
+} -returnCodes error -match glob -result {*'+coupling=abc' is not a parameter}
+
+test parameters-missing {a corner without its parameter file is an error} -body {
+    parameters [file join $scratch nocorner parameters.txt]
+} -returnCodes error -match glob -result {no parameter file*}
+
+test parameters-short {a parameter file with fewer than the model's 11 is an error} -body {
+    set path [file join $scratch short.txt]
+    write $path "+gm=7.5e-3\n+coupling=0.95\n"
+    parameters $path
+} -returnCodes error -result "$scratch/short.txt holds 2 parameters, not 11"
+
+# IM3 AGAINST LEVEL
+# Output at 20 MHz rises 1 dB a dB of input and IM3 at 10 MHz 3 dB a dB: one run a level, in
+# folders whose names sort the other way from their levels.
+proc level_run {folder amplitude gain im3} {
+    global pi
+    file mkdir $folder
+    write [file join $folder run.sp] ".param fif=20meg fif2=30meg arf=44.7m arf2={arf}\n.param arf=[expr {$amplitude * 1e3}]m\n"
+    synthetic [file join $folder iip3.dat] 50e-12 300e-9 [list vod "{t} {expr {$gain*sin(2*$pi*20e6*\$t) + $im3*cos(2*$pi*10e6*\$t)}}"]
+}
+
+test levels-slope {IM3 rising 15 dB over 5 dB of input reads 3, the fundamental 1} -body {
+    set runs [file join $scratch levels]
+    file delete -force $runs
+    set low 25.1e-3
+    set high [expr {$low * pow(10, 5 / 20.0)}]
+    level_run [file join $runs a_high] $high [expr {0.1 * $high / $low}] [expr {1e-4 * pow($high / $low, 3)}]
+    level_run [file join $runs b_low] $low 0.1 1e-4
+    set rows [levels $runs]
+    list [format %.2f [lindex [slopes $rows 1] 0]] [format %.2f [lindex [slopes $rows 2] 0]] \
+        [expr {[lindex $rows 0 0] < [lindex $rows 1 0]}]
+} -result {1.00 3.00 1}
+
+test levels-amplitude {the last arf of the deck as run is taken, with its suffix} -body {
+    set deck [file join $scratch deck.sp]
+    write $deck ".param arf=44.7m\n.param arf=79.5m\n"
+    tone_amplitude $deck
+} -result 0.0795
+
+test levels-no-amplitude {a deck that sets no arf is an error} -body {
+    set deck [file join $scratch bare.sp]
+    write $deck ".param fif=20meg\n"
+    tone_amplitude $deck
+} -returnCodes error -match glob -result {*sets no arf of its own}
+
+test levels-one-run {a single level gives no slope and is an error} -body {
+    set runs [file join $scratch single]
+    file delete -force $runs
+    level_run [file join $runs only] 44.7e-3 0.1 1e-4
+    levels $runs
+} -returnCodes error -match glob -result {1 runs under*}
+
+cleanupTests

@@ -115,6 +115,9 @@ with eight sharing the machine. On 2 cores it will take about three times as lon
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Verilator (through `ngspice vlnggen`) | the SAR logic inside ngspice |
 | tclsh with tcltest | measurement scripts and their tests |
+| Icarus Verilog (`iverilog -g2012`) | the SAR's self-checking bench around the real-number model, and its four-state reset test (tb/sar/, `make sar`) |
+| Verilator (`--binary --timing`) | the same SAR bench in two-state simulation |
+| OpenROAD flow scripts under FLOW_HOME, with Yosys, OpenROAD, OpenSTA and KLayout | the SAR's stock flow for ihp-sg13g2 at slow and fast corners (flow/, `make flow`), without the flow's `make lvs`, which fails as installed |
 
 ## Ports
 
@@ -133,11 +136,12 @@ with eight sharing the machine. On 2 cores it will take about three times as lon
 ## Calibration
 
 CLK must run from power-up. While RSTN is low the SAR holds code 32 and the comparator is off.
-RSTN must stay low for at least 310 ns after VDD, IBIAS and the LO are valid, so that the bias
+RSTN must stay low for at least 300 ns after VDD, IBIAS and the LO are valid, so that the bias
 and the output common mode have settled before the first decision. The slowest case is ss_cold,
 where the outputs come within 30 mV of VCMREF 225 ns after the end of a 100 ns supply ramp
-(doc/failures/startup-bias-order.md). The top bench releases RSTN at this minimum, 1.25 ns after
-the falling clock edge at 406.25 ns, 307.5 ns after the ramp. The first rising edge that sees
+(doc/failures/startup-bias-order.md), and the startup rows read both 300 ns after the ramp. The
+top bench releases RSTN 1.25 ns after the falling clock edge at 406.25 ns, 307.5 ns after the
+ramp, and the first rising edge samples it at 437.5 ns. The first rising edge that sees
 RSTN high enables the comparator, each of the next six resolves one bit, and the seventh
 applies the final code and raises DONE, after which the comparator's clock is gated off. The
 comparator evaluates while CLK is low, so the DAC and the outputs settle during the high phase.
@@ -181,6 +185,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project.
 |---|---|---|
 | fault_circuit | the CMFB compensation caps entered as 3.27u and 4u instead of 32.7u and 40u | cmfb_pm (signoff/papillon.toml) |
 | fault_layout | one DAC unit wired to the bit 5 drain track instead of bit 4 | LVS (signoff/core.toml) |
+| fault_logic | the SAR keeps the trial bit when Q is 1 instead of clearing it | sar_bench (signoff/papillon.toml) |
 
 tests/guard.sh also plants a reset code of 0 in the SAR and checks that the top bench's guard
 voids the run.

@@ -1,0 +1,158 @@
+# papillon-mix datasheet
+
+papillon-mix is a 2.4 GHz double-balanced CMOS downconversion mixer for IHP SG13G2 (sg13_lv
+devices) that trims its own output offset when the receiver wakes up. A Gilbert cell drives a split
+PMOS load with rppd resistors. A 6-bit offset-binary PMOS current DAC steers current into one leg
+against a fixed mid-scale source in the other, so code 32 is null and the range is -24 % to
++23.25 % of the 0.6 mA leg bias in steps of 0.75 %. A successive-approximation loop reads the sign
+of the baseband offset through a StrongARM comparator and finds the code in 7 cycles of a 16 MHz
+clock. After DONE the comparator is stopped and the code is held.
+
+The transconductor, quad, load and DAC are drawn. The CMFB amplifier, bias and comparator are
+schematics, and the SAR logic is SystemVerilog.
+
+![The four drawn cells, gm_pair, quad, load and dac from left to right](plots/core_layout.png)
+
+*The drawn core, made by `make picture` from the GDS of the four layout scripts.*
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| RFP, RFN | input | RF at 2.4 GHz, AC-coupled on chip |
+| LOP, LON | input | LO at 2.4 GHz, AC-coupled on chip |
+| IBIAS | input | bias current into the IP |
+| CLK | input | calibration clock, CMOS levels, into a kit buffer |
+| RSTN | input | calibration reset, active low, synchronous to CLK |
+| OUTP, OUTN | output | baseband outputs |
+| DONE | output | high once the code is final |
+| CODE[5:0] | output | trim code, offset binary, 32 is null |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply (VDD) | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| IBIAS | 20 uA |
+| LO | 2.4 GHz, 0.3 V amplitude a side from 50 ohm |
+| CLK | 16 MHz, running from power-up |
+| Output load | 1 pF in parallel with 10 kohm, each side |
+
+Every figure below is simulated at four corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C,
+resistors and capacitors wcs), ss_hot (1.08 V, 85 C, resistors bcs, capacitors wcs) and ff_cold
+(1.32 V, -20 C, bcs). The mismatch set is 10 fixed seeds at tt with the leakage in both signs.
+The benches drive RF from 50 ohm a side. The output common mode follows the internal reference
+VCMREF, 0.70 V at tt.
+
+## Calibration
+
+The calibration runs once after power-up:
+
+- CLK runs from power-up. RSTN is held low through the supply ramp and for at least 300 ns after
+  VDD, IBIAS and the LO are valid, so that the bias and the output common mode have settled.
+- RSTN is released after a falling edge of CLK, because the SAR samples it on rising edges.
+- While RSTN is low the code is 32 and the comparator is off.
+- The first rising edge that sees RSTN high enables the comparator. The next six rising edges each
+  resolve one bit, and the last of them applies the final code and raises DONE, 7 cycles in all.
+- The comparator evaluates while CLK is low, so the DAC and the outputs settle during the high
+  phase.
+- After DONE the comparator's clock is gated off, so it stays idle during reception. The code is
+  held until RSTN is pulled low again.
+
+The whole-circuit bench (top) ramps the supply in 100 ns and releases RSTN 1.25 ns after the
+falling edge at 406.25 ns, 307.5 ns after the ramp. The first rising edge that samples it is at
+437.5 ns. The plot below is its run at tt with leakage of +17 % of leg bias. The offset of
+-73 mV before trim is brought to 0.76 mV by code 54, DONE rises at 813 ns, 405 ns after RSTN, and
+the tone at LO + 8 MHz starts at 822.5 ns.
+
+![Differential output and code through the supply ramp, reset, calibration and the tone](plots/calibration.png)
+
+*Wake-up calibration on transistors (extracted core), top bench at tt with leakage +17 %, from CI
+on 39cadae. The output is averaged over bins of 2.5 ns (six LO periods), and the code is read at
+the end of each bin. Drawn by `make plots`.*
+
+## Results
+
+The figures are from one whole CI run, `.ci/run` on a clean clone of commit 39cadae, read from
+its values table. Later commits moved layout helpers only, with the same geometry. Typical is the
+tt corner, worst is over the four corners, both leakage signs and, for the offset, the mismatch
+set. Leak +17 or -17 is the LO leakage at the RF pins, scaled in each run to an offset current of
+17 % of leg bias before trim. "Extracted" means that the drawn core was simulated as extracted
+with the CMFB amplifier, bias and comparator from their schematics. signoff's own table labels
+such mixed runs "schematic". The comparator rows are from its schematic bench alone.
+
+| Figure (row) | Limit | Typical (tt) | Worst | Where worst | View | Run |
+|---|---|---|---|---|---|---|
+| Residual output offset after trim, every corner (offset) | at most 20 mV | 0.76 mV (leak +17), 2.53 mV (leak -17) | 2.59 mV | ss_cold, leak -17 | extracted | CI on 39cadae |
+| Residual output offset after trim, mismatch set (offset_mc) | at most 20 mV | 0.06 to 6.85 mV over 20 runs | 6.85 mV | tt, leak +17, sample 2 | extracted | CI on 39cadae |
+| Calibration time (cal_cycles) | at most 8 cycles | 7 cycles | 7 cycles | every corner, both signs | extracted | CI on 39cadae |
+| IF gain after calibration (function_tt, function) | at least 5 dB | 8.38 dB (leak +17), 8.43 dB (leak -17) | 6.89 dB | ss_hot, leak +17 | extracted | CI on 39cadae |
+| Output common mode from VCMREF, downconverting (function_cm) | at most 30 mV | 0.79 mV | 1.21 mV | ss_hot, leak +17 | extracted | CI on 39cadae |
+| Conversion gain, code 32 (gain) | at least 5 dB | 8.54 dB | 7.06 dB | ss_hot | extracted | CI on 39cadae |
+| Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.061 dB | 0.075 dB | ff_cold | extracted | CI on 39cadae |
+| Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 1.64 mA | only tt measured | tt | extracted | CI on 39cadae |
+| CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 88.1 deg (code 32) | 80.4 deg | ff_cold, code 32 | extracted | CI on 39cadae |
+| Bias current after a supply ramp (startup_bias) | at most 5 % | 0.015 % | 0.063 % | ss_hot, 100 ns ramp | extracted | CI on 39cadae |
+| Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.99 mV | 1.74 mV | ss_cold, 100 ns ramp | extracted | CI on 39cadae |
+| IIP3, stretch (iip3) | at least -5 dBm | -7.69 dBm, unmet | only tt measured | tt | extracted | CI on 39cadae |
+| DSB noise figure, stretch, estimate (nf) | at most 18 dB | 11.9 dB | only tt measured | tt | extracted | CI on 39cadae |
+| Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on 39cadae |
+| Comparator kickback 10 to 30 ns after the edge (comparator_kick) | at most 1 mV | 0.000003 mV | 0.000009 mV | ss_cold | schematic | CI on 39cadae |
+| Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.18 mV | only tt measured | tt, 10 samples | schematic | CI on 39cadae |
+
+Notes on the table:
+
+- The supply current is a row at tt alone. The conv bench of the same run printed 1.54 mA
+  (ss_cold), 1.56 mA (ss_hot) and 1.69 mA (ff_cold), which no row judges.
+- The startup rows were run with 100 ns and 10 us ramps. The typical startup_cmfb value is the
+  larger of the two at tt (10 us ramp). The CMFB margin at tt is 88.1 to 89.2 deg over the three
+  codes.
+- IIP3 misses its limit: -7.69 dBm against at least -5 dBm. It is a stretch row, printed only,
+  and gates nothing.
+- The noise figure is an estimate, because ngspice has no periodic noise analysis. It comes from
+  .noise at 2.408 GHz with the quad frozen in one state (VLOP at VLO, VLON grounded), scaled by
+  pi^2/8 for switching and both sidebands. Noise of the switches at the LO crossings is not in it.
+- The calibration cycles are judged in the eight corner runs. The mismatch runs are not in the
+  values table for that row.
+
+![Conversion gain at code 32 and IF gain after calibration over the four corners](plots/gain.png)
+
+*Conversion gain (conv bench, code 32) and the whole circuit's IF gain after calibration at
+leakage -17 % and +17 %, extracted core, from CI on 39cadae. Drawn by `make plots` from that run's
+values table.*
+
+![CMFB loop gain and phase at tt, code 32](plots/cmfb.png)
+
+*CMFB loop gain by double injection at PCM, tt, code 32, extracted core. The cmfb bench was run by
+`make plots` on commit a7fabbd, whose circuits and layouts are those of 39cadae, and printed
+pm_deg = 88.1172, the same as CI on 39cadae.*
+
+## Not measured yet
+
+The real-number model, the SAR logic's bench and its flow are still being built. These rows have
+their limits in the specification and no value yet.
+
+| Row | Figure | Limit | Measured on | Value |
+|---|---|---|---|---|
+| model_gain | Model conversion gain against the transistors, every corner | at most 0.5 dB | model against extracted | not measured yet |
+| (record) | Residual offset after trim against leakage, -24 % to +24 % of leg bias in 1 % steps, every corner | none of its own (the offset rows hold 20 mV at ±17 %) | model | not measured yet |
+| sar_bench | Failures of the SAR logic's self-checking bench around the model | 0 failures | SAR logic around the model | not measured yet |
+| sar_reset | Outputs unknown after reset, Icarus | 0 outputs | SAR logic | not measured yet |
+| flow_violations | Routing and DRC violations of the SAR logic after the stock flow | 0 violations | SAR layout | not measured yet |
+| flow_setup_slow | Setup slack, slow corner, 5 % derate | at least 0 ns | SAR layout | not measured yet |
+| flow_hold_slow | Hold slack, slow corner, 5 % derate | at least 0 ns | SAR layout | not measured yet |
+| flow_setup_fast | Setup slack, fast corner, 5 % derate | at least 0 ns | SAR layout | not measured yet |
+| flow_hold_fast | Hold slack, fast corner, 5 % derate | at least 0 ns | SAR layout | not measured yet |
+
+The plot of residual offset against leakage is drawn by `make plots-residual` from the model's
+record (build/records/residual.csv) once that record exists.
+
+## Plots
+
+`make plots` runs the plot script's tests, then draws the gain, calibration and CMFB plots with
+gnuplot (it stops with an error if gnuplot is missing). The gain and calibration plots take their
+run from VALUES and TOP_DAT, by default the copy of CI on 39cadae in build/ci39cadae/. After a new
+CI run, VALUES=build/signoff/papillon/spec/values.csv, TOP_DAT set to one of its top.dat files,
+and PLOT_RUN and TOP_RUN naming them redraw both from it. The plots are not part of CI.
