@@ -72,6 +72,14 @@ check-measure:
 	tclsh tests/model.test | tee build/model-test.log
 	@grep -q 'Failed	0$$' build/model-test.log
 
+# The measurements inside the cmfb, startup and strongarm decks, on ideal circuits.
+.PHONY: check-decks
+
+check-decks:
+	@mkdir -p build
+	tclsh tests/decks.test | tee build/decks.log
+	@grep -q 'Failed	0$$' build/decks.log
+
 # A planted reset code of 0, in a copy of the project, must fire the top bench's guard.
 check-guard: all
 	bash tests/guard.sh
@@ -81,7 +89,7 @@ signoff: all
 	signoff lock
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: all check-measure check-guard signoff
+test: all check-measure check-decks check-guard signoff
 
 sim: all
 	signoff sim signoff/papillon.toml top --corner tt --samples 0

@@ -239,7 +239,8 @@ proc latch_case {args} {
         ireset 20e-6 ieval 60e-6 ileak 3e-9] $args
 }
 
-# Kickback at t from the CLK crossing: CLK falls over 1 ns centred on it, and Q starts rising at rise.
+# Kickback at t from the CLK crossing, with the case circuit's values: CLK falls over 1 ns centred
+# on the crossing, and Q starts rising at rise.
 proc kickback {case rise t} {
     dict with case {
         set kick 0.0
@@ -297,38 +298,39 @@ test strongarm-known {+1.5 mV offset, 1.27 ns rising and 0.79 ns falling, kickba
     set expected [latch_expected $case]
     set output [simulate strongarm known $case $latch_sources]
     list [misses [figures $output] $expected] [errors $output] [shown $expected $latch_figures]
-} -result {{} {} {1.50 1.27 0.79 0.13 0.29 40.00 3.00}}
+} -result {{} {} {1.50 1.27 0.79 0.13 0.25 40.00 3.00}}
 
 test strongarm-swapped {-2.5 mV offset, 0.79 ns rising and 1.27 ns falling, kickback on INN, other currents} -body {
     set case [latch_case vos -2.5e-3 tpos 0.12e-9 tneg 0.2e-9 kickp 0 kickn 1 ireset 5e-6 ieval 85e-6 ileak 40e-9]
     set expected [latch_expected $case]
     set output [simulate strongarm swapped $case $latch_sources]
     list [misses [figures $output] $expected] [errors $output] [shown $expected $latch_figures]
-} -result {{} {} {-2.50 0.79 1.27 0.12 0.29 45.04 40.00}}
+} -result {{} {} {-2.50 0.79 1.27 0.12 0.23 45.04 40.00}}
 
-test strongarm-never-flips {a comparator stuck low trips the +20 mV guard} -body {
-    set output [simulate strongarm stuck_low [latch_case flips 0] $latch_sources]
-    expr {"Error: Q low with the input at +20 mV" in [errors $output]}
-} -result 1
+# The deck's own guard lines, sorted
+proc guards {output} {
+    lsort [lsearch -all -inline -glob [errors $output] {Error: Q *}]
+}
 
-test strongarm-stuck-high {a comparator stuck high trips the -20 mV guard and reads q_neg 1} -body {
+test strongarm-never-flips {a comparator stuck low trips the +20 mV, hold and preset guards} -body {
+    guards [simulate strongarm stuck_low [latch_case flips 0] $latch_sources]
+} -result {{Error: Q low with the input at +20 mV} {Error: Q not held with EN low} {Error: Q not high for +1 mV through the next reset} {Error: Q not preset high before the negative decision}}
+
+test strongarm-stuck-high {a comparator stuck high trips the -20 mV, hold and preset guards, and reads q_neg 1} -body {
     set output [simulate strongarm stuck_high [latch_case flips 0 qrest 1.2] $latch_sources]
-    list [expr {"Error: Q high with the input at -20 mV" in [errors $output]}] [dict get [figures $output] q_neg]
-} -result {1 1}
+    list [guards $output] [dict get [figures $output] q_neg]
+} -result {{{Error: Q high with the input at -20 mV} {Error: Q not low for -1 mV through the next reset} {Error: Q not preset low before the positive decision}} 1}
 
-test strongarm-inverted {a comparator of the wrong sense trips the -20 mV guard} -body {
-    set output [simulate strongarm inverted [latch_case sense -1] $latch_sources]
-    expr {"Error: Q high with the input at -20 mV" in [errors $output]}
-} -result 1
+test strongarm-inverted {a comparator of the wrong sense trips the same guards as one stuck high} -body {
+    guards [simulate strongarm inverted [latch_case sense -1] $latch_sources]
+} -result {{Error: Q high with the input at -20 mV} {Error: Q not low for -1 mV through the next reset} {Error: Q not preset low before the positive decision}}
 
-test strongarm-no-hold {Q cleared during reset trips the hold guard of the positive decision} -body {
-    set output [simulate strongarm no_hold [latch_case clear_reset 1] $latch_sources]
-    expr {"Error: Q not high for +1 mV through the next reset" in [errors $output]}
-} -result 1
+test strongarm-no-hold {Q cleared during reset trips the hold guards} -body {
+    guards [simulate strongarm no_hold [latch_case clear_reset 1] $latch_sources]
+} -result {{Error: Q not held with EN low} {Error: Q not high for +1 mV through the next reset} {Error: Q not preset high before the negative decision}}
 
 test strongarm-idle-clears {Q cleared by EN low trips only the EN guard} -body {
-    set output [simulate strongarm idle_clears [latch_case clear_idle 1] $latch_sources]
-    errors $output
+    errors [simulate strongarm idle_clears [latch_case clear_idle 1] $latch_sources]
 } -result {{Error: Q not held with EN low}}
 
-#cleanupTests
+cleanupTests

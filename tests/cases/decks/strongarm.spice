@@ -1,7 +1,7 @@
 * INPUTS
-* The pins sit behind a divider of 0.8 that settles in 0.5 ns. Kickback is added in series with
-* one pin, as high-pass copies of Q (ktau) and of CLK (1 ns). The latch senses the divider, so the
-* kickback moves the pins but not the decisions.
+* The bench's own VDP and VDN drive sp and sn around cm. The pins sit behind a divider of 0.8 that
+* settles in 0.5 ns. Kickback is added in series with one pin, as high-pass copies of Q (ktau) and
+* of CLK (1 ns). The latch senses the divider, so the kickback moves the pins but not the decisions.
 VCM cm 0 0.7
 rsourcep sp inp_div 2.5k
 rsourcen sn inn_div 2.5k
@@ -29,7 +29,8 @@ XDUT vdd_dut 0 inp_div inn_div clk en q latch
 * LATCH
 * While CLK is low and EN high, x regenerates from the input as gain*u*(exp(t/tau) - 1), with
 * tau of tpos or tneg by its sign, until it is clamped at 2 V. Q is set or cleared with a time
-* constant tq where x passes +1 or -1 V, and holds otherwise.
+* constant tq where x passes +1 or -1 V, and holds otherwise. flips, sense, qrest, clear_reset
+* and clear_idle make the broken comparators of the guard tests.
 .subckt latch vdd vss inp inn clk en q
 bclklow clklow vss v = 0.5*(1 - tanh((v(clk) - {vdd/2})/1m))
 benhigh enhigh vss v = 0.5*(1 + tanh((v(en) - {vdd/2})/1m))
