@@ -109,7 +109,7 @@ crossings: all
 # RECORDS
 # Too long for CI, so kept in doc/records.md: the model's residual offset against leakage at
 # every corner, with parameters from the model bench's own block runs, and IM3 against input
-# level on the transistors, three levels 5 dB apart around the iip3 bench's -20 dBm.
+# level on the transistors, three levels 5 dB apart around the iip3 bench's -30 dBm.
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 
 residual: all
@@ -119,7 +119,7 @@ residual: all
 
 iip3-levels: all
 	rm -rf build/records/iip3
-	signoff sim signoff/papillon.toml iip3 --corner tt --samples 0 --at arf=25.1m,44.7m,79.5m --out build/records/iip3
+	signoff sim signoff/papillon.toml iip3 --corner tt --samples 0 --at arf=7.95m,14.1m,25.1m --out build/records/iip3
 	tclsh tb/post/iip3_levels.tcl build/records/iip3/spec/iip3
 
 clean:

@@ -36,12 +36,15 @@ simulation where a bench exists.
      - medium
      - RSTN is synchronous to CLK, released after a falling edge, and timed with half a period
        of input delay.
-     - open: the flow's slack rows and the sar bench, not built yet (signoff/pending)
+     - the flow's slack rows at slow and fast corners with RSTN's input delay of 31.25 ns
+       (flow/constraint.sdc); the sar bench releases RSTN 10 ps after a falling edge and 10 ps
+       before the next rising edge in every case, in Icarus and Verilator
    * - 4
      - The model's switching factor had no block run behind it.
      - medium
      - A quad-only run at each corner gives the switching factor.
-     - open: row model_gain, not built yet (signoff/pending)
+     - row model_gain at every corner: the model bench's quad run gives a factor of 0.41 to 0.45,
+       and the model is within 0.16 dB of conv (doc/model.md)
    * - 5
      - CMFB at ff_cold: the compensation zero moves with the passives' corners against the bench
        load's output pole and can lose 6 degrees.
@@ -93,7 +96,7 @@ Review for the drawn core
 
 The plan for the drawn core and the model was reviewed by reading once the first circuit met
 every binding row on the schematic. Its findings (11 to 15) and two cases from the review of that
-circuit (16 and 17) are listed with the run that covers them, as far as the drawn core reaches.
+circuit (16 and 17) are listed with the run that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -109,11 +112,13 @@ circuit (16 and 17) are listed with the run that covers them, as far as the draw
        bench froze the quad by altering a device by its schematic name, which extraction
        renumbers.
      - high
-     - The circuit fault goes into the CMFB, which stays schematic. The quad has one bias port
-       for each LO phase, tied to VLO in the analog top; the noise bench ties the LON phase's
-       port low instead.
+     - The circuit faults go into the CMFB and the bias, which stay schematic. The quad has one
+       bias port for each LO phase, tied to VLO in the analog top; the noise bench ties the LON
+       phase's port low instead.
      - fault_circuit (CMFB compensation caps entered in the wrong unit, caught by cmfb_pm);
-       nf on the extracted core
+       fault_circuit_model (the NB diode doubled, which halves the tail current and the model's
+       gm, caught by gain at ss_hot: 2.68 dB in a single conv run on a patched copy); nf on the
+       extracted core
    * - 12
      - In the core's configuration a listed cell with no layout fails core_gain.
      - medium
@@ -126,7 +131,8 @@ circuit (16 and 17) are listed with the run that covers them, as far as the draw
        quad moves to 2.4 GHz.
      - medium
      - Inject at LO + 8 MHz through the transconductor's output impedance and read at 8 MHz.
-     - open: row model_gain, not built yet (signoff/pending)
+     - row model_gain; the quad run injects 20 uA a side at 2.408 GHz with the pair in place and
+       reads the current into the load at 8 MHz (model/quad.spice)
    * - 14
      - A top run costs about 0.3 s of CPU a simulated ns, so even an instant start-up leaves
        about 5.5 minutes.

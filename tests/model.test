@@ -106,9 +106,15 @@ test levels-slope {IM3 rising 15 dB over 5 dB of input reads 3, the fundamental 
 
 test levels-amplitude {the last arf of the deck as run is taken, with its suffix} -body {
     set deck [file join $scratch deck.sp]
-    write $deck ".param arf=44.7m\n.param arf=79.5m\n"
+    write $deck ".param arf=44.7m\n.param code=32 arf=2.5m arf2=0 flo=2.4g\n.param fif=20meg arf=14.1m arf2={arf}\n.param arf=79.5m\n"
     tone_amplitude $deck
 } -result 0.0795
+
+test levels-amplitude-deck {without an override, the iip3 deck's arf after the fixture's is taken} -body {
+    set deck [file join $scratch deck2.sp]
+    write $deck ".param code=32 arf=2.5m arf2=0 flo=2.4g\n.param fif=20meg fif2=30meg arf=14.1m arf2={arf}\n"
+    tone_amplitude $deck
+} -result 0.0141
 
 test levels-no-amplitude {a deck that sets no arf is an error} -body {
     set deck [file join $scratch bare.sp]

@@ -1,9 +1,8 @@
 # iip3: input-referred third-order intercept from the fundamental at 20 MHz and IM3 at 10 MHz
 source [file join [file dirname [info script]] measure.tcl]
 
-# Must match tb/iip3.spice: 44.7 mV a side open-circuit a tone, IF tones 20 and 30 MHz. The
-# window holds whole periods of 10 MHz and of every tone.
-set source_amplitude 44.7e-3
+# Must match tb/iip3.spice: IF tones 20 and 30 MHz. The window holds whole periods of 10 MHz and
+# of every tone. The tone amplitude is read from the deck as run, so a sweep of arf reads right.
 set start 200e-9
 set stop 300e-9
 
@@ -11,6 +10,27 @@ set stop 300e-9
 proc available_dbm {amplitude} {
     set differential [expr {2.0 * $amplitude}]
     return [expr {10.0 * log10($differential * $differential / (8.0 * 100.0) / 1e-3)}]
+}
+
+# The last ".param arf=" of the deck as run is the one that ngspice used.
+proc tone_amplitude {deck} {
+    if {![file readable $deck]} {
+        error "no deck $deck"
+    }
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    set value ""
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\.param\s+(?:\S+\s+)*arf\s*=\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)(m|u)?(\s|$)} $line -> number suffix]} {
+            set scale [dict get {"" 1.0 m 1e-3 u 1e-6} [string tolower $suffix]]
+            set value [expr {$number * $scale}]
+        }
+    }
+    if {$value eq ""} {
+        error "$deck sets no arf of its own"
+    }
+    return $value
 }
 
 proc iip3_dbm {times output amplitude start stop} {
@@ -26,6 +46,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "iip3.tcl"} {
     measure::report {
         set data [measure::read [file join $::env(SIGNOFF_DIR) iip3.dat]]
         set times [measure::column $data time]
-        list pin_dbm [available_dbm $source_amplitude] iip3_dbm [iip3_dbm $times [measure::column $data vod] $source_amplitude $start $stop]
+        set amplitude [tone_amplitude [file join $::env(SIGNOFF_DIR) run.sp]]
+        list pin_dbm [available_dbm $amplitude] iip3_dbm [iip3_dbm $times [measure::column $data vod] $amplitude $start $stop]
     }
 }

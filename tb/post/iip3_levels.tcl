@@ -3,27 +3,6 @@
 # with its own arf (run.sp, the deck as run) and its iip3.dat.
 source [file join [file dirname [info script]] iip3.tcl]
 
-# The last ".param arf=" of the deck as run is the one that ngspice used.
-proc tone_amplitude {deck} {
-    if {![file readable $deck]} {
-        error "no deck $deck"
-    }
-    set handle [open $deck r]
-    set text [read $handle]
-    close $handle
-    set value ""
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\.param\s+arf\s*=\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)(m|u)?\s*$} $line -> number suffix]} {
-            set scale [dict get {"" 1.0 m 1e-3 u 1e-6} [string tolower $suffix]]
-            set value [expr {$number * $scale}]
-        }
-    }
-    if {$value eq ""} {
-        error "$deck sets no arf of its own"
-    }
-    return $value
-}
-
 # One row a level, lowest first: input dBm, fundamental and IM3 at the output in dBV, IIP3 in dBm.
 proc levels {runs} {
     global start stop
