@@ -87,6 +87,11 @@ make sim       # the whole circuit (top) at the typical corner, printing its fig
 make layout    # the four drawn cells' GDS in build/layout/
 make picture   # doc/plots/core_layout.png from that GDS
 make crossings # the block benches at the range crossings, outside CI (doc/corners.md)
+make sar       # the SAR's self-checking bench in Icarus and Verilator, and its reset test
+make flow      # the SAR through the stock OpenROAD flow, with its violations and slacks
+make residual  # the model's residual offset against leakage at every corner (doc/records.md)
+make iip3-levels # IM3 against input level on the transistors at tt (doc/records.md)
+make plots     # the datasheet's plots, with gnuplot, outside CI
 ```
 
 `make test` ends with `signoff run` on signoff/core.toml (the drawn core: DRC, LVS, and
@@ -186,6 +191,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project.
 | fault_circuit | the CMFB compensation caps entered as 3.27u and 4u instead of 32.7u and 40u | cmfb_pm (signoff/papillon.toml) |
 | fault_layout | one DAC unit wired to the bit 5 drain track instead of bit 4 | LVS (signoff/core.toml) |
 | fault_logic | the SAR keeps the trial bit when Q is 1 instead of clearing it | sar_bench (signoff/papillon.toml) |
+| fault_circuit_model | the NB diode, the unit of the tail mirror, entered as two 4 um fingers, which halves the tail current and the model's gm | gain at ss_hot (signoff/papillon.toml) |
 
 tests/guard.sh also plants a reset code of 0 in the SAR and checks that the top bench's guard
 voids the run.
