@@ -126,16 +126,16 @@ clean:
 	rm -rf build
 
 # PLOTS
-# The datasheet's plots, outside CI. VALUES and TOP_DAT come from the CI run that the datasheet
-# quotes; after `make test` give VALUES=build/signoff/papillon/spec/values.csv, one of its top.dat
-# files, and PLOT_RUN and TOP_RUN that name them. The CMFB plot comes from its own run of the cmfb
-# bench.
-VALUES ?= build/ci39cadae/values.csv
-TOP_DAT ?= build/ci39cadae/top_tt_leak_17/top.dat
-PLOT_RUN ?= CI on 39cadae
-TOP_RUN ?= CI on 39cadae, tt, leak +17
+# The datasheet's plots, outside CI. VALUES and TOP_DAT default to the whole-circuit run that
+# `make test` leaves; PLOT_RUN, TOP_RUN and CMFB_RUN name the runs in the captions. The CMFB plot
+# comes from its own run of the cmfb bench.
+VALUES ?= build/signoff/papillon/spec/values.csv
+TOP_DAT ?= build/signoff/papillon/spec/top/tt_leak_17/top.dat
+PLOT_RUN ?= make test
+TOP_RUN ?= make test, tt, leak +17
+CMFB_RUN ?= make plots
 RESIDUAL ?= build/records/residual.csv
-RESIDUAL_RUN ?= model record
+RESIDUAL_RUN ?= make residual
 NEED_GNUPLOT := @command -v gnuplot >/dev/null || { echo "Error: gnuplot is not installed (apt-get install -y gnuplot-nox)" >&2; exit 1; }
 
 .PHONY: plots plots-residual check-plots
@@ -152,9 +152,9 @@ plots: check-plots netlists layout
 	tclsh doc/plots/plots.tcl calibration $(TOP_DAT) doc/plots/calibration.png "$(TOP_RUN)"
 	rm -rf build/plots/cmfb
 	signoff sim signoff/papillon.toml cmfb --corner tt --samples 0 --at code=32 --out build/plots/cmfb
-	tclsh doc/plots/plots.tcl cmfb build/plots/cmfb doc/plots/cmfb.png "make plots"
+	tclsh doc/plots/plots.tcl cmfb build/plots/cmfb doc/plots/cmfb.png "$(CMFB_RUN)"
 
-# The model's residual record does not exist yet, so its plot has a target of its own.
+# The residual plot needs the model's record from `make residual`, so it has a target of its own.
 plots-residual: check-plots
 	$(NEED_GNUPLOT)
 	tclsh doc/plots/plots.tcl residual $(RESIDUAL) doc/plots/residual.png "$(RESIDUAL_RUN)"

@@ -140,7 +140,8 @@ circuit (16 and 17) are listed with the run that covers them.
      - The aim is 6 minutes a top run; the levers used are the start-up repair (RSTN from 970 ns
        to 407.5 ns) and a shorter leakage scaling (275 ns to 131 ns). The extracted core costs
        more, because every finger of a drawn device is its own transistor in the extracted
-       netlist: one top run takes 13.4 minutes and whole CI 66 minutes, both over their aims.
+       netlist: one top run takes 13.4 minutes and whole CI 85 minutes with the model bench,
+       the SAR bench and flow and three planted faults, both over their aims.
      - the times of one top run and of whole CI in the README
    * - 15
      - Resistor and capacitor corners come only from a corner entry, so the passive crossings

@@ -24,19 +24,19 @@ CMFB amplifier, bias and comparator are schematics.
 
 ## Results
 
-The figures are from one whole CI run, `.ci/run` in a clean clone of commit 39cadae (66 minutes on
-8 cores, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/papillon.toml, where
-only the rows of the model, the SAR bench and the SAR's flow stand open because they are not built
-yet). "Extracted" means the drawn core (gm_pair, quad, load, dac) as Magic extracted it, with the
-CMFB amplifier, bias and comparator from their schematics; signoff's table calls such a mixed
-netlist "schematic". Worst over the four corners, both leakage signs and, where marked, the
-10-seed mismatch set at tt.
+The figures are from one whole CI run, `.ci/run` in a clean clone of commit 786f204 (85 minutes
+on 8 cores, SIGNOFF PASS for signoff/core.toml and for signoff/papillon.toml, all three planted
+faults of the whole circuit caught). "Extracted" means the drawn core (gm_pair, quad, load, dac)
+as Magic extracted it, with the CMFB amplifier, bias and comparator from their schematics;
+signoff's table calls such a mixed netlist "schematic". Worst over the four corners, both leakage
+signs and, where marked, the 10-seed mismatch set at tt. The datasheet (doc/datasheet.md) gives
+the typical values too.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
 | residual offset after trim, corners | at most 20 mV | 2.59 mV | ss_cold, leak -17 | extracted |
 | residual offset after trim, mismatch set | at most 20 mV | 6.85 mV | tt, leak +17, sample 2 | extracted |
-| calibration cycles | at most 8 | 7 | every run | extracted |
+| calibration cycles | at most 8 | 7 | all 28 top runs | extracted |
 | IF gain after calibration, typical | at least 5 dB | 8.38 dB | tt, leak +17 | extracted |
 | IF gain after calibration, corners | at least 5 dB | 6.89 dB | ss_hot, leak +17 | extracted |
 | output common mode from VCMREF, downconverting | at most 30 mV | 1.21 mV | ss_hot, leak +17 | extracted |
@@ -46,16 +46,23 @@ netlist "schematic". Worst over the four corners, both leakage signs and, where 
 | CMFB phase margin, codes 0, 32, 63 | at least 55 deg | 80.4 deg | ff_cold, code 32 | extracted |
 | bias current after a supply ramp | at most 5 % | 0.063 % | ss_hot, 100 ns ramp | extracted |
 | output common mode 300 ns after a supply ramp | at most 30 mV | 1.74 mV | ss_cold, 100 ns ramp | extracted |
-| IIP3 (stretch, printed only) | at least -5 dBm | -7.69 dBm, unmet | tt | extracted |
+| model gain against the transistors | at most 0.5 dB | 0.16 dB | ss_hot | model against extracted |
+| SAR bench failures, Icarus and Verilator | 0 | 0 | 405 cases each | model and RTL |
+| outputs unknown after reset, Icarus | 0 | 0 | | RTL |
+| SAR flow routing and DRC violations | 0 | 0 | | SAR layout |
+| SAR setup slack, 5 % derate | at least 0 ns | 5.22 ns | slow (5.82 ns fast) | SAR layout |
+| SAR hold slack, 5 % derate | at least 0 ns | 0.19 ns | fast (0.44 ns slow) | SAR layout |
+| IIP3 at -30 dBm a tone (stretch, printed only) | at least -5 dBm | -8.07 dBm, unmet | tt | extracted |
 | DSB noise figure (stretch, estimate) | at most 18 dB | 11.9 dB | tt | extracted |
 | comparator decision for 1 mV (budget) | at most 3 ns | 1.30 ns | ss_cold | schematic |
 | comparator kickback 10 to 30 ns after the edge (budget) | at most 1 mV | under 0.001 mV | ss_cold | schematic |
 | comparator sigma(Vos) (budget) | at most 3 mV | 2.18 mV | tt, 10 samples | schematic |
 
-The leakage reached 16.78 to 16.93 % of leg bias before trim in every run (pre_pct). The whole
-table, every value and its run folder are in build/signoff/papillon/spec/ after `make test`.
-DRC, LVS and the extracted core_gain of the four drawn cells are signed in signoff/core.toml
-(SIGNOFF PASS in the same run).
+The leakage reached 16.78 to 16.93 % of leg bias before trim in every top run (pre_pct). The
+whole table, every value and its run folder are in build/signoff/papillon/spec/ after
+`make test`. DRC, LVS and the extracted core_gain of the four drawn cells are signed in
+signoff/core.toml (SIGNOFF PASS in the same run). The IIP3 stretch row stays unmet and is listed
+in signoff/pending; its attempts are in doc/failures/iip3-linearity.md.
 
 ## Layout
 
@@ -104,9 +111,12 @@ machine (`signoff sim signoff/papillon.toml top --corner tt --samples 0 --at lea
 is over the 6-minute aim: the start-up repair brought RSTN from 970 ns to 407.5 ns and the
 leakage scaling from 275 ns to 131 ns, but the extracted netlist has one transistor for each drawn
 finger (327 in the core against 47 in its schematics). The whole of CI, `.ci/run` in a clean
-clone, took 66 minutes of wall time on 8 cores, of which signoff's spec check of the whole
-circuit was 60 minutes, over the 30-minute aim: the 28 top runs dominate, each about 14 minutes
-with eight sharing the machine. On 2 cores it will take about three times as long.
+clone of 786f204, took 85 minutes of wall time on 8 cores, of which signoff's spec check of the
+whole circuit was 74 minutes and its three planted faults 5.5 minutes, over the 30-minute aim.
+The 28 top runs dominate, each about 14 minutes with eight sharing the machine; the model bench
+adds one conv-length quad run and one conv run at each corner. Two other ngspice runs shared the
+machine for most of that CI run. On 2 cores the same CI would take about four times as long,
+well past a 120-minute limit.
 
 ## Tools
 
@@ -154,7 +164,10 @@ comparator evaluates while CLK is low, so the DAC and the outputs settle during 
 ## Benches
 
 The benches are plain ngspice decks in tb/, run by signoff with the kit's models at each corner;
-their waveform measurements are Tcl scripts in tb/post/ with tests in tests/measure.test.
+their waveform measurements are Tcl scripts in tb/post/ with tests in tests/measure.test. The
+model bench's and the records' measurements are tested in tests/model.test, and the measurements
+inside the cmfb, startup and strongarm decks in tests/decks.test, on ideal circuits with known
+answers.
 
 | Bench | What it does |
 |---|---|
@@ -166,6 +179,13 @@ their waveform measurements are Tcl scripts in tb/post/ with tests in tests/meas
 | iip3 | two tones 10 MHz apart at IF 20 and 30 MHz, IM3 at 10 MHz |
 | nf | an estimate: .noise at 2.408 GHz with the quad frozen, scaled by pi^2/8 for switching and both sidebands |
 | strongarm | the comparator alone: decision time, kickback, offset of one sample |
+| model | a command bench: block runs at the corner (quad while switching, gm_pair, load with CMFB, dac, strongarm) give the real-number model its parameters, the model's gain runs in Icarus, and the conv deck runs on the same netlists: gain_err_db with both gains |
+| sar | a command bench: the SAR's self-checking bench around the model in Icarus and Verilator (failures), and the four-state reset test in Icarus (unknowns) |
+| flow | a command bench: the stock OpenROAD flow on sar_cal, routing and DRC violations, and setup and hold slack at the slow and fast Liberty corners with a 5 % derate |
+
+The model's equations, its block runs and its agreement with the transistors are in
+doc/model.md. The records too long for CI, the model's residual offset against leakage at every
+corner and IM3 against input level, are in doc/records.md.
 
 `make crossings` runs conv, cmfb, startup and strongarm once at the crossings of the supply,
 temperature, process and passive ranges that the four corners leave out, from tb/crossings.toml,

@@ -70,13 +70,13 @@ the tone at LO + 8 MHz starts at 822.5 ns.
 ![Differential output and code through the supply ramp, reset, calibration and the tone](plots/calibration.png)
 
 *Wake-up calibration on transistors (extracted core), top bench at tt with leakage +17 %, from CI
-on 39cadae. The output is averaged over bins of 2.5 ns (six LO periods), and the code is read at
+on 786f204. The output is averaged over bins of 2.5 ns (six LO periods), and the code is read at
 the end of each bin. Drawn by `make plots`.*
 
 ## Results
 
-The figures are from one whole CI run, `.ci/run` on a clean clone of commit 39cadae, read from
-its values table. Later commits moved layout helpers only, with the same geometry. Typical is the
+The figures are from one whole CI run, `.ci/run` on a clean clone of commit 786f204 (SIGNOFF PASS
+for both configurations), read from its values table. Typical is the
 tt corner, worst is over the four corners, both leakage signs and, for the offset, the mismatch
 set. Leak +17 or -17 is the LO leakage at the RF pins, scaled in each run to an offset current of
 17 % of leg bias before trim. "Extracted" means that the drawn core was simulated as extracted
@@ -85,22 +85,28 @@ such mixed runs "schematic". The comparator rows are from its schematic bench al
 
 | Figure (row) | Limit | Typical (tt) | Worst | Where worst | View | Run |
 |---|---|---|---|---|---|---|
-| Residual output offset after trim, every corner (offset) | at most 20 mV | 0.76 mV (leak +17), 2.53 mV (leak -17) | 2.59 mV | ss_cold, leak -17 | extracted | CI on 39cadae |
-| Residual output offset after trim, mismatch set (offset_mc) | at most 20 mV | 0.06 to 6.85 mV over 20 runs | 6.85 mV | tt, leak +17, sample 2 | extracted | CI on 39cadae |
-| Calibration time (cal_cycles) | at most 8 cycles | 7 cycles | 7 cycles | every corner, both signs | extracted | CI on 39cadae |
-| IF gain after calibration (function_tt, function) | at least 5 dB | 8.38 dB (leak +17), 8.43 dB (leak -17) | 6.89 dB | ss_hot, leak +17 | extracted | CI on 39cadae |
-| Output common mode from VCMREF, downconverting (function_cm) | at most 30 mV | 0.79 mV | 1.21 mV | ss_hot, leak +17 | extracted | CI on 39cadae |
-| Conversion gain, code 32 (gain) | at least 5 dB | 8.54 dB | 7.06 dB | ss_hot | extracted | CI on 39cadae |
-| Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.061 dB | 0.075 dB | ff_cold | extracted | CI on 39cadae |
-| Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 1.64 mA | only tt measured | tt | extracted | CI on 39cadae |
-| CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 88.1 deg (code 32) | 80.4 deg | ff_cold, code 32 | extracted | CI on 39cadae |
-| Bias current after a supply ramp (startup_bias) | at most 5 % | 0.015 % | 0.063 % | ss_hot, 100 ns ramp | extracted | CI on 39cadae |
-| Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.99 mV | 1.74 mV | ss_cold, 100 ns ramp | extracted | CI on 39cadae |
-| IIP3, stretch (iip3) | at least -5 dBm | -7.69 dBm, unmet | only tt measured | tt | extracted | CI on 39cadae |
-| DSB noise figure, stretch, estimate (nf) | at most 18 dB | 11.9 dB | only tt measured | tt | extracted | CI on 39cadae |
-| Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on 39cadae |
-| Comparator kickback 10 to 30 ns after the edge (comparator_kick) | at most 1 mV | 0.000003 mV | 0.000009 mV | ss_cold | schematic | CI on 39cadae |
-| Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.18 mV | only tt measured | tt, 10 samples | schematic | CI on 39cadae |
+| Residual output offset after trim, every corner (offset) | at most 20 mV | 0.76 mV (leak +17), 2.53 mV (leak -17) | 2.59 mV | ss_cold, leak -17 | extracted | CI on 786f204 |
+| Residual output offset after trim, mismatch set (offset_mc) | at most 20 mV | 0.06 to 6.85 mV over 20 runs | 6.85 mV | tt, leak +17, sample 2 | extracted | CI on 786f204 |
+| Calibration time (cal_cycles) | at most 8 cycles | 7 cycles | 7 cycles | every corner, both signs | extracted | CI on 786f204 |
+| IF gain after calibration (function_tt, function) | at least 5 dB | 8.38 dB (leak +17), 8.43 dB (leak -17) | 6.89 dB | ss_hot, leak +17 | extracted | CI on 786f204 |
+| Output common mode from VCMREF, downconverting (function_cm) | at most 30 mV | 0.79 mV | 1.21 mV | ss_hot, leak +17 | extracted | CI on 786f204 |
+| Conversion gain, code 32 (gain) | at least 5 dB | 8.54 dB | 7.06 dB | ss_hot | extracted | CI on 786f204 |
+| Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.061 dB | 0.075 dB | ff_cold | extracted | CI on 786f204 |
+| Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 1.64 mA | only tt measured | tt | extracted | CI on 786f204 |
+| CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 88.1 deg (code 32) | 80.4 deg | ff_cold, code 32 | extracted | CI on 786f204 |
+| Bias current after a supply ramp (startup_bias) | at most 5 % | 0.015 % | 0.063 % | ss_hot, 100 ns ramp | extracted | CI on 786f204 |
+| Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.99 mV | 1.74 mV | ss_cold, 100 ns ramp | extracted | CI on 786f204 |
+| IIP3 at -30 dBm a tone, stretch (iip3) | at least -5 dBm | -8.07 dBm, unmet | only tt measured | tt | extracted | CI on 786f204 |
+| DSB noise figure, stretch, estimate (nf) | at most 18 dB | 11.9 dB | only tt measured | tt | extracted | CI on 786f204 |
+| Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on 786f204 |
+| Comparator kickback 10 to 30 ns after the edge (comparator_kick) | at most 1 mV | 0.000003 mV | 0.000009 mV | ss_cold | schematic | CI on 786f204 |
+| Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.18 mV | only tt measured | tt, 10 samples | schematic | CI on 786f204 |
+| Model gain against the transistors (model_gain) | at most 0.5 dB | 0.15 dB | 0.16 dB | ss_hot | model against extracted | CI on 786f204 |
+| SAR bench failures, Icarus and Verilator (sar_bench) | 0 | 0 | 0 | 405 cases in each simulator | model and RTL | CI on 786f204 |
+| Outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | 0 | | RTL | CI on 786f204 |
+| Routing and DRC violations of the SAR (flow_violations) | 0 | 0 | 0 | | SAR layout | CI on 786f204 |
+| Setup slack, slow and fast corners, 5 % derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | | 5.22 ns | slow (5.82 ns fast) | SAR layout | CI on 786f204 |
+| Hold slack, slow and fast corners, 5 % derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | | 0.19 ns | fast (0.44 ns slow) | SAR layout | CI on 786f204 |
 
 Notes on the table:
 
@@ -109,8 +115,14 @@ Notes on the table:
 - The startup rows were run with 100 ns and 10 us ramps. The typical startup_cmfb value is the
   larger of the two at tt (10 us ramp). The CMFB margin at tt is 88.1 to 89.2 deg over the three
   codes.
-- IIP3 misses its limit: -7.69 dBm against at least -5 dBm. It is a stretch row, printed only,
-  and gates nothing.
+- IIP3 misses its limit: -8.07 dBm against at least -5 dBm, read at -30 dBm a tone, where IM3
+  rises 3 dB a dB (doc/records.md). It is a stretch row, printed only, and gates nothing. The
+  attempts to raise it are in doc/failures/iip3-linearity.md.
+- The model's parameters come from block runs at each corner (doc/model.md). The model reads
+  0.13 to 0.16 dB below the transistors at every corner.
+- The SAR's flow is the stock OpenROAD flow for ihp-sg13g2 with the kit's slow (1.08 V, 125 C) and
+  fast (1.32 V, -40 C) Liberty. Its DRC count leaves out the density rules, which belong to the
+  whole chip, and the flow's own LVS, which fails as installed.
 - The noise figure is an estimate, because ngspice has no periodic noise analysis. It comes from
   .noise at 2.408 GHz with the quad frozen in one state (VLOP at VLO, VLON grounded), scaled by
   pi^2/8 for switching and both sidebands. Noise of the switches at the LO crossings is not in it.
@@ -120,39 +132,28 @@ Notes on the table:
 ![Conversion gain at code 32 and IF gain after calibration over the four corners](plots/gain.png)
 
 *Conversion gain (conv bench, code 32) and the whole circuit's IF gain after calibration at
-leakage -17 % and +17 %, extracted core, from CI on 39cadae. Drawn by `make plots` from that run's
+leakage -17 % and +17 %, extracted core, from CI on 786f204. Drawn by `make plots` from that run's
 values table.*
 
 ![CMFB loop gain and phase at tt, code 32](plots/cmfb.png)
 
 *CMFB loop gain by double injection at PCM, tt, code 32, extracted core. The cmfb bench was run by
-`make plots` on commit a7fabbd, whose circuits and layouts are those of 39cadae, and printed
-pm_deg = 88.1172, the same as CI on 39cadae.*
+`make plots` on commit 786f204 and printed pm_deg = 88.1172, the same as CI on 786f204.*
 
-## Not measured yet
+## Residual offset against leakage
 
-The real-number model, the SAR logic's bench and its flow are still being built. These rows have
-their limits in the specification and no value yet.
+![Residual offset after trim against leakage, model, four corners](plots/residual.png)
 
-| Row | Figure | Limit | Measured on | Value |
-|---|---|---|---|---|
-| model_gain | Model conversion gain against the transistors, every corner | at most 0.5 dB | model against extracted | not measured yet |
-| (record) | Residual offset after trim against leakage, -24 % to +24 % of leg bias in 1 % steps, every corner | none of its own (the offset rows hold 20 mV at ±17 %) | model | not measured yet |
-| sar_bench | Failures of the SAR logic's self-checking bench around the model | 0 failures | SAR logic around the model | not measured yet |
-| sar_reset | Outputs unknown after reset, Icarus | 0 outputs | SAR logic | not measured yet |
-| flow_violations | Routing and DRC violations of the SAR logic after the stock flow | 0 violations | SAR layout | not measured yet |
-| flow_setup_slow | Setup slack, slow corner, 5 % derate | at least 0 ns | SAR layout | not measured yet |
-| flow_hold_slow | Hold slack, slow corner, 5 % derate | at least 0 ns | SAR layout | not measured yet |
-| flow_setup_fast | Setup slack, fast corner, 5 % derate | at least 0 ns | SAR layout | not measured yet |
-| flow_hold_fast | Hold slack, fast corner, 5 % derate | at least 0 ns | SAR layout | not measured yet |
-
-The plot of residual offset against leakage is drawn by `make plots-residual` from the model's
-record (build/records/residual.csv) once that record exists.
+*Residual offset after calibration against LO leakage from -24 % to +24 % of each corner's leg
+bias, from the real-number model with each corner's block runs, `make residual` on b9e4d9c (whose
+circuits, layouts and model are those of 786f204). The worst is 4.17 mV (ss_cold), one LSB, and
+no corner saturates inside ±24 % (doc/records.md).*
 
 ## Plots
 
 `make plots` runs the plot script's tests, then draws the gain, calibration and CMFB plots with
 gnuplot (it stops with an error if gnuplot is missing). The gain and calibration plots take their
-run from VALUES and TOP_DAT, by default the copy of CI on 39cadae in build/ci39cadae/. After a new
-CI run, VALUES=build/signoff/papillon/spec/values.csv, TOP_DAT set to one of its top.dat files,
-and PLOT_RUN and TOP_RUN naming them redraw both from it. The plots are not part of CI.
+run from VALUES and TOP_DAT, by default the whole-circuit run that `make test` leaves in
+build/signoff/papillon/spec/, and PLOT_RUN and TOP_RUN name it in the captions.
+`make plots-residual` draws the residual plot from the record of `make residual`. The plots are
+not part of CI.
