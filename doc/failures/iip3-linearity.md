@@ -1,43 +1,45 @@
-# gm_pair: IIP3 short of its stretch target
+# gm_pair and quad: IIP3 short of the stretch limit
 
 ## Symptom
-IIP3 at tt is -8.07 dBm on the extracted core (CI on 786f204, -30 dBm a tone) against the stretch
-target of at least -5 dBm. The schematic reads -7.76 dBm at the same level.
+The iip3 row reads -8.07 dBm on the extracted core at tt (CI on 786f204, -30 dBm a tone) against at least -5 dBm. From the schematic it reads -7.76 dBm (`signoff sim` iip3 at tt with `--schematic`, on a copy of commit 4cff08e). It is a stretch row and gates nothing.
 
 ## Cause
-At -30 dBm the pair sets IM3, and the output does not: the output swing is 70 mV a tone, and the
-fundamental still rises 0.98 dB a dB (doc/records.md). M1/M2 are 60u/0.13u at 0.6 mA each, sized
-for gm at ss_hot, where the conversion gain has 2.06 dB of margin
-(7.06 dB against 5 dB). For a square-law pair IIP3 rises with the overdrive, and at a fixed
-current gm falls as the overdrive rises, so every dB of IIP3 bought that way costs about a dB of
-gain at ss_hot. The only lever that buys both is more current, which the supply current (1.64 mA
-against 3 mA) allows, but it moves the load's drop, the DAC unit and the bias replicas with it.
+The figures below come from an operating point and from runs of the iip3 deck at tt on the schematic.
+- The pair. M1 and M2 carry 0.567 mA each with 0.107 V of overdrive (gm 7.55 mS). A square-law pair with that overdrive has its intercept at 3.27 Vov, 0.35 V peak differential, which is -8.1 dBm from the bench's source. The pair's own differential drain current, read through 0 V sources in the iip3 deck, gives -6.3 dBm, so about 70 % of the IM3 at the output is already in the pair if the two parts add in phase.
+- The quad and the load. The rest grows with the output swing. With RL halved (4.1 dB less gain) IIP3 rose by 1.3 dB to -6.42 dBm, while PMOS halves twice as wide moved it by 0.11 dB only. With the 0.3 V sine LO, IP and IN swing between 0.35 and 0.68 V at twice the LO frequency (read at -20 dBm a tone), so the switches run close to the triode edge near the LO peaks.
+
+Each lever costs a binding row:
+- Gain. The gain row has 2.06 dB left at ss_hot on the extracted core (7.06 dB), and the schematic reads 0.91 dB higher there (7.97 dB). A change may therefore give up about 2 dB of schematic gain at ss_hot. Any loss of gain lowers the output part of the IM3 dB for dB.
+- Overdrive at the same current (a narrower pair) buys IIP3 about dB for dB of gain, because gm falls with the same overdrive that linearises the pair.
+- Source degeneration lowers the pair's IM3 by (1 + gm Rs/2)^3 and the gain by (1 + gm Rs/2) only, so it buys more IIP3 for each dB of gain.
+- More tail current raises the overdrive without costing gain, but supply current is 1.64 mA of 3 mA and the headroom at 1.08 V is already gone. At ss_hot the pair has 0.159 V across it against a Vdsat of 0.174 V, and IP sits at 0.32 V. A denser pair needs the VRF replica scaled with it, the switches widened to hold IP, and PMOS halves that supply the extra current. The DAC's range and the leakage are both given in % of leg bias, so the DAC must scale with the leg current too.
 
 ## Attempts
-Each change was made on a copy of the project's schematics (those of 786f204) and simulated with
-`signoff sim ... --schematic` one bench at one corner, against the unchanged schematic run the
-same way. The first columns were read with the bench at its former level of -20 dBm a tone,
-where it reads about 0.1 to 0.4 dB high; the last two were rerun at -30 dBm.
+Each change was made on a copy of the project and simulated from the schematic at the corners named. The IIP3 column is from `signoff sim` iip3 at tt on a copy of commit 4cff08e with the change. The gain and supply columns are from `signoff sim` conv on a copy of commit aa0f41f with the change, whose circuits and conv bench are those of 4cff08e. The last column adds the baseline's schematic-to-extracted step at ss_hot (-0.91 dB) to each change, so it is an estimate.
 
-| Change | IIP3, tt, -20 dBm | gain ss_hot | gain tt | idd tt | IIP3, tt, -30 dBm |
+| Change | IIP3, tt | Gain, ss_hot | Gain, tt | Supply, tt | Gain, ss_hot, extracted estimate |
 |---|---|---|---|---|---|
-| none (schematic) | -7.67 dBm | 7.97 dB | 9.40 dB | 1.64 mA | -7.76 dBm |
-| 1: pair 36u/0.13u, VRF replica narrowed to match | -6.59 dBm | 6.88 dB | 8.43 dB | 1.64 mA | |
-| 2: tail split in two 0.6 mA halves, 74 ohm rppd between the sources | -5.29 dBm | 6.17 dB | 7.30 dB | 1.64 mA | |
-| 2b: as 2 with 87 ohm | -4.92 dBm | 5.90 dB | 6.99 dB | 1.64 mA | |
-| 3: two 0.9 mA halves, 100 ohm, load PMOS widened, VRF replica narrowed, DAC unit 6.75 uA | -4.57 dBm | 6.71 dB | 7.63 dB | 2.20 mA | -4.03 dBm |
+| none | -7.76 dBm | 7.97 dB | 9.40 dB | 1.64 mA | 7.06 dB (CI) |
+| 1: M1, M2 36u/0.13u (ng 8), VRF replica 9.6u at the same density | -6.47 dBm | 6.88 dB | 8.43 dB | 1.64 mA | 5.97 dB |
+| 2: tail split into two 120u/0.5u halves, 74 ohm rppd between the sources | -5.03 dBm | 6.17 dB | 7.30 dB | 1.64 mA | 5.26 dB |
+| 2 with 87 ohm | -4.62 dBm | 5.90 dB | 6.99 dB | 1.64 mA | 4.99 dB |
+| 3: as 2 with two 180u/0.5u halves (0.9 mA each) and 106 ohm, switches 30u, PMOS halves 120u, DAC units 6u/1u with their switches 1.5 times wider, VRF replica 10.8u | -4.03 dBm | 6.71 dB | 7.63 dB | 2.20 mA | 5.80 dB |
 
-Attempt 1 lost gain as fast as it gained IIP3. Attempt 2 came near the target only with 87 ohm,
-where the gain at ss_hot keeps 0.9 dB of margin on the schematic, no more than the 0.9 dB that
-the extracted core loses against its schematic there. Attempt 3 also held, on the schematic: gain 8.48 dB
-at ss_cold and 8.13 dB at ff_cold, gain change 0.10 dB, CMFB margin 78.6 deg at ff_cold, start-up
-errors 0.57 % and 3.0 mV at ss_cold, and top at tt (both signs), ss_hot and ss_cold with offsets
-of at most 4.47 mV, 7 cycles and IF gain of at least 6.56 dB. The noise estimate rose from 11.4
-to 13.9 dB, inside its 18 dB.
+The narrower pair gained 1.3 dB for 1.1 dB of gain and stays well short. Degeneration alone meets the limit on the schematic only at 87 ohm, where the estimated extracted gain at ss_hot falls to 4.99 dB. At 74 ohm it keeps the gain row and misses by 0.03 dB on the schematic, about 0.3 dB on the extracted core, where IIP3 reads 0.31 dB lower than on the schematic.
+
+Attempt 3 uses the current that attempt 2 left unspent. Its leg bias is 0.9 mA, so the DAC units are 1.5 times wider, which keeps its range at 24 % of leg bias. In the copy the startup deck's design current was set to 2.2 mA and the top deck's leg bias to 0.9 mA. The binding rows that were run with `signoff sim` on the schematic, on the same copies, against the unchanged schematic:
+
+| Row | Corner | Attempt 3 | Unchanged |
+|---|---|---|---|
+| conversion gain (conv) | ss_cold, ff_cold | 8.48 dB, 8.13 dB | 10.66 dB, 9.74 dB |
+| gain change, codes 0 and 63 (flat) | ff_cold | 0.102 dB | 0.076 dB |
+| CMFB phase margin, codes 0, 32, 63 (cmfb) | ff_cold | 78.6 deg | 81.1 deg |
+| bias current and output common mode 300 ns after a 100 ns ramp (startup) | ss_cold | 0.57 %, 3.0 mV | 0.053 %, 2.1 mV |
+| residual offset after trim and IF gain (top, leak +17 and -17) | tt | 2.95 mV, 7.49 dB | 2.73 mV, 9.25 dB |
+| residual offset after trim and IF gain (top, leak +17) | ss_hot | 4.47 mV, 6.56 dB | 2.05 mV, 7.83 dB |
+| residual offset after trim and IF gain (top, leak -17) | ss_cold | 1.90 mV, 8.40 dB | not run |
+
+Every top run took 7 cycles. The IF gain at ss_hot, less the unchanged core's step from schematic to extracted there (0.94 dB), would be about 5.6 dB. The noise estimate (nf, tt) rose from 11.4 dB to 13.9 dB, and 13.3 dB for attempt 2. Not run for attempt 3: the 10-seed mismatch set, top at ff_cold, cmfb and startup at the other corners, and anything extracted, because none of the four cells has been redrawn.
 
 ## Decision
-Attempt 3 meets IIP3 on the schematic without breaking a binding row in the runs above, but it
-changes three drawn cells (gm_pair, load and the DAC's unit) and the bias. It was not taken into
-this release: the row is a stretch row that gates nothing, and the redrawn cells need DRC, LVS,
-extraction and the whole set of corner and mismatch runs again. The product stays at -8.07 dBm,
-and the row stays in signoff/pending with this note. Attempt 3 is the next change to the core.
+The design is unchanged, and the row stays unmet at -8.07 dBm extracted. Attempt 3 is the only change that reached the limit while keeping every binding row that was run (-4.03 dBm on the schematic, about -4.3 dBm expected extracted). It costs 0.56 mA, changes the bias schematic and redraws gm_pair, quad, load and dac, so it needs those layouts and a whole CI run on the extracted core, with the mismatch set, before it can replace the present design. The best figure without more current is attempt 2 at 74 ohm, -5.03 dBm on the schematic.
