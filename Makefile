@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout picture clean cosim sim test check-measure check-guard signoff crossings residual iip3-levels
+.PHONY: all netlists layout pex picture clean cosim sim test check-measure check-guard signoff crossings residual iip3-levels
 
-all: netlists layout cosim
+all: netlists layout pex cosim
 
 # XSCHEM NETLISTS
 # top_is_subckt keeps the .subckt line, so a deck run by hand can include the file.
@@ -28,6 +28,22 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@
+
+# MERGED EXTRACTION
+# Capacitance only, with parallel devices merged, in the schematic's port order; the drawn cells'
+# `extracted` keys name these netlists. Each cell works in a folder of its own.
+pex: $(patsubst %,build/pex/%.spice,$(DRAWN))
+
+define extract
+@mkdir -p $(@D)/$*
+rm -f $@
+cd $(@D)/$* && CELL=$* GDS=$(CURDIR)/$(word 1,$^) SCHEMATIC=$(CURDIR)/$(word 2,$^) \
+	NETLIST=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl </dev/null
+@test -s $@
+endef
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl
+	$(extract)
 
 # The README's picture of the drawn core, remade from the GDS and committed.
 PYTHON_EXE ?= python3

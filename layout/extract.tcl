@@ -1,0 +1,129 @@
+crashbackups stop
+drc off
+
+# CELL, its GDS, the schematic that gives the port order, and the netlist to write
+foreach name {CELL GDS SCHEMATIC NETLIST} {
+    if {![info exists env($name)]} {
+        puts stderr "Error: $name is not set"
+        exit 1
+    }
+}
+set cell $env(CELL)
+
+proc fail {message} {
+    puts stderr "Error: $message"
+    exit 1
+}
+
+# Continuation lines joined, so a .subckt line reads as one.
+proc spice_lines {path} {
+    set handle [open $path r]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        if {[string match "+*" $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    return $lines
+}
+
+proc subckt_ports {lines name} {
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> found ports] && $found eq $name} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    fail "no .subckt $name"
+}
+
+set order [subckt_ports [spice_lines $env(SCHEMATIC)] $cell]
+
+# FLATTEN
+# The kit's rppd is recognised only where its EXTBlock mask (111/0, drawn in the cell that places
+# the resistor) and the resistor's own layers are in one cell, so every subcell is flattened as
+# the GDS is read. A hierarchical extraction would also put each net's whole junction area on one
+# device, which a merged instance's M then multiplies again.
+gds flatten 100000000
+gds read $env(GDS)
+if {[lsearch [cellname list allcells] $cell] < 0} {
+    fail "no cell $cell in $env(GDS)"
+}
+load $cell
+select top cell
+
+# EXTRACT
+# Capacitance only, and parallel devices of equal W and L on the same nets merged into one
+# instance with M.
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge conservative
+ext2spice -o ${cell}_magic.spice
+
+# PORT ORDER AND DEVICES
+# The .subckt line takes the schematic's ports in its order; a label that is no port there (a
+# leaf's own pin inside the core) leaves an inner net of that name. The layout is extracted, so the kit's MOS takes pre_layout=0 and adds no estimated fringe.
+set lines [spice_lines ${cell}_magic.spice]
+set found [subckt_ports $lines $cell]
+foreach port $order {
+    if {$port ni $found} {
+        fail "$cell: schematic port $port has no labelled pin in the layout"
+    }
+}
+set joined [concat $found]
+set coupled {}
+foreach line $lines {
+    set words [regexp -all -inline {\S+} $line]
+    if {[string match X* $line]} {
+        set end [lsearch -glob $words *=*]
+        if {$end < 0} {
+            set end [llength $words]
+        }
+        lappend joined {*}[lrange $words 1 [expr {$end - 2}]]
+    } elseif {[string match C* $line]} {
+        lappend coupled {*}[lrange $words 1 2]
+    }
+}
+
+# FLOATING NETS
+# A net that only capacitors touch (an unconnected piece of metal or poly) has no DC path, so
+# it is tied to VSS through 1e15 ohm to keep the operating point solvable.
+set floating {}
+foreach net [lsort -unique $coupled] {
+    if {$net ni $joined && $net ne "0"} {
+        lappend floating $net
+    }
+}
+
+if {[llength $floating] > 0 && "VSS" ni $order} {
+    fail "$cell has floating nets ($floating) but no VSS port to tie them to"
+}
+
+set out [open $env(NETLIST) w]
+puts $out "* $cell, extracted by Magic with parallel devices merged (layout/extract.tcl)"
+foreach line $lines {
+    if {[regexp -nocase {^\.subckt\s} $line]} {
+        puts $out ".subckt $cell $order"
+    } elseif {[regexp -nocase {^\.ends} $line]} {
+        set index 0
+        foreach net $floating {
+            puts $out "Rfloat$index $net VSS 1e15"
+            incr index
+        }
+        puts $out $line
+    } elseif {[regexp {^X\S*\s.*\ssg13_(lv|hv)_(nmos|pmos)\s} $line]} {
+        puts $out "$line pre_layout=0"
+    } elseif {![string match "\\**" $line]} {
+        puts $out $line
+    }
+}
+close $out
+quit -noprompt
