@@ -21,7 +21,10 @@ build/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := gm_pair quad load dac
 
-layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN)) build/layout/core.gds
+
+# The core places the four leaves from their GDS, so it is written after them.
+build/layout/core.gds: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)

@@ -1,0 +1,183 @@
+# The leaves are read as the GDS that their own scripts wrote, so the core writes them unchanged.
+gds readonly true
+foreach leaf {gm_pair quad load dac} {
+    gds read $leaf.gds
+}
+load core -silent
+source [file join [file dirname [info script]] draw.tcl]
+box 0 0 0 0
+
+# square pads on every metal from one layer to another, with the vias between
+proc stack {x y from to {pad 0.3}} {
+    for {set level $from} {$level <= $to} {incr level} {
+        rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        if {$level < $to} {
+            rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+}
+
+# child origin at x, y; orientation "v" turns the leaf upside down
+proc leaf {name x y {orientation ""}} {
+    box 0 0 0 0
+    getcell $name {*}$orientation child 0 0 parent [um $x] [um $y]
+    select clear
+}
+
+# FLOORPLAN
+# One column on the axis x = 0, from the bottom: dac, load, gm_pair upside down, quad. The pair's
+# drain straps then face the quad's IP and IN buses across a 2 um gap, and the LO caps sit on
+# the top edge.
+set dacY 4.0
+set loadY 59.2
+set gmY 148.0
+set quadY 158.8
+set top 195.2
+set edge 43.5
+set outX 40.0               ;# OUTP and OUTN risers
+set spineX 42.5             ;# VSS spines
+
+leaf dac -23.0 $dacY
+leaf load 0 $loadY
+leaf gm_pair -38.2 $gmY v
+leaf quad 0 $quadY
+
+# IP AND IN
+# Two equal metal4 wires, each crossing the other's strap in the pair and the other's bus in
+# the quad, so both see the same crossings.
+set ipX -2.0
+set inX 2.0
+set ipPair [expr {$gmY - 11.65}]
+set inPair [expr {$gmY - 14.05}]
+set ipQuad [expr {$quadY - 7.6}]
+set inQuad [expr {$quadY - 8.6}]
+foreach x [list $ipX $inX] {
+    rect metal4 [expr {$x - 0.3}] [expr {$inPair - 0.3}] [expr {$x + 0.3}] [expr {$ipQuad + 0.3}]
+}
+stack $ipX $ipPair 2 4
+stack $inX $inPair 2 4
+stack $ipX $ipQuad 3 4
+stack $inX $inQuad 3 4
+
+# LO FEEDS AND LO BIAS
+foreach {sign lo bias} {-1 LOP VLOP 1 LON VLON} {
+    set x [expr {$sign * 16.8}]
+    rect metal6 [expr {$x - 1.0}] [expr {$quadY + 19.6}] [expr {$x + 1.0}] $top
+    pin $lo metal6 [expr {$x - 1.0}] [expr {$top - 2.0}] [expr {$x + 1.0}] $top
+
+    set x [expr {$sign * 2.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$quadY + 27.09}] [expr {$x + 0.2}] $top
+    pin $bias metal2 [expr {$x - 0.2}] [expr {$top - 1.0}] [expr {$x + 0.2}] $top
+}
+
+# OUTPUTS
+# Each output leaves its quad bus outwards on metal3 and runs down a metal4 riser beside the
+# pair to the load's strap and the dac's line. The risers are equal; only the taps follow the
+# leaves' own heights.
+set riserBottom [expr {$dacY + 3.3}]
+set riserTop [expr {$quadY - 4.3}]
+set dacLine [expr {$dacY + 3.6}]
+foreach {sign net quadBus loadTap} [list -1 OUTP -4.6 -1.5 1 OUTN -5.6 0.9] {
+    set x [expr {$sign * $outX}]
+    rect metal4 [expr {$x - 0.3}] $riserBottom [expr {$x + 0.3}] $riserTop
+
+    set y [expr {$quadY + $quadBus}]
+    rect metal3 [expr {min($x, $sign * 9.8)}] [expr {$y - 0.3}] [expr {max($x, $sign * 9.8)}] [expr {$y + 0.3}]
+    stack $x $y 3 4
+
+    set y [expr {$loadY + $loadTap}]
+    rect metal2 [expr {min($x, $sign * 17.5)}] [expr {$y - 0.3}] [expr {max($x, $sign * 17.5)}] [expr {$y + 0.3}]
+    stack $x $y 2 4
+
+    rect metal2 [expr {min($sign * $edge, $sign * 22.1)}] [expr {$dacLine - 0.15}] \
+        [expr {max($sign * $edge, $sign * 22.1)}] [expr {$dacLine + 0.15}]
+    stack $x $dacLine 2 4
+    pin $net metal2 [expr {min($sign * $edge, $sign * ($edge - 0.6))}] [expr {$dacLine - 0.15}] \
+        [expr {max($sign * $edge, $sign * ($edge - 0.6))}] [expr {$dacLine + 0.15}]
+}
+
+# RF INPUTS
+# The pins sit on the core's sides, level with the caps' centres.
+set rfY [expr {$gmY - 37.85}]
+foreach {sign net} {-1 RFP 1 RFN} {
+    set x [expr {$sign * 19.35}]
+    rect metal6 [expr {min($x, $sign * $edge)}] [expr {$rfY - 1.0}] [expr {max($x, $sign * $edge)}] [expr {$rfY + 1.0}]
+    pin $net metal6 [expr {min($sign * $edge, $sign * ($edge - 2.0))}] [expr {$rfY - 1.0}] \
+        [expr {max($sign * $edge, $sign * ($edge - 2.0))}] [expr {$rfY + 1.0}]
+}
+
+# VSS
+# Metal1 spines on both sides join the pair's tie row, the load's tie row and the dac's
+# inverter rail; the quad's ring drops onto the pair's tie row beside the IP and IN buses.
+set gmTie [list [expr {$gmY - 1.0}] [expr {$gmY - 0.2}]]
+set loadTie [list [expr {$loadY + 29.3}] [expr {$loadY + 30.1}]]
+set dacRail [list [expr {$dacY - 3.22}] [expr {$dacY - 2.78}]]
+foreach sign {-1 1} {
+    set x [expr {$sign * $spineX}]
+    rect metal1 [expr {$x - 0.5}] [lindex $dacRail 0] [expr {$x + 0.5}] [lindex $gmTie 1]
+
+    foreach {inner band} [list 23.0 $gmTie 21.4 $loadTie] {
+        rect metal1 [expr {min($x, $sign * $inner)}] [lindex $band 0] [expr {max($x, $sign * $inner)}] [lindex $band 1]
+    }
+
+    set x [expr {$sign * 10.6}]
+    rect metal1 [expr {$x - 0.2}] [lindex $gmTie 0] [expr {$x + 0.2}] [expr {$quadY - 6.9}]
+}
+rect metal1 [expr {-$spineX}] [lindex $dacRail 0] -21.5 [lindex $dacRail 1]
+rect metal1 14.0 [lindex $dacRail 0] $spineX [lindex $dacRail 1]
+pin VSS metal1 [expr {-$spineX - 0.5}] [lindex $dacRail 0] [expr {-$spineX + 0.5}] [lindex $dacRail 1]
+
+# VDD
+# One metal1 bar from the dac's ring to the load's rail.
+rect metal1 -21.4 [expr {$dacY + 46.7}] 21.4 [expr {$loadY - 2.8}]
+pin VDD metal1 -21.4 [expr {$dacY + 47.6}] -19.4 [expr {$dacY + 49.6}]
+
+# DAC BIAS, CODE AND CENTRE TAP
+set pbY [expr {$dacY + 48.8}]
+rect metal3 16.85 [expr {$dacY + 47.2}] 17.15 [expr {$pbY + 0.15}]
+rect via2 16.9 [expr {$pbY - 0.1}] 17.1 [expr {$pbY + 0.1}]
+rect metal2 16.85 [expr {$pbY - 0.15}] $edge [expr {$pbY + 0.15}]
+pin PB metal2 [expr {$edge - 0.6}] [expr {$pbY - 0.15}] $edge [expr {$pbY + 0.15}]
+
+foreach {bit x} {5 5.98 4 13.90 3 18.76 2 22.55 1 26.03 0 29.51} {
+    set x [expr {$x - 23.0}]
+    rect metal2 [expr {$x - 0.15}] [expr {$dacY - 4.0}] [expr {$x + 0.15}] [expr {$dacY - 3.7}]
+    pin D$bit metal2 [expr {$x - 0.15}] [expr {$dacY - 4.0}] [expr {$x + 0.15}] [expr {$dacY - 3.7}]
+}
+
+# The centre tap climbs on metal3 beside the load and crosses it on metal2 to the RL bar.
+set ctX 30.0
+set ctDac [expr {$dacY + 4.7}]
+set ctLoad [expr {$loadY + 17.1}]
+rect metal2 22.1 [expr {$ctDac - 0.15}] $edge [expr {$ctDac + 0.15}]
+stack $ctX $ctDac 2 3 0.2
+rect metal3 [expr {$ctX - 0.2}] $ctDac [expr {$ctX + 0.2}] $ctLoad
+stack $ctX $ctLoad 2 3 0.2
+rect metal2 -9.2 [expr {$ctLoad - 0.2}] $ctX [expr {$ctLoad + 0.2}]
+stack -9.0 $ctLoad 1 2 0.2
+pin CT metal2 [expr {$edge - 0.6}] [expr {$ctDac - 0.15}] $edge [expr {$ctDac + 0.15}]
+
+# LOAD CONTROL
+# PCM leaves on metal2 because the dummies' metal1 meets the gate bus's height.
+set pcmY [expr {$loadY + 2.945}]
+stack 17.4 $pcmY 1 2 0.2
+rect metal2 17.2 [expr {$pcmY - 0.2}] $edge [expr {$pcmY + 0.2}]
+pin PCM metal2 [expr {$edge - 0.6}] [expr {$pcmY - 0.2}] $edge [expr {$pcmY + 0.2}]
+
+set cmsY [expr {$loadY + 6.7}]
+stack 10.6 $cmsY 1 2 0.2
+rect metal2 10.4 [expr {$cmsY - 0.2}] $edge [expr {$cmsY + 0.2}]
+pin CMS metal2 [expr {$edge - 0.6}] [expr {$cmsY - 0.2}] $edge [expr {$cmsY + 0.2}]
+
+# PAIR BIAS
+set nbY [expr {$gmY - 1.93}]
+stack -24.0 $nbY 1 2 0.2
+rect metal2 [expr {-$edge}] [expr {$nbY - 0.2}] -23.8 [expr {$nbY + 0.2}]
+pin NB metal2 [expr {-$edge}] [expr {$nbY - 0.2}] [expr {-$edge + 0.6}] [expr {$nbY + 0.2}]
+
+set vrfY [expr {$gmY - 5.9}]
+rect metal3 [expr {-$edge}] [expr {$vrfY - 0.3}] -34.5 [expr {$vrfY + 0.3}]
+pin VRF metal3 [expr {-$edge}] [expr {$vrfY - 0.3}] [expr {-$edge + 0.6}] [expr {$vrfY + 0.3}]
+
+gds write core
+quit -noprompt
