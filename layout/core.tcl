@@ -145,17 +145,18 @@ foreach {bit x} {5 5.98 4 13.90 3 18.76 2 22.55 1 26.03 0 29.51} {
     pin D$bit metal2 [expr {$x - 0.15}] [expr {$dacY - 4.0}] [expr {$x + 0.15}] [expr {$dacY - 3.7}]
 }
 
-# The centre tap climbs on metal3 beside the load and crosses it on metal2 to the RL bar.
-set ctX 30.0
+# The centre tap climbs on metal3 just beside the load and crosses it on metal2 to the RL bar.
+# Its pin stays on the riser, so CT crosses neither output.
+set ctX 24.5
 set ctDac [expr {$dacY + 4.7}]
 set ctLoad [expr {$loadY + 17.1}]
-rect metal2 22.1 [expr {$ctDac - 0.15}] $edge [expr {$ctDac + 0.15}]
+rect metal2 22.1 [expr {$ctDac - 0.15}] [expr {$ctX + 0.2}] [expr {$ctDac + 0.15}]
 stack $ctX $ctDac 2 3 0.2
 rect metal3 [expr {$ctX - 0.2}] $ctDac [expr {$ctX + 0.2}] $ctLoad
 stack $ctX $ctLoad 2 3 0.2
 rect metal2 -9.2 [expr {$ctLoad - 0.2}] $ctX [expr {$ctLoad + 0.2}]
 stack -9.0 $ctLoad 1 2 0.2
-pin CT metal2 [expr {$edge - 0.6}] [expr {$ctDac - 0.15}] $edge [expr {$ctDac + 0.15}]
+pin CT metal3 [expr {$ctX - 0.2}] [expr {$ctDac + 0.5}] [expr {$ctX + 0.2}] [expr {$ctDac + 1.5}]
 
 # LOAD CONTROL
 # PCM leaves on metal2 because the dummies' metal1 meets the gate bus's height.
