@@ -66,13 +66,15 @@ in signoff/pending; its attempts are in doc/failures/iip3-linearity.md.
 
 ## Layout
 
-![The four drawn cells, gm_pair, quad, load and dac from left to right](doc/plots/core_layout.png)
+![The assembled core: quad at the top, the pair upside down below it, then load and dac](doc/plots/core_layout.png)
 
-The picture is generated from the GDS by layout/picture.py (`make picture`). Each cell is one
-Magic Tcl script in layout/ that places the kit's own device generators and wires them by
-coordinates. DRC (the kit's KLayout deck), LVS and extraction are signoff's, in
-signoff/core.toml; sizes and wiring below are from its run in the CI run named under Results,
-and the transistor counts from `signoff extract` on the same layouts.
+The picture is generated from build/layout/core.gds by layout/picture.py (`make picture`). Each
+leaf is one Magic Tcl script in layout/ that places the kit's own device generators and wires
+them by coordinates. DRC (the kit's KLayout deck), LVS and extraction are signoff's, in
+signoff/core.toml; leaf sizes and wiring below are from its run in the CI run named under
+Results, and the transistor counts from `signoff extract` on the same layouts. The core's row is
+from `signoff run signoff/core.toml --only drc,lvs,pex` on commit 7aba7ef, where DRC and LVS of
+all five cells passed.
 
 | Cell | Size (um) | Extracted transistors | Wiring (fF) | Matching |
 |---|---|---|---|---|
@@ -80,6 +82,47 @@ and the transistor counts from `signoff extract` on the same layouts.
 | quad | 60.8 x 43.1 | 20 | 104 | halves in a mirrored row D M5 M6 M7 M8, M8 M7 M6 M5 D, LO feeds and bias rppd as mirror images |
 | load | 44.0 x 35.3 | 36 | 85 | PMOS halves in four devices each, A B B A A B B A with dummies, RL and RS as interleaved segments with dummies |
 | dac | 45.0 x 51.6 | 195 | 346 | 95 units in one 5 x 19 common-centroid array (layout/dac_pattern.py) inside a ring of 52 dummies, switches and kit inverters below |
+| core | 87.0 x 195.2 | 327 | 773 | the four leaves on one vertical axis, every wire pair drawn as mirror images |
+
+### Core assembly
+
+layout/core.tcl reads the four leaves' GDS, places them as subcells of `core` and draws only the
+wires and pins between them. The leaves are stacked on the axis x = 0, from the bottom: dac, load,
+gm_pair turned upside down, quad. Turning the pair over puts its drain straps about 15 um from the
+quad's IP and IN buses, so those two nets are joined by two equal metal4 wires 2 um either side of
+the axis. Each wire crosses the other net's strap in the pair and its bus in the quad, so IP and
+IN see the same crossings. The LO caps sit on the top edge, where LOP and LON are TopMetal1 pins
+over the caps and VLOP and VLON are metal2 pins between them.
+
+OUTP and OUTN leave the quad's buses outwards on metal3 and run down metal4 risers at x = -40
+and +40 um beside the pair, tapping the load's straps and the dac's output line. Their pins are
+at the dac's level on the left and right edges. VSS is a metal1 spine on each side joining the
+pair's tie row, the load's tie row and the dac's inverter rail, and the quad's ring drops onto
+the pair's tie row. VDD is one metal1 bar from the dac's ring to the load's rail. The other pins
+are on the edges (NB, VRF and RFP on the left; RFN, PB, PCM and CMS on the right), except CT,
+which stays on its riser, and D[5:0] on the bottom edge.
+
+The assembly adds the capacitance below to each signal net. These figures are the sum of every
+capacitance on the net in `signoff extract signoff/core.toml core gm_pair quad load dac`, core
+less leaves, on the layout of commit 7aba7ef.
+
+| Net | Leaves (fF) | Core (fF) | Added by the wiring (fF) |
+|---|---|---|---|
+| IP | 49.41 | 51.25 | 1.84 |
+| IN | 46.64 | 48.31 | 1.67 |
+| LOP | 5.52 | 5.89 | 0.37 |
+| LON | 5.52 | 5.89 | 0.37 |
+| quad gate LP | 18.24 | 18.46 | 0.21 |
+| quad gate LN | 18.08 | 18.29 | 0.21 |
+| OUTP | 65.72 | 82.12 | 16.39 |
+| OUTN | 56.26 | 73.02 | 16.75 |
+
+The leaves' own difference between IP and IN (the quad's IP bus lies next to its VSS shield) and
+between OUTP and OUTN (the dac's switch row and output lines) is larger than the assembly's. With
+the core listed, signoff simulates the flat extraction of core and no longer the four leaves
+apart: `signoff sim signoff/core.toml conv --corner ss_hot --samples 0` gave a conversion gain of
+7.028 dB on commit 7aba7ef against 7.063 dB on 2d02d34, the leaves without their wiring, so the
+wiring costs 0.036 dB at ss_hot. The supply current was 1.557 mA in both.
 
 The extracted netlist has one transistor for each drawn finger, so the whole circuit simulates
 about twice as slowly extracted as from the schematic. Only the DAC's steering switches have
@@ -91,7 +134,7 @@ a bias point (doc/failures/gm-pair-tail-finger-width.md).
 ```
 make test      # everything CI runs: netlists, layout, d_cosim library, measurement tests, signoff run
 make sim       # the whole circuit (top) at the typical corner, printing its figures
-make layout    # the four drawn cells' GDS in build/layout/
+make layout    # the four drawn cells' GDS and the assembled core's in build/layout/
 make picture   # doc/plots/core_layout.png from that GDS
 make crossings # the block benches at the range crossings, outside CI (doc/corners.md)
 make sar       # the SAR's self-checking bench in Icarus and Verilator, and its reset test

@@ -11,9 +11,9 @@ clock. After DONE the comparator is stopped and the code is held.
 The transconductor, quad, load and DAC are drawn. The CMFB amplifier, bias and comparator are
 schematics, and the SAR logic is SystemVerilog.
 
-![The four drawn cells, gm_pair, quad, load and dac from left to right](plots/core_layout.png)
+![The assembled core: quad at the top, the pair upside down below it, then load and dac](plots/core_layout.png)
 
-*The drawn core, made by `make picture` from the GDS of the four layout scripts.*
+*The drawn core as one cell, made by `make picture` from build/layout/core.gds.*
 
 ## Ports
 
