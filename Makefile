@@ -35,17 +35,20 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # MERGED EXTRACTION
 # Capacitance only, with parallel devices merged, in the schematic's port order; the drawn cells'
 # `extracted` keys name these netlists. Each cell works in a folder of its own.
-pex: $(patsubst %,build/pex/%.spice,$(DRAWN))
+pex: $(patsubst %,build/pex/%.spice,$(DRAWN) core)
 
 define extract
-@mkdir -p $(@D)/$*
+@mkdir -p $(basename $@)
 rm -f $@
-cd $(@D)/$* && CELL=$* GDS=$(CURDIR)/$(word 1,$^) SCHEMATIC=$(CURDIR)/$(word 2,$^) \
+cd $(basename $@) && CELL=$(basename $(@F)) GDS=$(CURDIR)/$(word 1,$^) SCHEMATIC=$(CURDIR)/$(word 2,$^) \
 	NETLIST=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl </dev/null
 @test -s $@
 endef
 
 build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl
+	$(extract)
+
+build/pex/core.spice: build/layout/core.gds spice/core.spice layout/extract.tcl
 	$(extract)
 
 # The README's picture of the drawn core, remade from the GDS and committed.

@@ -43,15 +43,19 @@ set order [subckt_ports [spice_lines $env(SCHEMATIC)] $cell]
 
 # FLATTEN
 # The kit's rppd is recognised only where its EXTBlock mask (111/0, drawn in the cell that places
-# the resistor) and the resistor's own layers are in one cell, so every subcell is flattened as
-# the GDS is read. A hierarchical extraction would also put each net's whole junction area on one
-# device, which a merged instance's M then multiplies again.
+# the resistor) and the resistor's own layers are in one cell, so the device generators' subcells
+# are flattened as the GDS is read. The core's leaves stay subcells there, so the cell is then
+# flattened whole, with every label, which names the nets inside the core after the leaves'
+# pins. A hierarchical extraction would put each net's whole junction area on one device, which
+# a merged instance's M then multiplies again.
 gds flatten 100000000
 gds read $env(GDS)
 if {[lsearch [cellname list allcells] $cell] < 0} {
     fail "no cell $cell in $env(GDS)"
 }
 load $cell
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # EXTRACT
@@ -69,16 +73,11 @@ ext2spice merge conservative
 ext2spice -o ${cell}_magic.spice
 
 # PORT ORDER AND DEVICES
-# The .subckt line takes the schematic's ports in its order; a label that is no port there (a
-# leaf's own pin inside the core) leaves an inner net of that name. The layout is extracted, so the kit's MOS takes pre_layout=0 and adds no estimated fringe.
+# The .subckt line takes the schematic's ports in its order. Magic marks only some labels of a
+# flattened cell as ports, so a port needs only a net of its name. The layout is extracted, so
+# the kit's MOS takes pre_layout=0 and adds no estimated fringe.
 set lines [spice_lines ${cell}_magic.spice]
-set found [subckt_ports $lines $cell]
-foreach port $order {
-    if {$port ni $found} {
-        fail "$cell: schematic port $port has no labelled pin in the layout"
-    }
-}
-set joined [concat $found]
+set joined [subckt_ports $lines ${cell}_flat]
 set coupled {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
@@ -90,6 +89,11 @@ foreach line $lines {
         lappend joined {*}[lrange $words 1 [expr {$end - 2}]]
     } elseif {[string match C* $line]} {
         lappend coupled {*}[lrange $words 1 2]
+    }
+}
+foreach port $order {
+    if {$port ni $joined} {
+        fail "$cell: schematic port $port is no net of the layout"
     }
 }
 

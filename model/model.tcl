@@ -25,30 +25,37 @@ proc figures {log names} {
 }
 
 # DECKS
-# Each deck gets the corner's header and cell netlist from signoff, then the project's levels
-# above the leaves where it needs them, then the held values, then its own lines without its
-# title and includes.
-proc compose {dir name title sources params} {
-    global root env
+# Each deck gets the corner's header and cell netlist from signoff, then the analog top where it
+# needs it, then the held values and the assembly's wiring, then its own lines without its title
+# and includes. The analog top goes in without its own include, because the core comes
+# extracted from signoff's netlist.
+proc body {path} {
+    global root
+    set handle [open [file join $root $path] r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [lrange [split $text "\n"] 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> included]} {
+            if {[string match *papillon_ana.spice $included]} {
+                lappend lines {*}[body spice/papillon_ana.spice]
+            }
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc compose {dir name title sources params {extra {}}} {
+    global env
     set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     foreach {parameter value} $params {
         lappend lines ".param $parameter=$value"
     }
-    set first 1
+    lappend lines {*}$extra
     foreach source $sources {
-        set handle [open [file join $root $source] r]
-        set text [read $handle]
-        close $handle
-        set body [lrange [split $text "\n"] 1 end]
-        foreach line $body {
-            if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> included]} {
-                if {[string match *papillon_ana.spice $included]} {
-                    lappend lines ".include [file join $root spice papillon_ana.spice]"
-                }
-                continue
-            }
-            lappend lines $line
-        }
+        lappend lines {*}[body $source]
     }
     lappend lines ".end"
     set path [file join $dir $name.spice]
@@ -83,6 +90,31 @@ proc spiceinit {dir} {
         puts $handle "osdi [file join $osdi $library.osdi]"
     }
     close $handle
+}
+
+# ASSEMBLY WIRING
+# The block runs instantiate the leaves, which miss the wires that join them in the core, so each
+# run carries the core's wiring capacitance on the nets it has, as a capacitor to ground. The
+# quad run ties both LO bias ports to vlo.
+source [file join $root model wiring.tcl]
+
+set wired_nets {
+    quad {ip ip in in lop lop lon lon outp outp outn outn ct ct cms cms pcm pcm pb pb nb nb vrf vrf vlop vlo vlon vlo}
+    gm_pair {rfp rfp rfn rfn nb nb vrf vrf}
+    load {outp outp outn outn ct ct cms cms pcm pcm pb pb nb nb vrf vrf}
+    dac {pb pb nb nb vrf vrf}
+}
+
+proc wiring_lines {wiring block} {
+    global wired_nets
+    set lines [list "* ASSEMBLY WIRING"]
+    foreach {net node} [dict get $wired_nets $block] {
+        if {![dict exists $wiring $net]} {
+            error "the core's wiring has no net $net"
+        }
+        lappend lines [format "cwire_%s %s 0 %.4gf" $net $node [expr {[dict get $wiring $net] * 1e15}]]
+    }
+    return $lines
 }
 
 # SWITCHING FACTOR
@@ -123,10 +155,12 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
         set dir $::env(SIGNOFF_DIR)
         spiceinit $dir
 
+        set wiring [wiring::assembly $::env(SIGNOFF_NETLIST) [file join $root spice core.spice] core]
+
         # QUAD WHILE SWITCHING
         # The other blocks are held at the quad run's mean node voltages, because the pair's
         # drains sit higher while the LO swings than at the operating point with the LO at rest.
-        compose $dir quad "model quad" {model/quad.spice} [list ainj $injected]
+        compose $dir quad "model quad" {model/quad.spice} [list ainj $injected] [wiring_lines $wiring quad]
         simulate $dir quad
         set data [measure::read [file join $dir quad.dat]]
         set switching [switching_factor $data $if_frequency $start $stop $injected]
@@ -137,13 +171,16 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
         }
 
         # BLOCK RUNS
-        compose $dir gm_pair "model gm_pair" {model/gm_pair.spice} [dict filter $held key v_ip v_in]
+        compose $dir gm_pair "model gm_pair" {model/gm_pair.spice} [dict filter $held key v_ip v_in] \
+            [wiring_lines $wiring gm_pair]
         set pair [figures [simulate $dir gm_pair] {i_leg coupling gm}]
 
-        compose $dir load "model load" {model/load.spice} [list i_leg [dict get $pair i_leg]]
+        compose $dir load "model load" {model/load.spice} [list i_leg [dict get $pair i_leg]] \
+            [wiring_lines $wiring load]
         set load [figures [simulate $dir load] {r_dc r_if cm_error_mv}]
 
-        compose $dir dac "model dac" {model/dac.spice} [dict filter $held key v_outp v_outn v_ct]
+        compose $dir dac "model dac" {model/dac.spice} [dict filter $held key v_outp v_outn v_ct] \
+            [wiring_lines $wiring dac]
         set dac [figures [simulate $dir dac] {i_zero i_unit i_mid}]
 
         compose $dir strongarm "model strongarm" {tb/strongarm.spice} {}

@@ -6,6 +6,7 @@ set root [file dirname $here]
 source [file join $root model model.tcl]
 source [file join $root model residual.tcl]
 source [file join $root tb post iip3_levels.tcl]
+source [file join $root model wiring.tcl]
 
 proc synthetic {path step stop columns} {
     set handle [open $path w]
@@ -128,5 +129,56 @@ test levels-one-run {a single level gives no slope and is an error} -body {
     level_run [file join $runs only] 44.7e-3 0.1 1e-4
     levels $runs
 } -returnCodes error -match glob -result {1 runs under*}
+
+# ASSEMBLY WIRING
+# The case assembly carries 37 fF on IP and 32 fF on IN against its leaves' 24 and 22, 3 fF on RF
+# against 2, and nothing more on OUT.
+set wiringCases [file join $here cases wiring]
+
+proc femtofarads {result} {
+    lmap {net value} $result {list $net [format %.2f [expr {$value * 1e15}]]}
+}
+
+test wiring-values {SPICE numbers with and without a scale} -body {
+    lmap text {27000a 0.005p 1.2e-14 12f 1.5MEG 2m} {format %.4g [wiring::value $text]}
+} -result {2.7e-14 5e-15 1.2e-14 1.2e-14 1.5e+06 0.002}
+
+test wiring-value-garbled {a value that is no number is an error} -body {
+    wiring::capacitance [file join $wiringCases garbled.spice] pair
+} -returnCodes error -result {'tenf' is not a number}
+
+test wiring-known {the wiring on each net is the assembly's capacitance less its leaves'} -body {
+    femtofarads [wiring::assembly [file join $wiringCases extracted.spice] \
+        [file join $wiringCases schematic.spice] top]
+} -result {{in 10.00} {ip 13.00} {out 0.00} {rf 1.00}}
+
+test wiring-flattened {inner nets named after a leaf pin behind an instance are found} -body {
+    femtofarads [wiring::assembly [file join $wiringCases flattened.spice] \
+        [file join $wiringCases schematic.spice] top]
+} -result {{in 10.00} {ip 13.00} {out 0.00} {rf 1.00}}
+
+test wiring-ambiguous {two nets carrying the same pin name are an error} -body {
+    wiring::assembly [file join $wiringCases ambiguous.spice] [file join $wiringCases schematic.spice] top
+} -returnCodes error -result {ip is any of pair_0.ip, switch_0.ip in the extracted netlist}
+
+test wiring-unjoined {a leaf net that the extracted assembly lacks is an error} -body {
+    wiring::assembly [file join $wiringCases extracted.spice] [file join $wiringCases unjoined.spice] top
+} -returnCodes error -match glob -result {*no net lo in the extracted top}
+
+test wiring-short {an instance with fewer nets than its leaf's ports is an error} -body {
+    wiring::assembly [file join $wiringCases extracted.spice] [file join $wiringCases short.spice] top
+} -returnCodes error -match glob -result {*xswitch joins 3 nets, but switch has 4 ports}
+
+test wiring-negative {an assembly carrying less than its leaves is an error} -body {
+    wiring::assembly [file join $wiringCases extracted.spice] [file join $wiringCases tripled.spice] top
+} -returnCodes error -result {the top carries less than its leaves on in (10.00 fF), ip (11.00 fF), rf (3.00 fF)}
+
+test wiring-no-leaf {a leaf missing from the extracted netlist is an error} -body {
+    wiring::assembly [file join $wiringCases garbled.spice] [file join $wiringCases schematic.spice] top
+} -returnCodes error -match glob -result {no .subckt top in *}
+
+test wiring-no-netlist {a missing netlist is an error} -body {
+    wiring::capacitance [file join $wiringCases none.spice] top
+} -returnCodes error -match glob -result {no netlist *}
 
 cleanupTests

@@ -17,8 +17,11 @@ kit's devices as subcells, and extracted it hierarchically with `ext2spice merge
   kit's MOS passes `m` to the device as its multiplier, which counts the area 32 times again.
 
 ## Fix
-layout/extract.tcl flattens every subcell as the GDS is read (`gds flatten` with a threshold above
-any cell's size), as signoff's own extraction works on a flattened GDS. Each device then keeps
-its own areas, a merged instance carries one device's areas times M, and the resistors are
-found. The four leaves' merged netlists hold the same wiring capacitance as signoff's own
-extraction (182.4, 103.6, 85.4 and 346.3 fF) and pass its LVS.
+layout/extract.tcl flattens the generators' subcells as the GDS is read (`gds flatten` with a
+threshold above any cell's size), then flattens the cell whole with every label, as signoff's own
+extraction works on a flattened GDS. Each device then keeps its own areas, a merged instance
+carries one device's areas times M, and the resistors are found. The flattened core keeps only
+some of its pins marked as ports, so the script requires each schematic port to be a net of the
+layout and writes the .subckt line itself. The merged netlists hold the same wiring capacitance
+as signoff's own extraction (gm_pair 182.4, quad 103.6, load 85.4, dac 346.3 and the assembled
+core 772.9 fF) and pass its LVS.
