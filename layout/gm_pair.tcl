@@ -178,6 +178,15 @@ lassign $gnBus g0 g1
 rect metal2 [expr {$xc - $strapHalf}] $g0 [expr {$xc + $inner + 0.4}] $g1
 rect metal2 [expr {$xc + $inner - 0.2}] [expr {$yPair - 0.3}] [expr {$xc + $inner + 0.2}] $g1
 
+# The gate nets are labelled, not made ports, so that the extracted netlist keeps their names
+# for the model's probe of the RF coupling.
+foreach {name bus sign} [list GP $gpBus -1 GN $gnBus 1] {
+    lassign $bus g0 g1
+    set gx [expr {$xc + $sign * ($inner - 0.2)}]
+    box [um [expr {$gx - 0.2}]] [um $g0] [um [expr {$gx + 0.2}]] [um $g1]
+    label $name center metal2
+}
+
 # COUPLING CAPACITORS
 # The generator caps a MIM side at 30 um unless its limits are raised.
 set capacitor {w 36.5 l 36.5 wmax 40 lmax 40}
