@@ -163,3 +163,44 @@ circuit (16 and 17) are listed with the run that covers them.
      - Every deck takes its models and cells from signoff and includes project files by
        relative path.
      - the whole CI run in a clean clone
+
+Review of the release and of the plan beyond it
+-----------------------------------------------
+
+The landed release was read for its circuits, benches and layout and for its model, logic, flow
+and documents, and the plan for the merged extraction, the assembled core and the tracking mode
+was reviewed by reading. Each finding was checked against the files that it names. The findings
+that the merged extraction and the core assembly cover are listed here; those of the tracking
+mode follow with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - signoff's extraction keeps one transistor a finger and one for each shorted dummy (327 in
+       the core against 47 in its schematics), so one extracted top run took 13.4 minutes and
+       CI 85.
+     - high
+     - layout/extract.tcl writes each drawn cell's netlist with capacitance only and parallel
+       devices merged (the assembled core has 76 devices), flattened first so that every device
+       keeps its own junction areas (doc/failures/merged-extraction-hierarchy.md); the cells'
+       `extracted` keys name these netlists, and signoff's lvs and pex checks accept them.
+     - conv at tt on both extractions and the times of one top run and of whole CI, in the
+       README
+   * - 29
+     - Listing the assembled core as the drawn cell takes the model's block runs, which
+       instantiate the leaves, off the extracted cells, and the schematic reads 0.9 dB above the
+       extracted core at ss_hot.
+     - high
+     - The four leaves stay listed with their own layouts and merged extractions for the block
+       runs, and core is listed beside them for every bench that instantiates it. The block runs
+       carry the assembly's wiring capacitance on the nets that they have, read from the
+       extracted core less its leaves (model/wiring.tcl, tested in tests/model.test).
+     - row model_gain on the assembled core; core_gain and every binding row on the assembled
+       core in signoff/core.toml and signoff/papillon.toml

@@ -39,6 +39,13 @@ the pair's signal current does, because the pair sits at IP and IN in that run. 
 read at 8 MHz through ammeters between the quad and the load, so the quad's output admittance is
 counted in the switching factor and not in the load.
 
+The block runs instantiate the four drawn leaves from their own merged extractions, while every
+bench that instantiates the core simulates the assembled core, whose wires between the leaves
+are extracted with it. Each block run therefore carries the assembly's wiring as a capacitor to
+ground on each net that it has (IP, IN, the LO lines, OUTP, OUTN, CT and the bias lines), the
+core's extracted capacitance on that net less the leaves' own (model/wiring.tcl). The largest
+are 16.4 fF on OUTP and 16.8 fF on OUTN, and IP and IN carry 1.8 and 1.7 fF.
+
 The blocks were first held at the assembled circuit's operating point with the LO at rest. There
 IP and IN sit at 0.33 V at ss_cold, against 0.43 V mean while the LO swings, and gm read 0.35 dB
 low: the model's gain was 0.53 dB under the transistors at ss_cold, over the limit of 0.5 dB.
