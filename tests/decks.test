@@ -181,97 +181,153 @@ test cmfb-no-crossing {a -6 dB loop prints no margin or crossover, and its unreg
 
 
 # STARTUP
-# The supply current settles as isettled*(1 + ifrac*exp(-t/itau)) and the common mode as
-# vcm0*exp(-t/vtau), t from the end of the ramp. The check is 300 ns after it, the early current is
-# the mean over the 62.5 ns before, and the settled one the mean over the last 62.5 ns of 10 us.
-proc startup_case {tramp isettled ifrac vcm0} {
-    dict create vdd 1.2 tramp $tramp idd_design 1e-3 isettled $isettled ifrac $ifrac itau 200e-9 \
-        vcm0 $vcm0 vtau 150e-9
+# The common mode settles as vcm0*exp(-t/vtau) from the end of the ramp. Each bias probe's current
+# and VCMREF are short by their error (enb, epb, enc, erf, elo, evcm) at the check, 300 ns after
+# the ramp, and settle as exp(-t/btau) from there; their settled values are inb to ilo. The supply current settles as
+# isettled*(1 + ifrac*exp(-t/itau)) and only feeds the guard.
+proc startup_case {tramp vcm0 args} {
+    dict merge [dict create vdd 1.2 tramp $tramp idd_design 1e-3 isettled 1e-3 ifrac 0.1 itau 200e-9 \
+        vcm0 $vcm0 vtau 150e-9 btau 200e-9 \
+        design_vprobenb 30e-6 design_vprobepb 4.7e-6 design_vprobenc 5.6e-6 design_vproberf 36e-6 \
+        design_vprobelo 24e-6 inb 30e-6 ipb 4.7e-6 inc 5.6e-6 irf 36e-6 ilo 24e-6 \
+        vcmref_ratio [expr {7.0 / 12}] enb 0 epb 0 enc 0 erf 0 elo 0 evcm 0] $args
 }
 
 proc startup_expected {case} {
     dict with case {
-        set period 62.5e-9
-        set mean {{t} {
-            upvar 1 ifrac ifrac itau itau period period
-            expr {1 + $ifrac * $itau / $period * (exp(-($t - $period) / $itau) - exp(-$t / $itau))}
-        }}
-        set ratio [expr {[apply $mean 300e-9] / [apply $mean 10e-6]}]
+        set bias [expr {100 * max(abs($enb), abs($epb), abs($enc), abs($erf), abs($elo), abs($evcm))}]
         set error [expr {abs($vcm0 * exp(-300e-9 / $vtau)) * 1e3}]
     }
-    # ngspice's avg reads this case 0.8% low: on the 20 ns grid it sums rectangles from the first
-    # time points at or after from and to. find interpolates, 0.2% high on the exponential.
-    set bias [expr {100 * abs($ratio - 1)}]
-    dict create bias_err_pct [list $bias [expr {$bias * 0.02}]] vcm_err_mv [list $error [expr {$error * 0.01}]]
+    # find interpolates on the 20 ns grid, 0.2% high on the exponentials.
+    dict create bias_err_pct [list $bias [expr {$bias * 0.005 + 0.002}]] \
+        vcm_err_mv [list $error [expr {$error * 0.01 + 1e-6}]]
 }
 
-test startup-known {10% over with 200 ns and 40 mV of CM with 150 ns, after a 100 ns ramp: 2.62% and 5.41 mV} -body {
-    set case [startup_case 100e-9 1.1e-3 0.1 40e-3]
+proc startup_run {run case} {
     set expected [startup_expected $case]
-    set output [simulate startup known $case vdd]
+    set output [simulate startup $run $case vdd]
     list [misses [figures $output] $expected] [errors $output] [shown $expected {bias_err_pct vcm_err_mv}]
-} -result {{} {} {2.62 5.41}}
+}
 
-test startup-signs {the same errors from below, after a 1 us ramp, read the same} -body {
-    set case [startup_case 1e-6 0.9e-3 -0.1 -40e-3]
-    set expected [startup_expected $case]
-    set output [simulate startup signs $case vdd]
-    list [misses [figures $output] $expected] [errors $output] [shown $expected {bias_err_pct vcm_err_mv}]
-} -result {{} {} {2.62 5.41}}
+test startup-known {PB 10% short and 40 mV of CM with 150 ns, after a 100 ns ramp: 10% and 5.41 mV} -body {
+    startup_run known [startup_case 100e-9 40e-3 epb 0.1]
+} -result {{} {} {10.00 5.41}}
+
+test startup-signs {PB 10% over and the CM from below, after a 1 us ramp, read the same} -body {
+    startup_run signs [startup_case 1e-6 -40e-3 epb -0.1]
+} -result {{} {} {10.00 5.41}}
+
+test startup-settled {every output settled at the check reads zero} -body {
+    startup_run settled [startup_case 100e-9 0]
+} -result {{} {} {0.00 0.00}}
+
+test startup-each {each bias output alone 10% short reads 10%} -body {
+    set result {}
+    foreach output {enb epb enc erf elo evcm} {
+        set found [figures [simulate startup each_$output [startup_case 100e-9 0 $output 0.1] vdd]]
+        lappend result [format %.1f [dict get $found bias_err_pct]]
+    }
+    set result
+} -result {10.0 10.0 10.0 10.0 10.0 10.0}
+
+test startup-worst {the worst of two unequal errors is read, in either order} -body {
+    set result {}
+    foreach {first second} {enb evcm evcm enb epb elo elo epb} {
+        foreach {short over} {0.1 -0.04 0.04 -0.1} {
+            set case [startup_case 100e-9 0 $first $short $second $over]
+            lappend result [format %.1f [dict get [figures [simulate startup worst_${first}_$short $case vdd]] bias_err_pct]]
+        }
+    }
+    set result
+} -result {10.0 10.0 10.0 10.0 10.0 10.0 10.0 10.0}
 
 test startup-guard {a settled current 30% over or under idd_design trips the guard} -body {
     set result {}
     foreach scale {1.3 0.7} {
-        set output [simulate startup guard_$scale [startup_case 100e-9 [expr {$scale * 1e-3}] 0.1 40e-3] vdd]
+        set output [simulate startup guard_$scale [startup_case 100e-9 40e-3 isettled [expr {$scale * 1e-3}]] vdd]
         lappend result [lsearch -glob [errors $output] {Error: guard:*}]
     }
     set result
 } -result {0 0}
 
+test startup-dead-probe {a bias probe or VCMREF settling at a third of its design value trips the guard} -body {
+    set result {}
+    foreach current {inb ipb inc irf ilo} {
+        set case [startup_case 100e-9 0]
+        dict set case $current [expr {[dict get $case $current] / 3}]
+        lappend result [llength [lsearch -all -glob [errors [simulate startup dead_$current $case vdd]] {Error: guard:*}]]
+    }
+    lappend result [llength [lsearch -all -glob [errors [simulate startup dead_vcmref [startup_case 100e-9 0 vcmref_ratio [expr {7.0 / 36}]] vdd]] {Error: guard:*VCMREF*}]]
+} -result {1 1 1 1 1 1}
+
 
 # STRONGARM
 # A behavioural latch behind a 0.8 input divider: for u = 1 mV above or below vos at the pins, Q
 # is set tpos*ln(1 + 1/(gain*u)) + tq*ln(2) after the falling CLK edge, or cleared likewise with
-# tneg. Kickback is Q through a high-pass of ktau and CLK through one of 1 ns, into INP or INN.
+# tneg. Kickback goes into INP or INN: Q through a high-pass of ktau and CLK through one of 1 ns
+# (scaled by kickhp), kpos or kneg held from a positive or negative decision until the next one,
+# times wfirst for a run's first decision and wsecond for its second, and klate while CLK is low.
 proc latch_case {args} {
     dict merge [dict create vdd 1.2 vos 1.5e-3 gain 2.5 tpos 0.2e-9 tneg 0.12e-9 tq 0.1e-9 kickp 1 kickn 0 \
-        ktau 10e-9 flips 1 sense 1 qrest 0 clear_reset 0 clear_idle 0 \
-        ireset 20e-6 ieval 60e-6 ileak 3e-9] $args
+        ktau 10e-9 kickhp 1 kpos 0 kneg 0 wfirst 1 wsecond 1 klate 0 flips 1 sense 1 qrest 0 clear_reset 0 qsag 0 \
+        clear_idle 0 ireset 20e-6 ieval 60e-6 ileak 3e-9] $args
 }
 
-# Kickback at t from the CLK crossing, with the case circuit's values: CLK falls over 1 ns centred
-# on the crossing, and Q starts rising at rise.
-proc kickback {case rise t} {
+# The high-pass kickback at time t of one run, from its edges as {kind time sign} triples: a CLK
+# edge is a 1 ns ramp centred on its crossing, a Q edge starts at its time and settles with tq.
+proc kickback {case edges t} {
+    set kick 0.0
     dict with case {
-        set kick 0.0
-        set start [expr {$t + 0.5e-9}]
-        if {$start > 0} {
-            set step [expr {-0.2e-15 / 1.0002e-12 * $vdd * (1 - exp(-min($start, 1e-9) / 1e-9))}]
-            set kick [expr {$step * exp(-max($start - 1e-9, 0) / 1e-9)}]
+        foreach {kind start sign} $edges {
+            set s [expr {$t - $start}]
+            if {$kind eq "clk"} {
+                set s [expr {$s + 0.5e-9}]
+                if {$s > 0} {
+                    set step [expr {$sign * 0.2e-15 / 1.0002e-12 * $vdd * (1 - exp(-min($s, 1e-9) / 1e-9))}]
+                    set kick [expr {$kick + $step * exp(-max($s - 1e-9, 0) / 1e-9)}]
+                }
+            } elseif {$s > 0} {
+                set a [expr {1e-15 / 4.001e-12}]
+                set kick [expr {$kick + $sign * $a * $vdd * $ktau / ($ktau - $tq) * (exp(-$s / $ktau) - exp(-$s / $tq))}]
+            }
         }
-        set s [expr {$t - $rise}]
-        if {$s > 0} {
-            set a [expr {1e-15 / 4.001e-12}]
-            set kick [expr {$kick + $a * $vdd * $ktau / ($ktau - $tq) * (exp(-$s / $ktau) - exp(-$s / $tq))}]
-        }
+        set kick [expr {$kickhp * $kick}]
     }
     return $kick
 }
 
 proc latch_expected {case} {
     set regeneration [expr {log(1 + 1 / ([dict get $case gain] * 1e-3))}]
-    set rise [expr {[dict get $case tpos] * $regeneration}]
+    dict with case {
+        set rise [expr {$tpos * $regeneration}]
+        set fall [expr {$tneg * $regeneration}]
+    }
 
-    # The deck's windows from the edge: its largest deviation up to 10 ns, and from 10 to 30 ns.
+    # CLK falls through its crossing at 15.5, 78 and 140.5 ns and rises 31.25 ns after each. The
+    # positive run decides low (Q already low), then high; the negative run high, then low.
+    set clock {}
+    foreach fall_at {15.5e-9 78e-9 140.5e-9} {
+        lappend clock clk $fall_at -1 clk [expr {$fall_at + 31.25e-9}] 1
+    }
+    set runs [list [list {*}$clock q [expr {78e-9 + $rise}] 1] \
+        [list {*}$clock q [expr {15.5e-9 + $rise}] 1 q [expr {78e-9 + $fall}] -1]]
+    dict with case {
+        set held [list [list [expr {$kneg * $wfirst}] [expr {$kpos * $wsecond}]] \
+            [list [expr {$kpos * $wfirst}] [expr {$kneg * $wsecond}]]]
+    }
+
+    # The deck's figures: every decision's kick 0.5 ns before the next falling edge, and the
+    # swing from 78 ns to that instant at 140 ns from the level at 77.5 ns.
+    set kick 0.0
     set peak 0.0
-    set late 0.0
-    for {set i 0} {$i <= 30000} {incr i} {
-        set deviation [expr {abs([kickback $case $rise [expr {$i * 1e-12}]])}]
-        if {$i <= 10000} {
-            set peak [expr {max($peak, $deviation)}]
+    foreach edges $runs levels $held {
+        foreach t {77.5e-9 140e-9} level $levels {
+            set kick [expr {max($kick, abs([kickback $case $edges $t] + $level))}]
         }
-        if {$i >= 10000} {
-            set late [expr {max($late, $deviation)}]
+        set base [kickback $case $edges 77.5e-9]
+        for {set i 0} {$i <= 6200} {incr i} {
+            set t [expr {78e-9 + $i * 1e-11}]
+            set peak [expr {max($peak, abs([kickback $case $edges $t] - $base))}]
         }
     }
 
@@ -280,9 +336,9 @@ proc latch_expected {case} {
         set delay [expr {$tq * log(2)}]
         dict create vos_mv [list [expr {$vos * 1e3}] 0.01] \
             decide_ns [list [expr {($rise + $delay) * 1e9}] 0.02] \
-            decide_neg_ns [list [expr {($tneg * $regeneration + $delay) * 1e9}] 0.02] \
+            decide_neg_ns [list [expr {($fall + $delay) * 1e9}] 0.02] \
             kick_peak_mv [list [expr {$peak * 1e3}] [expr {$peak * 1e3 * 0.02}]] \
-            kick_mv [list [expr {$late * 1e3}] [expr {$late * 1e3 * 0.02}]] \
+            kick_mv [list [expr {$kick * 1e3}] [expr {$kick * 1e3 * 0.02 + 0.002}]] \
             idd_on_ua [list $active [expr {$active * 0.001}]] \
             idd_off_na [list [expr {$ileak * 1e9}] [expr {$ileak * 1e9 * 0.01}]] \
             q_neg {0 0}
@@ -293,41 +349,97 @@ set latch_sources {VDD VIDD VDP VDN VCLK VEN}
 
 set latch_figures {vos_mv decide_ns decide_neg_ns kick_mv kick_peak_mv idd_on_ua idd_off_na}
 
-test strongarm-known {+1.5 mV offset, 1.27 ns rising and 0.79 ns falling, kickback on INP} -body {
-    set case [latch_case]
+proc latch_run {run case} {
     set expected [latch_expected $case]
-    set output [simulate strongarm known $case $latch_sources]
-    list [misses [figures $output] $expected] [errors $output] [shown $expected $latch_figures]
-} -result {{} {} {1.50 1.27 0.79 0.13 0.25 40.00 3.00}}
+    set output [simulate strongarm $run $case $::latch_sources]
+    list [misses [figures $output] $expected] [errors $output] [shown $expected $::latch_figures]
+}
+
+test strongarm-known {+1.5 mV offset, 1.27 ns rising and 0.79 ns falling, kickback on INP} -body {
+    latch_run known [latch_case]
+} -result {{} {} {1.50 1.27 0.79 0.00 0.37 40.00 3.00}}
 
 test strongarm-swapped {-2.5 mV offset, 0.79 ns rising and 1.27 ns falling, kickback on INN, other currents} -body {
-    set case [latch_case vos -2.5e-3 tpos 0.12e-9 tneg 0.2e-9 kickp 0 kickn 1 ireset 5e-6 ieval 85e-6 ileak 40e-9]
-    set expected [latch_expected $case]
-    set output [simulate strongarm swapped $case $latch_sources]
-    list [misses [figures $output] $expected] [errors $output] [shown $expected $latch_figures]
-} -result {{} {} {-2.50 0.79 1.27 0.12 0.23 45.04 40.00}}
+    latch_run swapped [latch_case vos -2.5e-3 tpos 0.12e-9 tneg 0.2e-9 kickp 0 kickn 1 ireset 5e-6 ieval 85e-6 ileak 40e-9]
+} -result {{} {} {-2.50 0.79 1.27 0.00 0.34 45.04 40.00}}
 
+test strongarm-slow-kick {a kickback of 100 ns still on the inputs at the next decision is read} -body {
+    latch_run slow_kick [latch_case ktau 100e-9]
+} -result {{} {} {1.50 1.27 0.79 0.16 0.38 40.00 3.00}}
+
+# KICKBACK AT THE NEXT DECISION
+# Four decisions are judged: low then high in the positive run, high then low in the negative one.
+# Each case leaves 2 mV after one of them and at most 0.5 mV after the others.
+test strongarm-kick-held {2 mV held to the next decision reads over the 1 mV limit, whichever decision and pin leave it} -body {
+    set result {}
+    foreach {kpos kneg wfirst wsecond kickp kickn} {
+        0.5e-3 2e-3 1 0.25 1 0
+        2e-3 0.5e-3 0.25 1 1 0
+        2e-3 0.5e-3 1 0.25 0 1
+        0.5e-3 2e-3 0.25 1 0 1
+    } {
+        set case [latch_case kickhp 0 kpos $kpos kneg $kneg wfirst $wfirst wsecond $wsecond kickp $kickp kickn $kickn]
+        set output [simulate strongarm held_${kpos}_$wfirst $case $latch_sources]
+        lappend result [misses [figures $output] [dict filter [latch_expected $case] key kick_mv]] \
+            [format %.3f [dict get [figures $output] kick_mv]]
+    }
+    set result
+} -result {{} 2.000 {} 2.000 {} 2.000 {} 2.000}
+
+test strongarm-kick-zero {no kickback reads zero} -body {
+    set found [figures [simulate strongarm no_kick [latch_case kickhp 0] $latch_sources]]
+    list [expr {abs([dict get $found kick_mv]) < 1e-3}] [expr {abs([dict get $found kick_peak_mv]) < 1e-3}]
+} -result {1 1}
+
+test strongarm-kick-late {4 mV while CLK is low is in the peak but not in the kick at the decision} -body {
+    set found [figures [simulate strongarm late_kick [latch_case kickhp 0 klate 4e-3] $latch_sources]]
+    list [expr {abs([dict get $found kick_mv]) < 1e-3}] [format %.2f [dict get $found kick_peak_mv]]
+} -result {1 4.00}
+
+# OFFSET BRACKET
+test strongarm-wide-offset {-30 and +45 mV of offset widen the bracket past 20 mV on either side} -body {
+    set result {}
+    foreach vos {-30e-3 45e-3} {
+        set case [latch_case vos $vos]
+        set expected [latch_expected $case]
+        set output [simulate strongarm wide_$vos $case $latch_sources]
+        lappend result [misses [figures $output] [dict filter $expected key vos_mv decide_ns decide_neg_ns]] [errors $output]
+    }
+    set result
+} -result {{} {} {} {}}
+
+# GUARDS
 # The deck's own guard lines, sorted
 proc guards {output} {
     lsort [lsearch -all -inline -glob [errors $output] {Error: Q *}]
 }
 
-test strongarm-never-flips {a comparator stuck low trips the +20 mV, hold and preset guards} -body {
+test strongarm-never-flips {a comparator stuck low trips the +320 mV, hold and preset guards} -body {
     guards [simulate strongarm stuck_low [latch_case flips 0] $latch_sources]
-} -result {{Error: Q low with the input at +20 mV} {Error: Q not held with EN low} {Error: Q not high for +1 mV through the next reset} {Error: Q not preset high before the negative decision}}
+} -result {{Error: Q low with the input at +320 mV} {Error: Q not held with EN low} {Error: Q not high for +1 mV through the next reset} {Error: Q not preset high before the negative decision}}
 
-test strongarm-stuck-high {a comparator stuck high trips the -20 mV, hold and preset guards, and reads q_neg 1} -body {
+test strongarm-stuck-high {a comparator stuck high trips the -320 mV, hold and preset guards, and reads q_neg 1} -body {
     set output [simulate strongarm stuck_high [latch_case flips 0 qrest 1.2] $latch_sources]
     list [guards $output] [dict get [figures $output] q_neg]
-} -result {{{Error: Q high with the input at -20 mV} {Error: Q not low for -1 mV through the next reset} {Error: Q not preset low before the positive decision}} 1}
+} -result {{{Error: Q high with the input at -320 mV} {Error: Q not low for -1 mV through the next reset} {Error: Q not preset low before the positive decision}} 1}
 
 test strongarm-inverted {a comparator of the wrong sense trips the same guards as one stuck high} -body {
     guards [simulate strongarm inverted [latch_case sense -1] $latch_sources]
-} -result {{Error: Q high with the input at -20 mV} {Error: Q not low for -1 mV through the next reset} {Error: Q not preset low before the positive decision}}
+} -result {{Error: Q high with the input at -320 mV} {Error: Q not low for -1 mV through the next reset} {Error: Q not preset low before the positive decision}}
 
 test strongarm-no-hold {Q cleared during reset trips the hold guards} -body {
     guards [simulate strongarm no_hold [latch_case clear_reset 1] $latch_sources]
 } -result {{Error: Q not held with EN low} {Error: Q not high for +1 mV through the next reset} {Error: Q not preset high before the negative decision}}
+
+# Q pulled during reset to a third or two thirds of the supply: each guard must judge against half
+# the supply, so a threshold moved to either rail is caught.
+test strongarm-sag-low {Q sagging to 0.4 V during reset trips the high-level guards only} -body {
+    guards [simulate strongarm sag_low [latch_case clear_reset 1 qsag 0.4] $latch_sources]
+} -result {{Error: Q not held with EN low} {Error: Q not high for +1 mV through the next reset} {Error: Q not preset high before the negative decision}}
+
+test strongarm-sag-high {Q pulled to 0.8 V during reset trips the low-level guards only} -body {
+    guards [simulate strongarm sag_high [latch_case clear_reset 1 qsag 0.8] $latch_sources]
+} -result {{Error: Q not low for -1 mV through the next reset} {Error: Q not preset low before the positive decision}}
 
 test strongarm-idle-clears {Q cleared by EN low trips only the EN guard} -body {
     errors [simulate strongarm idle_clears [latch_case clear_idle 1] $latch_sources]
