@@ -80,8 +80,8 @@ simulation where a bench exists.
      - offset_mv, vcm_err_mv, dgain_db and bias_err_pct are magnitudes, taken before any worst is
        picked; gain_err_db will be too.
      - tests/measure.test (a known negative offset and common-mode error read as magnitudes;
-       dgain_db in both orders); bias_err_pct is an abs() in the startup deck, whose own test is
-       listed in signoff/pending
+       dgain_db in both orders); bias_err_pct is an abs() in the startup deck, tested from both
+       sides in tests/decks.test (startup-known, startup-signs)
    * - 10
      - RSTN may be released before bias and common mode have settled after a fast supply ramp, so
        bit 5 is decided on a dead comparator.
@@ -163,3 +163,48 @@ circuit (16 and 17) are listed with the run that covers them.
      - Every deck takes its models and cells from signoff and includes project files by
        relative path.
      - the whole CI run in a clean clone
+
+Review of the release
+---------------------
+
+The released design was read again for its circuits, benches and layout. Findings 18 and 19 are
+about two benches whose figures could not fail, and are listed with the tests and runs that now
+cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - comparator_kick could not fail: each input settled through about 0.72 ns, and the kick was
+       read 10 to 30 ns after the falling edge, so a 1 V kick read under 1 uV. The reset kick at
+       the next rising edge was outside the window.
+     - medium
+     - kick_mv is what two positive and two negative decisions leave on the inputs 0.5 ns before
+       the next falling edge, against a run with the same inputs and CLK held high. The inputs are
+       driven from 870 ohm a side at tt and 945 ohm at ss_cold (rppd into 10 kohm and 1 pF), as
+       the mixer's outputs. The peak between the edge and the next decision is kick_peak_mv,
+       printed only.
+     - row comparator_kick; tests/decks.test: strongarm-kick-held (2 mV left by any one of the
+       four decisions, on either pin, reads 2.0 mV), strongarm-kick-zero, strongarm-kick-late
+       (4 mV present only while CLK is low reads under 1 uV, and 4.0 mV as the peak) and
+       strongarm-slow-kick; strongarm at tt and ss_cold and two mismatch samples at tt on 755827e
+       (at most 0.00003 mV)
+   * - 19
+     - startup_bias read the total supply current, which barely sees PB: a PB error of x % moves
+       IDD by about 0.16x %, so PB 30 % short at the first decision passed the 5 % row.
+     - high
+     - bias_err_pct is the worst error, 300 ns after the ramp against the value 155 clock periods
+       later, of five kit probe devices on the bias lines (one tail finger on NB, one DAC unit on
+       PB, a copy of the CMFB tail on NC, quarter-size copies of the VRF and VLO replicas with
+       their rppd) and of VCMREF.
+     - row startup_bias; tests/decks.test: startup-known and startup-signs (PB 10 % short or over
+       reads 10 %), startup-each (each of the six outputs alone), startup-worst (two unequal
+       errors in both orders), startup-settled and startup-dead-probe; startup at the four
+       corners with 100 ns and 10 us ramps on 755827e (at most 0.21 %, VCMREF at ss_cold); the
+       bias needed no change

@@ -44,7 +44,7 @@ the typical values too.
 | gain change, codes 0 and 63 | at most 0.5 dB | 0.075 dB | ff_cold | extracted |
 | supply current, 1.2 V, 27 C, tt | at most 3 mA | 1.64 mA | tt | extracted |
 | CMFB phase margin, codes 0, 32, 63 | at least 55 deg | 80.4 deg | ff_cold, code 32 | extracted |
-| bias current after a supply ramp | at most 5 % | 0.063 % | ss_hot, 100 ns ramp | extracted |
+| bias after a supply ramp, worst of the bias lines' probe currents and VCMREF (see below) | at most 5 % | 0.21 % | ss_cold, 100 ns ramp | extracted |
 | output common mode 300 ns after a supply ramp | at most 30 mV | 1.74 mV | ss_cold, 100 ns ramp | extracted |
 | model gain against the transistors | at most 0.5 dB | 0.16 dB | ss_hot | model against extracted |
 | SAR bench failures, Icarus and Verilator | 0 | 0 | 405 cases each | model and RTL |
@@ -55,8 +55,15 @@ the typical values too.
 | IIP3 at -30 dBm a tone (stretch, printed only) | at least -5 dBm | -8.07 dBm, unmet | tt | extracted |
 | DSB noise figure (stretch, estimate) | at most 18 dB | 11.9 dB | tt | extracted |
 | comparator decision for 1 mV (budget) | at most 3 ns | 1.30 ns | ss_cold | schematic |
-| comparator kickback 10 to 30 ns after the edge (budget) | at most 1 mV | under 0.001 mV | ss_cold | schematic |
+| comparator kickback left at the next decision (budget, see below) | at most 1 mV | 0.00003 mV | tt, mismatch sample | schematic |
 | comparator sigma(Vos) (budget) | at most 3 mV | 2.18 mV | tt, 10 samples | schematic |
+
+The start-up bias and comparator kickback rows were redefined after that CI run (findings 18
+and 19 of the design review), so their figures come from single-bench runs on commit 755827e
+rather than from CI: `signoff sim signoff/papillon.toml startup --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0` with `--at tramp=1e-7` and `--at tramp=1e-5`, and `signoff sim signoff/papillon.toml
+strongarm --corner tt,ss_cold --samples 0` and `--corner tt --samples 2`. The decision time
+read 1.30 ns at ss_cold there, as in CI; the 10-sample offset was not rerun.
 
 The leakage reached 16.78 to 16.93 % of leg bias before trim in every top run (pre_pct). The
 whole table, every value and its run folder are in build/signoff/papillon/spec/ after
@@ -175,13 +182,27 @@ answers.
 | conv | code forced on the D inputs, LO running, tone at LO + 8 MHz: gain_db, idd_ma |
 | flat | conv at codes 0 and 63 in one run: dgain_db |
 | cmfb | common-mode loop gain by double injection at PCM, at a DAC code |
-| startup | VDD and IBIAS ramped over tramp, LO quiet: bias_err_pct, vcm_err_mv |
+| startup | VDD and IBIAS ramped over tramp, LO quiet: bias_err_pct, the worst error 300 ns after the ramp against the settled value of five kit probe devices on the bias lines (one tail finger on NB, one DAC unit on PB, a copy of the CMFB tail on NC, quarter-size copies of the VRF and VLO replicas) and of VCMREF; vcm_err_mv |
 | iip3 | two tones 10 MHz apart at IF 20 and 30 MHz, IM3 at 10 MHz |
 | nf | an estimate: .noise at 2.408 GHz with the quad frozen, scaled by pi^2/8 for switching and both sidebands |
-| strongarm | the comparator alone: decision time, kickback, offset of one sample |
+| strongarm | the comparator alone, driven from 870 ohm a side at tt (945 ohm at ss_cold) into 1 pF: offset of one sample, decision time, kick_mv and kick_peak_mv |
 | model | a command bench: block runs at the corner (quad while switching, gm_pair, load with CMFB, dac, strongarm) give the real-number model its parameters, the model's gain runs in Icarus, and the conv deck runs on the same netlists: gain_err_db with both gains |
 | sar | a command bench: the SAR's self-checking bench around the model in Icarus and Verilator (failures), and the four-state reset test in Icarus (unknowns) |
 | flow | a command bench: the stock OpenROAD flow on sar_cal, routing and DRC violations, and setup and hold slack at the slow and fast Liberty corners with a 5 % derate |
+
+The strongarm bench finds the offset with a bracket that starts at plus and minus 20 mV and
+doubles outwards up to 320 mV, then bisects. kick_mv is what two positive and two negative
+decisions leave on the inputs just before the next falling edge, against a run with the same
+inputs and CLK held high. The kick decays with the source's time constant of about 0.9 ns, so
+kick_mv sits at the simulator's floor (0.000002 mV at tt and ss_cold, 0.00003 mV in two mismatch
+samples). kick_peak_mv, the largest swing between the edge and the next decision, is printed
+and judged by no row (1.07 mV at tt, 0.75 mV at ss_cold, 1.31 mV in a mismatch sample).
+
+In the startup bench each probe device loads its line only by its gate and has its drain held at
+half the supply by a source of its own, so it reads as a current what its line sets in the
+circuit. The probes had settled within 0.01 % at the check in every run above, and VCMREF, 0.12
+to 0.21 % low after a 100 ns ramp, set the figure. Moved to 30 ns after the ramp at ss_cold (a
+trial run, not kept), the check read 45 % (the VRF replica) with PB 7 % short.
 
 The model's equations, its block runs and its agreement with the transistors are in
 doc/model.md. The records too long for CI, the model's residual offset against leakage at every

@@ -94,12 +94,12 @@ such mixed runs "schematic". The comparator rows are from its schematic bench al
 | Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.061 dB | 0.075 dB | ff_cold | extracted | CI on 786f204 |
 | Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 1.64 mA | only tt measured | tt | extracted | CI on 786f204 |
 | CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 88.1 deg (code 32) | 80.4 deg | ff_cold, code 32 | extracted | CI on 786f204 |
-| Bias current after a supply ramp (startup_bias) | at most 5 % | 0.015 % | 0.063 % | ss_hot, 100 ns ramp | extracted | CI on 786f204 |
+| Bias 300 ns after a supply ramp, worst of the bias lines' probe currents and VCMREF (startup_bias) | at most 5 % | 0.17 % | 0.21 % | ss_cold, 100 ns ramp | extracted | signoff sim on 755827e |
 | Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.99 mV | 1.74 mV | ss_cold, 100 ns ramp | extracted | CI on 786f204 |
 | IIP3 at -30 dBm a tone, stretch (iip3) | at least -5 dBm | -8.07 dBm, unmet | only tt measured | tt | extracted | CI on 786f204 |
 | DSB noise figure, stretch, estimate (nf) | at most 18 dB | 11.9 dB | only tt measured | tt | extracted | CI on 786f204 |
 | Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on 786f204 |
-| Comparator kickback 10 to 30 ns after the edge (comparator_kick) | at most 1 mV | 0.000003 mV | 0.000009 mV | ss_cold | schematic | CI on 786f204 |
+| Comparator kickback left at the next decision (comparator_kick) | at most 1 mV | 0.000002 mV | 0.00003 mV | tt, mismatch sample | schematic | signoff sim on 755827e |
 | Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.18 mV | only tt measured | tt, 10 samples | schematic | CI on 786f204 |
 | Model gain against the transistors (model_gain) | at most 0.5 dB | 0.15 dB | 0.16 dB | ss_hot | model against extracted | CI on 786f204 |
 | SAR bench failures, Icarus and Verilator (sar_bench) | 0 | 0 | 0 | 405 cases in each simulator | model and RTL | CI on 786f204 |
@@ -112,6 +112,10 @@ Notes on the table:
 
 - The supply current is a row at tt alone. The conv bench of the same run printed 1.54 mA
   (ss_cold), 1.56 mA (ss_hot) and 1.69 mA (ff_cold), which no row judges.
+- The startup_bias and comparator_kick rows were redefined after the CI run. Their figures are
+  from `signoff sim signoff/papillon.toml startup --corner tt,ss_cold,ss_hot,ff_cold --samples 0`
+  at both ramps and `signoff sim signoff/papillon.toml strongarm --corner tt,ss_cold --samples 0`
+  and `--corner tt --samples 2`, on 755827e.
 - The startup rows were run with 100 ns and 10 us ramps. The typical startup_cmfb value is the
   larger of the two at tt (10 us ramp). The CMFB margin at tt is 88.1 to 89.2 deg over the three
   codes.
