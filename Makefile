@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout picture clean cosim sim test check-measure check-guard signoff crossings residual iip3-levels
+.PHONY: all netlists layout picture clean cosim sim test check-measure check-guard signoff crossings crossings-load residual iip3-levels
 
 all: netlists layout cosim
 
@@ -100,18 +100,27 @@ sim: all
 # comparator runs two mismatch samples, the fewest that signoff takes.
 CROSSINGS := ss_cold,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
-crossings: all
-	signoff sim tb/crossings.toml conv --corner $(CROSSINGS) --samples 0 --out build/crossings/conv
-	signoff sim tb/crossings.toml cmfb --corner $(CROSSINGS) --samples 0 --out build/crossings/cmfb
-	signoff sim tb/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=1e-7 --out build/crossings/startup
-	signoff sim tb/crossings.toml strongarm --corner $(CROSSINGS) --samples 2 --out build/crossings/strongarm
+crossings: all crossings-load
+	signoff sim tb/crossings.toml conv --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/conv
+	signoff sim tb/crossings.toml cmfb --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/cmfb
+	signoff sim tb/crossings.toml startup --corner $(CROSSINGS) --samples 0 -j 2 --at tramp=1e-7 --out build/crossings/startup
+	signoff sim tb/crossings.toml strongarm --corner $(CROSSINGS) --samples 2 -j 2 --out build/crossings/strongarm
+
+# The baseband load's ends at the four corners: 0.5 and 2 pF a side, and the specification's 1 pF
+# between them, each with 10 kohm and with an open load. ngspice needs a number for open, so it
+# is 1 Gohm.
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+LOAD_ENDS := --at cload=0.5p,1p,2p --at rload=10k,1e9
+
+crossings-load: all
+	signoff sim signoff/papillon.toml conv --corner $(CORNERS) --samples 0 -j 2 $(LOAD_ENDS) --out build/crossings/load/conv
+	signoff sim signoff/papillon.toml cmfb --corner $(CORNERS) --samples 0 -j 2 --at code=0,32,63 $(LOAD_ENDS) --out build/crossings/load/cmfb
+	signoff sim signoff/papillon.toml startup --corner $(CORNERS) --samples 0 -j 2 --at tramp=1e-7 $(LOAD_ENDS) --out build/crossings/load/startup
 
 # RECORDS
 # Too long for CI, so kept in doc/records.md: the model's residual offset against leakage at
 # every corner, with parameters from the model bench's own block runs, and IM3 against input
 # level on the transistors, three levels 5 dB apart around the iip3 bench's -30 dBm.
-CORNERS := tt,ss_cold,ss_hot,ff_cold
-
 residual: all
 	rm -rf build/records/model
 	signoff sim signoff/papillon.toml model --corner $(CORNERS) --samples 0 --out build/records/model

@@ -34,10 +34,11 @@ itestp 0 outp dc 0 ac 0.5
 itestn 0 outn dc 0 ac 0.5 180
 
 * BASEBAND LOAD
-rloadp outp 0 10k
-rloadn outn 0 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
+.param cload=1p rload=10k
+rloadp outp 0 {rload}
+rloadn outn 0 {rload}
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 
 .control
 op

@@ -49,10 +49,11 @@ rd1 d1s d1 1k
 rd0 d0s d0 1k
 
 * BASEBAND LOAD
-rloadp outp 0 10k
-rloadn outn 0 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
+.param cload=1p rload=10k
+rloadp outp 0 {rload}
+rloadn outn 0 {rload}
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 
 .tran 10p 300n
 .save i(vqp) i(vqn) v(ip) v(in) v(outp) v(outn) v(ct)

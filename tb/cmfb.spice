@@ -55,10 +55,11 @@ vinj pcm pcmo dc 0 ac 0
 iinj 0 pcm dc 0 ac 0
 
 * BASEBAND LOAD
-rloadp outp 0 10k
-rloadn outn 0 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
+.param cload=1p rload=10k
+rloadp outp 0 {rload}
+rloadn outn 0 {rload}
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 
 .control
 op

@@ -51,7 +51,8 @@ ren ens en 1k
 xdut vdd 0 rfp rfn lop lon ibias clk clkbuf en q d5 d4 d3 d2 d1 d0 outp outn papillon_ana
 
 * BASEBAND LOAD
-rloadp outp 0 10k
-rloadn outn 0 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
+.param cload=1p rload=10k
+rloadp outp 0 {rload}
+rloadn outn 0 {rload}
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}

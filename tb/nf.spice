@@ -35,10 +35,11 @@ xcomp vdd 0 outp outn clkbuf en q strongarm
 xclkbuf clkbuf clk vdd 0 sg13g2_buf_1
 
 * BASEBAND LOAD
-rloadp outp 0 10k
-rloadn outn 0 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
+.param cload=1p rload=10k
+rloadp outp 0 {rload}
+rloadn outn 0 {rload}
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 
 .control
 * Taken at the RF frequency, where the coupling caps shunt the gate bias resistors as they do

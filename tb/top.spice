@@ -50,10 +50,11 @@ itest 0 outp pwl(0 0 43.75n 0 44.75n {itest})
 xdut vdd 0 rfp rfn lop lon ibias clk clkbuf en q d5 d4 d3 d2 d1 d0 outp outn papillon_ana
 
 * BASEBAND LOAD
-rloadp outp 0 10k
-rloadn outn 0 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
+.param cload=1p rload=10k
+rloadp outp 0 {rload}
+rloadn outn 0 {rload}
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 
 * SAR LOGIC THROUGH D_COSIM
 * The library sends bit 5 inverted, so that its all-low start state is code 32.
