@@ -45,10 +45,10 @@ cd $(basename $@) && CELL=$(basename $(@F)) GDS=$(CURDIR)/$(word 1,$^) SCHEMATIC
 @test -s $@
 endef
 
-build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl model/wiring.tcl
 	$(extract)
 
-build/pex/core.spice: build/layout/core.gds spice/core.spice layout/extract.tcl
+build/pex/core.spice: build/layout/core.gds spice/core.spice layout/extract.tcl model/wiring.tcl
 	$(extract)
 
 # The README's picture of the drawn core, remade from the GDS and committed.

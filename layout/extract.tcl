@@ -15,31 +15,17 @@ proc fail {message} {
     exit 1
 }
 
-# Continuation lines joined, so a .subckt line reads as one.
-proc spice_lines {path} {
-    set handle [open $path r]
-    set lines {}
-    foreach line [split [read $handle] "\n"] {
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
+# A failed step of the netlist reader stops the script with an error code, as fail does.
+source [file join [file dirname [info script]] .. model wiring.tcl]
+
+proc must {script} {
+    if {[catch {uplevel 1 $script} result]} {
+        fail $result
     }
-    close $handle
-    return $lines
+    return $result
 }
 
-proc subckt_ports {lines name} {
-    foreach line $lines {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> found ports] && $found eq $name} {
-            return [regexp -all -inline {\S+} $ports]
-        }
-    }
-    fail "no .subckt $name"
-}
-
-set order [subckt_ports [spice_lines $env(SCHEMATIC)] $cell]
+set order [must {wiring::ports $env(SCHEMATIC) $cell}]
 
 # FLATTEN
 # The kit's rppd is recognised only where its EXTBlock mask (111/0, drawn in the cell that places
@@ -76,8 +62,8 @@ ext2spice -o ${cell}_magic.spice
 # The .subckt line takes the schematic's ports in its order. Magic marks only some labels of a
 # flattened cell as ports, so a port needs only a net of its name. The layout is extracted, so
 # the kit's MOS takes pre_layout=0 and adds no estimated fringe.
-set lines [spice_lines ${cell}_magic.spice]
-set joined [subckt_ports $lines ${cell}_flat]
+set lines [must {wiring::lines ${cell}_magic.spice}]
+set joined [must {wiring::ports ${cell}_magic.spice ${cell}_flat}]
 set coupled {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]

@@ -2,7 +2,7 @@
 # core carries on a net less what the leaves' own extractions carry on the ports joined there.
 
 namespace eval wiring {
-    namespace export value capacitance assembly
+    namespace export value lines ports capacitance assembly
 }
 
 proc wiring::Add {dictionary key amount} {
@@ -31,10 +31,9 @@ proc wiring::value {text} {
     error "'$text' has an unknown scale"
 }
 
-# SUBCIRCUITS
-# Every .subckt of a netlist as name {ports {...} lines {...}}, continuation lines joined and
-# inline comments ($ or ;) cut off.
-proc wiring::Subcircuits {path} {
+# NETLIST LINES
+# A netlist's lines with continuation lines joined; layout/extract.tcl reads them too.
+proc wiring::lines {path} {
     if {![file readable $path]} {
         error "no netlist $path"
     }
@@ -48,10 +47,15 @@ proc wiring::Subcircuits {path} {
         }
     }
     close $handle
+    return $joined
+}
 
+# SUBCIRCUITS
+# Every .subckt of a netlist as name {ports {...} lines {...}}, inline comments ($ or ;) cut off.
+proc wiring::Subcircuits {path} {
     set result [dict create]
     set name ""
-    foreach line $joined {
+    foreach line [lines $path] {
         regsub {\s[$;].*$} $line {} line
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -75,6 +79,10 @@ proc wiring::Cell {subcircuits name path} {
         error "no .subckt $name in $path"
     }
     return [dict get $subcircuits $name]
+}
+
+proc wiring::ports {path cell} {
+    return [dict get [Cell [Subcircuits $path] $cell $path] ports]
 }
 
 # Total capacitance on each net of one subcircuit, by lower-case net name; a capacitor between two
