@@ -169,9 +169,10 @@ Review of the release and of the plan beyond it
 
 The landed release was read for its circuits, benches and layout and for its model, logic, flow
 and documents, and the plan for the merged extraction, the assembled core and the tracking mode
-was reviewed by reading. Each finding was checked against the files that it names. Findings 18 and 19
-concern two benches whose figures could not fail; 26 and 29 are covered by the merged
-extraction and the assembled core. Those of the tracking mode follow with it.
+was reviewed by reading. Each finding was checked against the files that it names. Findings 18
+and 19 concern two benches whose figures could not fail, and finding 20 is covered by crossings
+outside CI. Findings 26 and 29 are covered by the merged extraction and the assembled core. Those
+of the tracking mode follow with it.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +211,20 @@ extraction and the assembled core. Those of the tracking mode follow with it.
        errors in both orders), startup-settled and startup-dead-probe; startup at the four
        corners with 100 ns and 10 us ramps on 755827e (at most 0.21 %, VCMREF at ss_cold); the
        bias needed no change
+   * - 20
+     - The README's port table allowed any load of at most 1 pF and at least 10 kohm, but every
+       bench used 1 pF and 10 kohm, and the CMFB zero was placed on that load's pole. An open
+       load halves the output pole and moves PCM.
+     - medium
+     - Every deck that loads the outputs takes the load from the parameters cload and rload, the
+       specification's 1 pF and 10 kohm by default. `make crossings-load` runs conv, cmfb at codes
+       0, 32 and 63, and startup at the four corners with 0.5, 1 and 2 pF, each with 10 kohm and
+       open (1 Gohm). The README states the specification's load and the range that holds, and
+       the datasheet only that range.
+     - Corners and crossings, section Baseband load: `make crossings-load` on 7535c99. Every
+       case holds except cmfb_pm at ff_cold with 2 pF and an open load (54.1 deg at code 32), so
+       the stated range is 0.5 to 2 pF with 10 kohm, or 0.5 to 1 pF with 10 kohm or more. The
+       CMFB was not mended.
    * - 26
      - signoff's extraction keeps one transistor a finger and one for each shorted dummy (327 in
        the core against 47 in its schematics), so one extracted top run took 13.4 minutes and

@@ -144,6 +144,7 @@ make sim       # the whole circuit (top) at the typical corner, printing its fig
 make layout    # the four drawn cells' GDS and the assembled core's in build/layout/
 make picture   # doc/plots/core_layout.png from that GDS
 make crossings # the block benches at the range crossings, outside CI (doc/corners.md)
+make crossings-load # conv, cmfb and startup at the baseband load's ends, part of make crossings
 make sar       # the SAR's self-checking bench in Icarus and Verilator, and its reset test
 make flow      # the SAR through the stock OpenROAD flow, with its violations and slacks
 make residual  # the model's residual offset against leakage at every corner (doc/records.md)
@@ -194,7 +195,7 @@ well past a 120-minute limit.
 | IBIAS | input | 20 uA into the IP |
 | CLK | input | 16 MHz calibration clock, CMOS levels, into a kit buffer |
 | RSTN | input | synchronous to CLK, released after a falling edge |
-| OUTP, OUTN | output | baseband, each into at most 1 pF and at least 10 kohm |
+| OUTP, OUTN | output | baseband, specified into 1 pF in parallel with 10 kohm a side. Holds into 0.5 to 2 pF with 10 kohm, and into 0.5 to 1 pF with 10 kohm or more, open included (Corners and crossings, section Baseband load) |
 | DONE | output | high once the code is final |
 | CODE[5:0] | output | trim code, offset binary, 32 is null |
 
@@ -253,7 +254,11 @@ corner and IM3 against input level, are in doc/records.md.
 
 `make crossings` runs conv, cmfb, startup and strongarm once at the crossings of the supply,
 temperature, process and passive ranges that the four corners leave out, from tb/crossings.toml,
-outside CI. The results are in doc/corners.md.
+outside CI. It also runs `make crossings-load`: conv, cmfb and startup at the four corners with
+0.5, 1 and 2 pF on each output, each with 10 kohm and open, through the decks' `cload` and
+`rload` parameters (open is 1 Gohm). The results are in doc/corners.md. The CMFB loop misses its
+55 deg at ff_cold with 2 pF and an open load (54.1 deg at code 32), so the range in the port
+table leaves that case out.
 
 Conversion gain is the differential voltage gain from the RF pins to the outputs. In top the
 leakage is an LO-frequency tone at the RF pins whose amplitude is scaled in the same run, with

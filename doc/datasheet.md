@@ -38,13 +38,15 @@ schematics, and the SAR logic is SystemVerilog.
 | IBIAS | 20 uA |
 | LO | 2.4 GHz, 0.3 V amplitude a side from 50 ohm |
 | CLK | 16 MHz, running from power-up |
-| Output load | 1 pF in parallel with 10 kohm, each side |
+| Output load, each side | 0.5 to 2 pF in parallel with 10 kohm, or 0.5 to 1 pF in parallel with 10 kohm or more (open included) |
 
 Every figure below is simulated at four corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C,
 resistors and capacitors wcs), ss_hot (1.08 V, 85 C, resistors bcs, capacitors wcs) and ff_cold
 (1.32 V, -20 C, bcs). The mismatch set is 10 fixed seeds at tt with the leakage in both signs.
-The benches drive RF from 50 ohm a side. The output common mode follows the internal reference
-VCMREF, 0.70 V at tt.
+The benches drive RF from 50 ohm a side and load each output with 1 pF in parallel with 10 kohm.
+Conversion gain, supply current, the CMFB margin and start-up were also run at the ends of the
+load range above, at the four corners, and hold there (Corners and crossings, section Baseband
+load). The output common mode follows the internal reference VCMREF, 0.70 V at tt.
 
 ## Calibration
 
