@@ -141,7 +141,8 @@ circuit (16 and 17) are listed with the run that covers them.
        to 407.5 ns) and a shorter leakage scaling (275 ns to 131 ns). The extracted core costs
        more, because every finger of a drawn device is its own transistor in the extracted
        netlist: one top run takes 13.4 minutes and whole CI 85 minutes with the model bench,
-       the SAR bench and flow and three planted faults, both over their aims.
+       the SAR bench and flow and three planted faults, both over their aims. The merged
+       extraction (finding 26) then brought one top run to 6.0 minutes and whole CI to 32.
      - the times of one top run and of whole CI in the README
    * - 15
      - Resistor and capacitor corners come only from a corner entry, so the passive crossings
@@ -234,8 +235,9 @@ of the tracking mode follow with it.
        devices merged (the assembled core has 76 devices), flattened first so that every device
        keeps its own junction areas (doc/failures/merged-extraction-hierarchy.md); the cells'
        `extracted` keys name these netlists, and signoff's lvs and pex checks accept them.
-     - conv at tt on both extractions and the times of one top run and of whole CI, in the
-       README
+     - conv at tt on both extractions (8.54151 and 8.54152 dB, 1.6435 mA in both); one top run
+       at tt alone, 358 s of CPU on 964a51a against 13.4 minutes before; whole CI on 964a51a in
+       31.8 minutes with SIGNOFF PASS for both configurations (README)
    * - 29
      - Listing the assembled core as the drawn cell takes the model's block runs, which
        instantiate the leaves, off the extracted cells, and the schematic reads 0.9 dB above the
@@ -245,5 +247,6 @@ of the tracking mode follow with it.
        runs, and core is listed beside them for every bench that instantiates it. The block runs
        carry the assembly's wiring capacitance on the nets that they have, read from the
        extracted core less its leaves (model/wiring.tcl, tested in tests/model.test).
-     - row model_gain on the assembled core; core_gain and every binding row on the assembled
-       core in signoff/core.toml and signoff/papillon.toml
+     - row model_gain on the assembled core (0.12 to 0.14 dB in CI on 964a51a); core_gain and
+       every binding row on the assembled core in signoff/core.toml and signoff/papillon.toml,
+       SIGNOFF PASS in the same run

@@ -24,50 +24,47 @@ CMFB amplifier, bias and comparator are schematics.
 
 ## Results
 
-The figures are from one whole CI run, `.ci/run` in a clean clone of commit 786f204 (85 minutes
-on 8 cores, SIGNOFF PASS for signoff/core.toml and for signoff/papillon.toml, all three planted
-faults of the whole circuit caught). "Extracted" means the drawn core (gm_pair, quad, load, dac)
-as Magic extracted it, with the CMFB amplifier, bias and comparator from their schematics;
-signoff's table calls such a mixed netlist "schematic". Worst over the four corners, both leakage
-signs and, where marked, the 10-seed mismatch set at tt. The datasheet (doc/datasheet.md) gives
-the typical values too.
+The figures are from one whole CI run, `.ci/run` in a clean clone of commit 964a51a (32 minutes
+on 8 cores, SIGNOFF PASS for signoff/core.toml and for signoff/papillon.toml, all four planted
+faults caught). "Extracted" means the assembled core (gm_pair, quad, load and dac placed and wired
+in one drawn cell) from its merged extraction, with the CMFB amplifier, bias and comparator from
+their schematics; signoff's table calls such a mixed netlist "schematic". Worst over the four
+corners, both leakage signs and, where marked, the 10-seed mismatch set at tt. The datasheet
+(doc/datasheet.md) gives the typical values too.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| residual offset after trim, corners | at most 20 mV | 2.59 mV | ss_cold, leak -17 | extracted |
-| residual offset after trim, mismatch set | at most 20 mV | 6.85 mV | tt, leak +17, sample 2 | extracted |
+| residual offset after trim, corners | at most 20 mV | 2.60 mV | ss_cold, leak -17 | extracted |
+| residual offset after trim, mismatch set | at most 20 mV | 7.39 mV | tt, leak +17, sample 9 | extracted |
 | calibration cycles | at most 8 | 7 | all 28 top runs | extracted |
-| IF gain after calibration, typical | at least 5 dB | 8.38 dB | tt, leak +17 | extracted |
-| IF gain after calibration, corners | at least 5 dB | 6.89 dB | ss_hot, leak +17 | extracted |
-| output common mode from VCMREF, downconverting | at most 30 mV | 1.21 mV | ss_hot, leak +17 | extracted |
-| conversion gain, code 32 (gain, and core_gain in the core's configuration) | at least 5 dB | 7.06 dB | ss_hot (9.75 dB at ss_cold) | extracted |
+| IF gain after calibration, typical | at least 5 dB | 8.34 dB | tt, leak +17 | extracted |
+| IF gain after calibration, corners | at least 5 dB | 6.84 dB | ss_hot, leak +17 | extracted |
+| output common mode from VCMREF, downconverting | at most 30 mV | 1.19 mV | ss_hot, leak +17 | extracted |
+| conversion gain, code 32 (gain, and core_gain in the core's configuration) | at least 5 dB | 7.03 dB | ss_hot (9.71 dB at ss_cold) | extracted |
 | gain change, codes 0 and 63 | at most 0.5 dB | 0.075 dB | ff_cold | extracted |
 | supply current, 1.2 V, 27 C, tt | at most 3 mA | 1.64 mA | tt | extracted |
-| CMFB phase margin, codes 0, 32, 63 | at least 55 deg | 80.4 deg | ff_cold, code 32 | extracted |
-| bias after a supply ramp, worst of the bias lines' probe currents and VCMREF (see below) | at most 5 % | 0.21 % | ss_cold, 100 ns ramp | extracted |
-| output common mode 300 ns after a supply ramp | at most 30 mV | 1.74 mV | ss_cold, 100 ns ramp | extracted |
-| model gain against the transistors | at most 0.5 dB | 0.16 dB | ss_hot | model against extracted |
+| CMFB phase margin, codes 0, 32, 63 | at least 55 deg | 80.2 deg | ff_cold, code 32 | extracted |
+| bias after a supply ramp, worst of the bias lines' probe currents and VCMREF | at most 5 % | 0.21 % | ss_cold, 100 ns ramp | extracted |
+| output common mode 300 ns after a supply ramp | at most 30 mV | 1.69 mV | ss_cold, 100 ns ramp | extracted |
+| model gain against the transistors | at most 0.5 dB | 0.14 dB | ss_hot | model against extracted |
 | SAR bench failures, Icarus and Verilator | 0 | 0 | 405 cases each | model and RTL |
 | outputs unknown after reset, Icarus | 0 | 0 | | RTL |
 | SAR flow routing and DRC violations | 0 | 0 | | SAR layout |
 | SAR setup slack, 5 % derate | at least 0 ns | 5.22 ns | slow (5.82 ns fast) | SAR layout |
 | SAR hold slack, 5 % derate | at least 0 ns | 0.19 ns | fast (0.44 ns slow) | SAR layout |
-| IIP3 at -30 dBm a tone (stretch, printed only) | at least -5 dBm | -8.07 dBm, unmet | tt | extracted |
+| IIP3 at -30 dBm a tone (stretch, printed only) | at least -5 dBm | -8.13 dBm, unmet | tt | extracted |
 | DSB noise figure (stretch, estimate) | at most 18 dB | 11.9 dB | tt | extracted |
 | comparator decision for 1 mV (budget) | at most 3 ns | 1.30 ns | ss_cold | schematic |
-| comparator kickback left at the next decision (budget, see below) | at most 1 mV | 0.00003 mV | tt, mismatch sample | schematic |
-| comparator sigma(Vos) (budget) | at most 3 mV | 2.18 mV | tt, 10 samples | schematic |
+| comparator kickback left at the next decision (budget) | at most 1 mV | 0.000002 mV | tt and ss_cold | schematic |
+| comparator sigma(Vos) (budget) | at most 3 mV | 2.19 mV | tt, 10 samples | schematic |
 
-The start-up bias and comparator kickback rows were redefined after that CI run (findings 18
-and 19 of the design review), so their figures come from single-bench runs on commit 755827e
-rather than from CI: `signoff sim signoff/papillon.toml startup --corner tt,ss_cold,ss_hot,ff_cold
---samples 0` with `--at tramp=1e-7` and `--at tramp=1e-5`, and `signoff sim signoff/papillon.toml
-strongarm --corner tt,ss_cold --samples 0` and `--corner tt --samples 2`. The decision time
-read 1.30 ns at ss_cold there, as in CI; the 10-sample offset was not rerun.
+The planted faults were caught as follows: fault_circuit by cmfb_pm (44.0 deg at ff_cold),
+fault_logic by sar_bench (810 failures), fault_circuit_model by gain (2.64 dB at ss_hot) and
+fault_layout by LVS of dac and core in signoff/core.toml.
 
-The leakage reached 16.78 to 16.93 % of leg bias before trim in every top run (pre_pct). The
+The leakage reached 16.77 to 16.92 % of leg bias before trim in every top run (pre_pct). The
 whole table, every value and its run folder are in build/signoff/papillon/spec/ after
-`make test`. DRC, LVS and the extracted core_gain of the four drawn cells are signed in
+`make test`. DRC, LVS and core_gain at every corner on the assembled core are signed in
 signoff/core.toml (SIGNOFF PASS in the same run). The IIP3 stretch row stays unmet and is listed
 in signoff/pending; its attempts are in doc/failures/iip3-linearity.md.
 
@@ -77,19 +74,38 @@ in signoff/pending; its attempts are in doc/failures/iip3-linearity.md.
 
 The picture is generated from build/layout/core.gds by layout/picture.py (`make picture`). Each
 leaf is one Magic Tcl script in layout/ that places the kit's own device generators and wires
-them by coordinates. DRC (the kit's KLayout deck), LVS and extraction are signoff's, in
-signoff/core.toml; leaf sizes and wiring below are from its run in the CI run named under
-Results, and the transistor counts from `signoff extract` on the same layouts. The core's row is
-from `signoff run signoff/core.toml --only drc,lvs,pex` on commit 7aba7ef, where DRC and LVS of
-all five cells passed.
+them by coordinates, and layout/core.tcl places the four leaves and draws the wires between them.
+DRC (the kit's KLayout deck) and LVS are signoff's, in signoff/core.toml. Every bench simulates
+the project's own extraction (below). Sizes, wiring and device counts are from the CI run named
+under Results, and signoff's own transistor counts from `signoff extract` on the same layouts.
 
-| Cell | Size (um) | Extracted transistors | Wiring (fF) | Matching |
-|---|---|---|---|---|
-| gm_pair | 76.4 x 56.5 | 76 | 182 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA D, tail row beside them, coupling caps and bias rppd beside the pair |
-| quad | 60.8 x 43.1 | 20 | 104 | halves in a mirrored row D M5 M6 M7 M8, M8 M7 M6 M5 D, LO feeds and bias rppd as mirror images |
-| load | 44.0 x 35.3 | 36 | 85 | PMOS halves in four devices each, A B B A A B B A with dummies, RL and RS as interleaved segments with dummies |
-| dac | 45.0 x 51.6 | 195 | 346 | 95 units in one 5 x 19 common-centroid array (layout/dac_pattern.py) inside a ring of 52 dummies, switches and kit inverters below |
-| core | 87.0 x 195.2 | 327 | 773 | the four leaves on one vertical axis, every wire pair drawn as mirror images |
+| Cell | Size (um) | Transistors, signoff's extraction | Devices, merged extraction | Wiring (fF) | Matching |
+|---|---|---|---|---|---|
+| gm_pair | 76.4 x 56.5 | 76 | 8 | 182 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA D, tail row beside them, coupling caps and bias rppd beside the pair |
+| quad | 60.8 x 43.1 | 20 | 9 | 104 | halves in a mirrored row D M5 M6 M7 M8, M8 M7 M6 M5 D, LO feeds and bias rppd as mirror images |
+| load | 44.0 x 35.3 | 36 | 15 | 85 | PMOS halves in four devices each, A B B A A B B A with dummies, RL and RS as interleaved segments with dummies |
+| dac | 45.0 x 51.6 | 195 | 45 | 346 | 95 units in one 5 x 19 common-centroid array (layout/dac_pattern.py) inside a ring of 52 dummies, switches and kit inverters below |
+| core | 87.0 x 195.2 | 327 | 76 | 773 | the four leaves on one vertical axis, every wire pair drawn as mirror images |
+
+The device counts of the merged extraction include its resistors and capacitors.
+
+### Merged extraction
+
+signoff's own extraction keeps one transistor for each drawn finger and each shorted dummy, which
+made an extracted top run take 13.4 minutes. layout/extract.tcl (`make pex`, part of `make all`)
+extracts each drawn cell with capacitance only and Magic's `ext2spice merge conservative`, which
+makes parallel devices of equal W and L on the same nets one instance with M. The kit's MOS
+passes M to the device as its multiplier and scales the mismatch sigma with it, so a merged group
+keeps the composite device's statistics. The cell is flattened first, so that every device keeps
+its own junction areas and the kit's rppd is recognised (doc/failures/merged-extraction-hierarchy.md).
+A net that only capacitors touch is tied to VSS through 1e15 ohm, and the .subckt line takes the
+schematic's port order. Each drawn cell's `extracted` key names build/pex/CELL.spice, and signoff
+checks that it matches the schematic and holds Magic's capacitance (the figures above).
+
+Before the core was assembled, conv at tt gave the same figures on both extractions: 8.54151 dB
+and 1.6435 mA on signoff's own (commit 2d02d34, 203 s of CPU) and 8.54152 dB and 1.6435 mA on the
+merged one (75 s), each `signoff sim signoff/papillon.toml conv --corner tt --samples 0 -j 1`
+with two other runs on the machine. On the assembled core conv reads 8.507 dB at tt.
 
 ### Core assembly
 
@@ -111,7 +127,9 @@ which stays on its riser, and D[5:0] on the bottom edge.
 
 The assembly adds the capacitance below to each signal net. These figures are the sum of every
 capacitance on the net in `signoff extract signoff/core.toml core gm_pair quad load dac`, core
-less leaves, on the layout of commit 7aba7ef.
+less leaves, on the layout of commit 7aba7ef, which the later commits left unchanged but for two
+gate-net labels in gm_pair. The merged extraction (model/wiring.tcl, which the model's block runs
+use) reads the same added capacitance to 0.01 fF.
 
 | Net | Leaves (fF) | Core (fF) | Added by the wiring (fF) |
 |---|---|---|---|
@@ -126,15 +144,15 @@ less leaves, on the layout of commit 7aba7ef.
 
 The leaves' own difference between IP and IN (the quad's IP bus lies next to its VSS shield) and
 between OUTP and OUTN (the dac's switch row and output lines) is larger than the assembly's. With
-the core listed, signoff simulates the flat extraction of core and no longer the four leaves
-apart: `signoff sim signoff/core.toml conv --corner ss_hot --samples 0` gave a conversion gain of
+the core listed, every bench that instantiates the core simulates the assembled core:
+`signoff sim signoff/core.toml conv --corner ss_hot --samples 0` gave a conversion gain of
 7.028 dB on commit 7aba7ef against 7.063 dB on 2d02d34, the leaves without their wiring, so the
 wiring costs 0.036 dB at ss_hot. The supply current was 1.557 mA in both.
 
-The extracted netlist has one transistor for each drawn finger, so the whole circuit simulates
-about twice as slowly extracted as from the schematic. Only the DAC's steering switches have
-wider fingers (8 um) to cut that cost, because elsewhere the finger width sets a mirror ratio or
-a bias point (doc/failures/gm-pair-tail-finger-width.md).
+The four leaves stay listed with their own layouts and merged extractions for the model's block
+runs, which instantiate them by name. Each block run carries the assembly's wiring as a
+capacitor to ground on the nets it has, read from the extracted core less its leaves, so that
+model_gain compares like with like (doc/model.md).
 
 ## Use
 
@@ -142,6 +160,7 @@ a bias point (doc/failures/gm-pair-tail-finger-width.md).
 make test      # everything CI runs: netlists, layout, d_cosim library, measurement tests, signoff run
 make sim       # the whole circuit (top) at the typical corner, printing its figures
 make layout    # the four drawn cells' GDS and the assembled core's in build/layout/
+make pex       # their merged extractions in build/pex/, which the benches simulate
 make picture   # doc/plots/core_layout.png from that GDS
 make crossings # the block benches at the range crossings, outside CI (doc/corners.md)
 make crossings-load # conv, cmfb and startup at the baseband load's ends, part of make crossings
@@ -157,17 +176,19 @@ core_gain extracted at every corner) and on signoff/papillon.toml (the whole cir
 a tool that the project needs, installed on the machine. Only its last line SIGNOFF PASS means
 signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
 
-One top run at tt on the extracted core takes 13.4 minutes of CPU on one thread, alone on the
-machine (`signoff sim signoff/papillon.toml top --corner tt --samples 0 --at leak=17 -j 1`). That
-is over the 6-minute aim: the start-up repair brought RSTN from 970 ns to 407.5 ns and the
-leakage scaling from 275 ns to 131 ns, but the extracted netlist has one transistor for each drawn
-finger (327 in the core against 47 in its schematics). The whole of CI, `.ci/run` in a clean
-clone of 786f204, took 85 minutes of wall time on 8 cores, of which signoff's spec check of the
-whole circuit was 74 minutes and its three planted faults 5.5 minutes, over the 30-minute aim.
-The 28 top runs dominate, each about 14 minutes with eight sharing the machine; the model bench
-adds one conv-length quad run and one conv run at each corner. Two other ngspice runs shared the
-machine for most of that CI run. On 2 cores the same CI would take about four times as long,
-well past a 120-minute limit.
+One top run at tt takes 6.0 minutes of CPU on one thread, alone on the machine (358 s,
+`signoff sim signoff/papillon.toml top --corner tt --samples 0 --at leak=17 -j 1` on commit
+964a51a, the commit of the CI run), against 13.4 minutes on signoff's
+own extraction before the merge (the same command on 786f204). That meets the 6-minute aim by a
+second. On the machine shared with other runs, the same command took 904 s of CPU on 2d02d34
+and 452 s with the four leaves merged but not yet assembled.
+
+The whole of CI, `.ci/run` in a clean clone of 964a51a with an empty HOME, took 31.8 minutes of
+wall time on 8 cores (1908 s), of which signoff's spec check of the whole circuit was 26.5
+minutes and its three planted faults 1.9 minutes. That is under the 45-minute aim of the merged
+extraction and just over the specification's 30-minute aim. One top run of another checkout
+shared the machine for about seven minutes of it. The 28 top runs still dominate; on 2 cores
+the same CI would take about four times as long, near or past a 120-minute limit.
 
 ## Tools
 
@@ -176,7 +197,7 @@ well past a 120-minute limit.
 | signoff | the project's sign-off: runs the benches over corners and mismatch and holds each figure to the locked limits |
 | IHP SG13G2 kit under PDK_ROOT | devices, models, standard cells, xschem symbols |
 | xschem | leaf-cell netlists |
-| Magic with the kit's device generators | the drawn core (layout/), and signoff's extraction and LVS with Netgen |
+| Magic with the kit's device generators | the drawn core (layout/), its merged extraction (layout/extract.tcl), and signoff's extraction and LVS with Netgen |
 | KLayout | the kit's DRC deck, run by signoff; its Python module ($PYTHON_EXE) draws doc/plots/core_layout.png |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Verilator (through `ngspice vlnggen`) | the SAR logic inside ngspice |

@@ -71,61 +71,58 @@ the tone at LO + 8 MHz starts at 822.5 ns.
 
 ![Differential output and code through the supply ramp, reset, calibration and the tone](plots/calibration.png)
 
-*Wake-up calibration on transistors (extracted core), top bench at tt with leakage +17 %, from CI
-on 786f204. The output is averaged over bins of 2.5 ns (six LO periods), and the code is read at
+*Wake-up calibration on transistors (assembled core, merged extraction), top bench at tt with
+leakage +17 %, from CI on 964a51a. The output is averaged over bins of 2.5 ns (six LO periods), and the code is read at
 the end of each bin. Drawn by `make plots`.*
 
 ## Results
 
-The figures are from one whole CI run, `.ci/run` on a clean clone of commit 786f204 (SIGNOFF PASS
-for both configurations), read from its values table. Typical is the
-tt corner, worst is over the four corners, both leakage signs and, for the offset, the mismatch
-set. Leak +17 or -17 is the LO leakage at the RF pins, scaled in each run to an offset current of
-17 % of leg bias before trim. "Extracted" means that the drawn core was simulated as extracted
-with the CMFB amplifier, bias and comparator from their schematics. signoff's own table labels
-such mixed runs "schematic". The comparator rows are from its schematic bench alone.
+The figures are from one whole CI run, `.ci/run` on a clean clone of commit 964a51a (SIGNOFF PASS
+for both configurations), read from its values table. Typical is the tt corner, worst is over
+the four corners, both leakage signs and, for the offset, the mismatch set. Leak +17 or -17 is
+the LO leakage at the RF pins, scaled in each run to an offset current of 17 % of leg bias before
+trim. "Extracted" means that the assembled core (the four drawn cells placed and wired as one
+cell) was simulated from its merged extraction, with the CMFB amplifier, bias and comparator from
+their schematics. signoff's own table labels such mixed runs "schematic". The comparator rows
+are from its schematic bench alone.
 
 | Figure (row) | Limit | Typical (tt) | Worst | Where worst | View | Run |
 |---|---|---|---|---|---|---|
-| Residual output offset after trim, every corner (offset) | at most 20 mV | 0.76 mV (leak +17), 2.53 mV (leak -17) | 2.59 mV | ss_cold, leak -17 | extracted | CI on 786f204 |
-| Residual output offset after trim, mismatch set (offset_mc) | at most 20 mV | 0.06 to 6.85 mV over 20 runs | 6.85 mV | tt, leak +17, sample 2 | extracted | CI on 786f204 |
-| Calibration time (cal_cycles) | at most 8 cycles | 7 cycles | 7 cycles | every corner, both signs | extracted | CI on 786f204 |
-| IF gain after calibration (function_tt, function) | at least 5 dB | 8.38 dB (leak +17), 8.43 dB (leak -17) | 6.89 dB | ss_hot, leak +17 | extracted | CI on 786f204 |
-| Output common mode from VCMREF, downconverting (function_cm) | at most 30 mV | 0.79 mV | 1.21 mV | ss_hot, leak +17 | extracted | CI on 786f204 |
-| Conversion gain, code 32 (gain) | at least 5 dB | 8.54 dB | 7.06 dB | ss_hot | extracted | CI on 786f204 |
-| Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.061 dB | 0.075 dB | ff_cold | extracted | CI on 786f204 |
-| Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 1.64 mA | only tt measured | tt | extracted | CI on 786f204 |
-| CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 88.1 deg (code 32) | 80.4 deg | ff_cold, code 32 | extracted | CI on 786f204 |
-| Bias 300 ns after a supply ramp, worst of the bias lines' probe currents and VCMREF (startup_bias) | at most 5 % | 0.17 % | 0.21 % | ss_cold, 100 ns ramp | extracted | signoff sim on 755827e |
-| Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.99 mV | 1.74 mV | ss_cold, 100 ns ramp | extracted | CI on 786f204 |
-| IIP3 at -30 dBm a tone, stretch (iip3) | at least -5 dBm | -8.07 dBm, unmet | only tt measured | tt | extracted | CI on 786f204 |
-| DSB noise figure, stretch, estimate (nf) | at most 18 dB | 11.9 dB | only tt measured | tt | extracted | CI on 786f204 |
-| Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on 786f204 |
-| Comparator kickback left at the next decision (comparator_kick) | at most 1 mV | 0.000002 mV | 0.00003 mV | tt, mismatch sample | schematic | signoff sim on 755827e |
-| Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.18 mV | only tt measured | tt, 10 samples | schematic | CI on 786f204 |
-| Model gain against the transistors (model_gain) | at most 0.5 dB | 0.15 dB | 0.16 dB | ss_hot | model against extracted | CI on 786f204 |
-| SAR bench failures, Icarus and Verilator (sar_bench) | 0 | 0 | 0 | 405 cases in each simulator | model and RTL | CI on 786f204 |
-| Outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | 0 | | RTL | CI on 786f204 |
-| Routing and DRC violations of the SAR (flow_violations) | 0 | 0 | 0 | | SAR layout | CI on 786f204 |
-| Setup slack, slow and fast corners, 5 % derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | | 5.22 ns | slow (5.82 ns fast) | SAR layout | CI on 786f204 |
-| Hold slack, slow and fast corners, 5 % derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | | 0.19 ns | fast (0.44 ns slow) | SAR layout | CI on 786f204 |
+| Residual output offset after trim, every corner (offset) | at most 20 mV | 0.76 mV (leak +17), 2.53 mV (leak -17) | 2.60 mV | ss_cold, leak -17 | extracted | CI on 964a51a |
+| Residual output offset after trim, mismatch set (offset_mc) | at most 20 mV | 0.34 to 7.39 mV over 20 runs | 7.39 mV | tt, leak +17, sample 9 | extracted | CI on 964a51a |
+| Calibration time (cal_cycles) | at most 8 cycles | 7 cycles | 7 cycles | every corner, both signs | extracted | CI on 964a51a |
+| IF gain after calibration (function_tt, function) | at least 5 dB | 8.34 dB (leak +17), 8.39 dB (leak -17) | 6.84 dB | ss_hot, leak +17 | extracted | CI on 964a51a |
+| Output common mode from VCMREF, downconverting (function_cm) | at most 30 mV | 0.78 mV | 1.19 mV | ss_hot, leak +17 | extracted | CI on 964a51a |
+| Conversion gain, code 32 (gain) | at least 5 dB | 8.51 dB | 7.03 dB | ss_hot | extracted | CI on 964a51a |
+| Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.060 dB | 0.075 dB | ff_cold | extracted | CI on 964a51a |
+| Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 1.64 mA | only tt measured | tt | extracted | CI on 964a51a |
+| CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 87.8 deg (code 32) | 80.2 deg | ff_cold, code 32 | extracted | CI on 964a51a |
+| Bias 300 ns after a supply ramp, worst of the bias lines' probe currents and VCMREF (startup_bias) | at most 5 % | 0.17 % | 0.21 % | ss_cold, 100 ns ramp | extracted | CI on 964a51a |
+| Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.99 mV | 1.69 mV | ss_cold, 100 ns ramp | extracted | CI on 964a51a |
+| IIP3 at -30 dBm a tone, stretch (iip3) | at least -5 dBm | -8.13 dBm, unmet | only tt measured | tt | extracted | CI on 964a51a |
+| DSB noise figure, stretch, estimate (nf) | at most 18 dB | 11.9 dB | only tt measured | tt | extracted | CI on 964a51a |
+| Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on 964a51a |
+| Comparator kickback left at the next decision (comparator_kick) | at most 1 mV | 0.000002 mV | 0.000002 mV | tt and ss_cold | schematic | CI on 964a51a |
+| Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.19 mV | only tt measured | tt, 10 samples | schematic | CI on 964a51a |
+| Model gain against the transistors (model_gain) | at most 0.5 dB | 0.14 dB | 0.14 dB | ss_hot | model against extracted | CI on 964a51a |
+| SAR bench failures, Icarus and Verilator (sar_bench) | 0 | 0 | 0 | 405 cases in each simulator | model and RTL | CI on 964a51a |
+| Outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | 0 | | RTL | CI on 964a51a |
+| Routing and DRC violations of the SAR (flow_violations) | 0 | 0 | 0 | | SAR layout | CI on 964a51a |
+| Setup slack, slow and fast corners, 5 % derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | | 5.22 ns | slow (5.82 ns fast) | SAR layout | CI on 964a51a |
+| Hold slack, slow and fast corners, 5 % derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | | 0.19 ns | fast (0.44 ns slow) | SAR layout | CI on 964a51a |
 
 Notes on the table:
 
 - The supply current is a row at tt alone. The conv bench of the same run printed 1.54 mA
   (ss_cold), 1.56 mA (ss_hot) and 1.69 mA (ff_cold), which no row judges.
-- The startup_bias and comparator_kick rows were redefined after the CI run. Their figures are
-  from `signoff sim signoff/papillon.toml startup --corner tt,ss_cold,ss_hot,ff_cold --samples 0`
-  at both ramps and `signoff sim signoff/papillon.toml strongarm --corner tt,ss_cold --samples 0`
-  and `--corner tt --samples 2`, on 755827e.
 - The startup rows were run with 100 ns and 10 us ramps. The typical startup_cmfb value is the
-  larger of the two at tt (10 us ramp). The CMFB margin at tt is 88.1 to 89.2 deg over the three
+  larger of the two at tt (10 us ramp). The CMFB margin at tt is 87.8 to 88.9 deg over the three
   codes.
-- IIP3 misses its limit: -8.07 dBm against at least -5 dBm, read at -30 dBm a tone, where IM3
+- IIP3 misses its limit: -8.13 dBm against at least -5 dBm, read at -30 dBm a tone, where IM3
   rises 3 dB a dB (doc/records.md). It is a stretch row, printed only, and gates nothing. The
   attempts to raise it are in doc/failures/iip3-linearity.md.
 - The model's parameters come from block runs at each corner (doc/model.md). The model reads
-  0.13 to 0.16 dB below the transistors at every corner.
+  0.12 to 0.14 dB below the transistors at every corner, on the assembled core.
 - The SAR's flow is the stock OpenROAD flow for ihp-sg13g2 with the kit's slow (1.08 V, 125 C) and
   fast (1.32 V, -40 C) Liberty. Its DRC count leaves out the density rules, which belong to the
   whole chip, and the flow's own LVS, which fails as installed.
@@ -138,13 +135,14 @@ Notes on the table:
 ![Conversion gain at code 32 and IF gain after calibration over the four corners](plots/gain.png)
 
 *Conversion gain (conv bench, code 32) and the whole circuit's IF gain after calibration at
-leakage -17 % and +17 %, extracted core, from CI on 786f204. Drawn by `make plots` from that run's
+leakage -17 % and +17 %, assembled core, from CI on 964a51a. Drawn by `make plots` from that run's
 values table.*
 
 ![CMFB loop gain and phase at tt, code 32](plots/cmfb.png)
 
-*CMFB loop gain by double injection at PCM, tt, code 32, extracted core. The cmfb bench was run by
-`make plots` on commit 786f204 and printed pm_deg = 88.1172, the same as CI on 786f204.*
+*CMFB loop gain by double injection at PCM, tt, code 32, assembled core. The cmfb bench was run
+by `make plots` on commit b918d6d, whose circuits are those of 964a51a, and printed
+pm_deg = 87.8482, the same as CI on 964a51a.*
 
 ## Residual offset against leakage
 

@@ -55,15 +55,16 @@ Holding the blocks at the switching run's mean voltages brought every corner wit
 
 The bench then runs the conv deck on the same netlists and prints both gains and gain_err_db,
 held to at most 0.5 dB at every corner (row model_gain). From the model bench at the four
-corners in `make residual` on commit b9e4d9c (extracted core):
+corners in the CI run on commit 964a51a (the block runs on the leaves' merged extractions with the
+assembly's wiring, conv on the assembled core):
 
 | Corner | gm (mS) | coupling | switching | r_if (ohm) | i_unit (uA) | i_leg (uA) | model (dB) | transistors (dB) | error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7.62 | 0.949 | 0.411 | 883 | 4.61 | 571 | 8.39 | 8.54 | 0.15 |
-| ss_cold | 7.96 | 0.953 | 0.422 | 945 | 4.41 | 544 | 9.61 | 9.75 | 0.14 |
-| ss_hot | 6.98 | 0.955 | 0.408 | 815 | 4.51 | 542 | 6.91 | 7.06 | 0.16 |
-| ff_cold | 8.09 | 0.943 | 0.451 | 807 | 4.72 | 578 | 8.87 | 9.00 | 0.13 |
+| tt | 7.62 | 0.949 | 0.410 | 883 | 4.61 | 571 | 8.37 | 8.51 | 0.14 |
+| ss_cold | 7.96 | 0.953 | 0.421 | 945 | 4.41 | 544 | 9.58 | 9.71 | 0.13 |
+| ss_hot | 6.98 | 0.955 | 0.407 | 815 | 4.51 | 542 | 6.88 | 7.03 | 0.14 |
+| ff_cold | 8.09 | 0.943 | 0.450 | 807 | 4.72 | 578 | 8.85 | 8.97 | 0.12 |
 
-The model reads 0.13 to 0.16 dB low at every corner. The switching factor of 0.41 to 0.45 is
+The model reads 0.12 to 0.14 dB low at every corner. The switching factor of 0.41 to 0.45 is
 3.0 to 3.9 dB below the 2/pi of square-wave switching, in line with the loss of the sine LO
 recorded in doc/failures/core-gain-sine-lo.md.
