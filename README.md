@@ -251,7 +251,7 @@ answers.
 | iip3 | two tones 10 MHz apart at IF 20 and 30 MHz, IM3 at 10 MHz |
 | nf | an estimate: .noise at 2.408 GHz with the quad frozen, scaled by pi^2/8 for switching and both sidebands |
 | strongarm | the comparator alone, driven from 870 ohm a side at tt (945 ohm at ss_cold) into 1 pF: offset of one sample, decision time, kick_mv and kick_peak_mv |
-| model | a command bench: block runs at the corner (quad while switching, gm_pair, load with CMFB, dac, strongarm) give the real-number model its parameters, the model's gain runs in Icarus, and the conv deck runs on the same netlists: gain_err_db with both gains |
+| model | a command bench: block runs at the corner (quad while switching, gm_pair, load with CMFB, dac, strongarm), each carrying the assembly's wiring capacitance, give the real-number model its parameters, the model's gain runs in Icarus, and the conv deck runs on the same netlists: gain_err_db with both gains |
 | sar | a command bench: the SAR's self-checking bench around the model in Icarus and Verilator (failures), and the four-state reset test in Icarus (unknowns) |
 | flow | a command bench: the stock OpenROAD flow on sar_cal, routing and DRC violations, and setup and hold slack at the slow and fast Liberty corners with a 5 % derate |
 
@@ -259,14 +259,16 @@ The strongarm bench finds the offset with a bracket that starts at plus and minu
 doubles outwards up to 320 mV, then bisects. kick_mv is what two positive and two negative
 decisions leave on the inputs just before the next falling edge, against a run with the same
 inputs and CLK held high. The kick decays with the source's time constant of about 0.9 ns, so
-kick_mv sits at the simulator's floor (0.000002 mV at tt and ss_cold, 0.00003 mV in two mismatch
-samples). kick_peak_mv, the largest swing between the edge and the next decision, is printed
-and judged by no row (1.07 mV at tt, 0.75 mV at ss_cold, 1.31 mV in a mismatch sample).
+kick_mv sits at the simulator's floor (0.000002 mV at tt and ss_cold in CI on 964a51a, 0.00003 mV
+in two mismatch samples at tt in `signoff sim` on 755827e). kick_peak_mv, the largest swing
+between the edge and the next decision, is printed and judged by no row (1.07 mV at tt,
+0.75 mV at ss_cold and 1.31 mV in a mismatch sample, the same runs on 755827e).
 
 In the startup bench each probe device loads its line only by its gate and has its drain held at
 half the supply by a source of its own, so it reads as a current what its line sets in the
-circuit. The probes had settled within 0.01 % at the check in every run above, and VCMREF, 0.12
-to 0.21 % low after a 100 ns ramp, set the figure. Moved to 30 ns after the ramp at ss_cold (a
+circuit. In the startup runs on 755827e at the four corners the probes had settled
+within 0.01 % at the check, and VCMREF, 0.12 to 0.21 % low after a 100 ns ramp, set the figure
+(0.12 to 0.21 % again in CI on 964a51a). Moved to 30 ns after the ramp at ss_cold (a
 trial run, not kept), the check read 45 % (the VRF replica) with PB 7 % short.
 
 The model's equations, its block runs and its agreement with the transistors are in
