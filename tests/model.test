@@ -177,6 +177,14 @@ test wiring-no-leaf {a leaf missing from the extracted netlist is an error} -bod
     wiring::assembly [file join $wiringCases garbled.spice] [file join $wiringCases schematic.spice] top
 } -returnCodes error -match glob -result {no .subckt top in *}
 
+test wiring-lines {a block run's wiring capacitors sit on its own nodes, in fF} -body {
+    lrange [wiring_lines {rfp 8.7e-16 rfn 9.9e-16 nb 2.06e-15 vrf 9.2e-16} gm_pair] 1 2
+} -result {{cwire_rfp rfp 0 0.87f} {cwire_rfn rfn 0 0.99f}}
+
+test wiring-lines-missing {a block net that the core's wiring lacks is an error} -body {
+    wiring_lines {rfp 8.7e-16 nb 2.06e-15 vrf 9.2e-16} gm_pair
+} -returnCodes error -result {the core's wiring has no net rfn}
+
 test wiring-no-netlist {a missing netlist is an error} -body {
     wiring::capacitance [file join $wiringCases none.spice] top
 } -returnCodes error -match glob -result {no netlist *}
