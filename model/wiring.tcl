@@ -88,7 +88,11 @@ proc wiring::ports {path cell} {
 # Total capacitance on each net of one subcircuit, by lower-case net name; a capacitor between two
 # nets counts on both, and one to ground only on its net.
 proc wiring::capacitance {path cell} {
-    set subcircuit [Cell [Subcircuits $path] $cell $path]
+    return [Capacitance [Subcircuits $path] $cell $path]
+}
+
+proc wiring::Capacitance {subcircuits cell path} {
+    set subcircuit [Cell $subcircuits $cell $path]
     set result [dict create]
     foreach net [dict get $subcircuit ports] {
         dict set result [string tolower $net] 0.0
@@ -139,7 +143,7 @@ proc wiring::Extracted {capacitance net ports} {
 # leaf joins, the supplies left out.
 proc wiring::assembly {netlist schematic core} {
     set extracted [Subcircuits $netlist]
-    set coreCapacitance [capacitance $netlist $core]
+    set coreCapacitance [Capacitance $extracted $core $netlist]
     set instances [dict get [Cell [Subcircuits $schematic] $core $schematic] lines]
 
     set leafCapacitance [dict create]
@@ -154,7 +158,7 @@ proc wiring::assembly {netlist schematic core} {
         if {[llength $ports] != [llength $nets]} {
             error "$schematic: [lindex $words 0] joins [llength $nets] nets, but $leaf has [llength $ports] ports"
         }
-        set own [capacitance $netlist $leaf]
+        set own [Capacitance $extracted $leaf $netlist]
         foreach port $ports net $nets {
             set leafCapacitance [Add $leafCapacitance $net [dict get $own $port]]
             dict lappend joinedPorts $net $port
