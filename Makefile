@@ -60,7 +60,7 @@ picture: layout
 # SAR LOGIC
 # vlnggen names the library after its first .v argument, so the wrapper goes in as a .v copy.
 # It exits 0 on a failed build, so the old library is removed first and the new one is tested.
-SAR_RTL := rtl/sar_cal_cosim.sv rtl/sar_cal.sv
+SAR_RTL := rtl/sar_cal_cosim.sv rtl/sar_cal.sv rtl/tracker.sv
 
 cosim: build/sar_cal.so
 
@@ -68,7 +68,7 @@ build/sar_cal.so: $(SAR_RTL)
 	@mkdir -p $(@D)
 	rm -f $@
 	cp rtl/sar_cal_cosim.sv build/sar_cal.v
-	cd build && ngspice vlnggen sar_cal.v $(CURDIR)/rtl/sar_cal.sv
+	cd build && ngspice vlnggen sar_cal.v $(CURDIR)/rtl/sar_cal.sv $(CURDIR)/rtl/tracker.sv
 	@test -s $@
 
 # SAR BENCH AND FLOW

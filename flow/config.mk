@@ -2,7 +2,7 @@ export DESIGN_NAME = sar_cal
 export PLATFORM = ihp-sg13g2
 
 SAR_FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
-export VERILOG_FILES = $(abspath $(SAR_FLOW_DIR)/../rtl/sar_cal.sv)
+export VERILOG_FILES = $(abspath $(SAR_FLOW_DIR)/../rtl/sar_cal.sv) $(abspath $(SAR_FLOW_DIR)/../rtl/tracker.sv)
 export SDC_FILE = $(SAR_FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

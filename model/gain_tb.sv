@@ -30,12 +30,15 @@ module gain_tb;
         .rstn       (rstn),
         .rf         (rf),
         .leak_pct   (0.0),
+        .track      (1'b0),
+        .rate       (2'd0),
         .vod        (vod),
         .ideal_code (ideal_code),
         .code       (code),
         .done       (done),
         .en         (en),
-        .q          (q)
+        .q          (q),
+        .shift      ()
     );
 
     always #31.25 clk = ~clk;

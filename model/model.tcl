@@ -145,7 +145,7 @@ proc model_gain_db {dir parameters} {
     global root
     set image [file join $dir gain_tb.vvp]
     exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] \
-        [file join $root rtl sar_cal.sv] [file join $root model gain_tb.sv]
+        [file join $root rtl sar_cal.sv] [file join $root rtl tracker.sv] [file join $root model gain_tb.sv]
     set log [exec vvp -n $image {*}[plusargs $parameters]]
     return [dict get [figures $log gain_db] gain_db]
 }

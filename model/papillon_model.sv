@@ -6,12 +6,15 @@ module papillon_model (
     input  logic       rstn,
     input  real        rf,        // differential RF tone at the pins, as its IF envelope (V)
     input  real        leak_pct,  // LO leakage as offset current, % of leg bias
+    input  logic       track,
+    input  logic [1:0] rate,
     output real        vod,       // differential output (V)
     output real        ideal_code,
     output logic [5:0] code,
     output logic       done,
     output logic       en,
-    output logic       q
+    output logic       q,
+    output logic       shift
 );
 
     // BLOCK PARAMETERS
@@ -85,12 +88,15 @@ module papillon_model (
 
     // SAR LOGIC
     sar_cal sar (
-        .clk  (clk),
-        .rstn (rstn),
-        .q    (q),
-        .code (code),
-        .done (done),
-        .en   (en)
+        .clk   (clk),
+        .rstn  (rstn),
+        .q     (q),
+        .track (track),
+        .rate  (rate),
+        .code  (code),
+        .done  (done),
+        .en    (en),
+        .shift (shift)
     );
 
 endmodule

@@ -21,12 +21,15 @@ module residual_tb;
         .rstn       (rstn),
         .rf         (0.0),
         .leak_pct   (leak),
+        .track      (1'b0),
+        .rate       (2'd0),
         .vod        (vod),
         .ideal_code (ideal_code),
         .code       (code),
         .done       (done),
         .en         (en),
-        .q          (q)
+        .q          (q),
+        .shift      ()
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;

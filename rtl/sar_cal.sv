@@ -1,11 +1,14 @@
-// Successive-approximation search for the load DAC trim code.
+// Successive-approximation search for the load DAC trim code, then tracking while TRACK is high.
 module sar_cal (
     input  logic       clk,
     input  logic       rstn,
     input  logic       q,     // 1 when V(OUTP) > V(OUTN)
+    input  logic       track,
+    input  logic [1:0] rate,
     output logic [5:0] code,
     output logic       done,
-    output logic       en
+    output logic       en,
+    output logic       shift  // one period high after a gear shift
 );
 
     localparam logic [5:0] NULL_CODE = 6'd32;
@@ -14,6 +17,7 @@ module sar_cal (
     logic [5:0] code_stored;  // code with bit 5 inverted
     logic [5:0] trial_bit;
     logic [5:0] next_code;
+    logic [5:0] tracked_code;
 
     // Bit 5 is stored inverted so that the all-zero state is the reset state. Two-state
     // simulation starts every flop at zero, so code reads 32 before the first clock edge.
@@ -37,10 +41,27 @@ module sar_cal (
             step        <= step + 3'd1;
             code_stored <= next_code ^ NULL_CODE;
             if (step == 3'd6) begin
-                en   <= 1'b0;
+                en   <= track;
                 done <= 1'b1;
             end
+        end else begin
+            code_stored <= tracked_code ^ NULL_CODE;
+            en          <= track;
         end
     end
+
+    // TRACKING
+    // The comparator keeps deciding while EN is high, and the tracker moves the code after DONE.
+    // EN gates the comparator, so Q is a fresh decision only when EN was already high.
+    tracker loop (
+        .clk       (clk),
+        .rstn      (rstn),
+        .active    (done && track && en),
+        .rate      (rate),
+        .q         (q),
+        .code      (code),
+        .next_code (tracked_code),
+        .shift     (shift)
+    );
 
 endmodule

@@ -1,7 +1,7 @@
 // Single-vector wrapper of sar_cal for the ngspice d_cosim model.
 module sar_cal_cosim (
-    input  logic [2:0] digital_in,   // rstn, clk, q
-    output logic [7:0] digital_out   // done, en, ~code[5], code[4:0]
+    input  logic [5:0] digital_in,   // rate[1], rate[0], track, rstn, clk, q
+    output logic [8:0] digital_out   // shift, done, en, ~code[5], code[4:0]
 );
 
     logic [5:0] code;
@@ -13,12 +13,15 @@ module sar_cal_cosim (
     assign digital_out[4:0] = code[4:0];
 
     sar_cal sar (
-        .clk  (digital_in[1]),
-        .rstn (digital_in[2]),
-        .q    (digital_in[0]),
-        .code (code),
-        .done (digital_out[7]),
-        .en   (digital_out[6])
+        .clk   (digital_in[1]),
+        .rstn  (digital_in[2]),
+        .q     (digital_in[0]),
+        .track (digital_in[3]),
+        .rate  (digital_in[5:4]),
+        .code  (code),
+        .done  (digital_out[7]),
+        .en    (digital_out[6]),
+        .shift (digital_out[8])
     );
 
 endmodule

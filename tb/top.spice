@@ -61,9 +61,12 @@ cloadn outn 0 {cload}
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model sar_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model sar_logic d_cosim simulation="$ROOT/build/sar_cal" delay=100p
-asar_in [rstn clkbuf q] [rstn_d clk_d q_d] sar_in
-asar [rstn_d clk_d q_d] [done_d en_d ~code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
-asar_out [done_d en_d code5_d code4_d code3_d code2_d code1_d code0_d] [done en d5 d4 d3 d2 d1 d0] sar_out
+* TRACK and RATE are held low, so the code is frozen at DONE.
+asar_in [0 0 0 rstn clkbuf q] [rate1_d rate0_d track_d rstn_d clk_d q_d] sar_in
+asar [rate1_d rate0_d track_d rstn_d clk_d q_d]
++ [shift_d done_d en_d ~code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
+asar_out [shift_d done_d en_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [shift done en d5 d4 d3 d2 d1 d0] sar_out
 xdone_load doneb done vdd 0 sg13g2_inv_1
 
 .tran 10p {tstop}

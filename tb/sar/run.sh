@@ -3,7 +3,7 @@ set -euo pipefail
 root=$(pwd)
 cd "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 
-model=("$root/model/papillon_model.sv" "$root/rtl/sar_cal.sv")
+model=("$root/model/papillon_model.sv" "$root/rtl/sar_cal.sv" "$root/rtl/tracker.sv")
 
 # Runs a step into its log, and shows the log's end if the step fails.
 step() {

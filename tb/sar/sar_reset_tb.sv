@@ -21,12 +21,15 @@ module sar_reset_tb;
         .rstn       (rstn),
         .rf         (0.0),
         .leak_pct   (17.0),
+        .track      (1'b0),
+        .rate       (2'd0),
         .vod        (vod),
         .ideal_code (ideal_code),
         .code       (code),
         .done       (done),
         .en         (en),
-        .q          (q)
+        .q          (q),
+        .shift      ()
     );
 
     always #(HALF_NS) clk = ~clk;

@@ -22,12 +22,15 @@ module sar_tb;
         .rstn       (rstn),
         .rf         (0.0),
         .leak_pct   (leak_pct),
+        .track      (1'b0),
+        .rate       (2'd0),
         .vod        (vod),
         .ideal_code (ideal_code),
         .code       (code),
         .done       (done),
         .en         (en),
-        .q          (q)
+        .q          (q),
+        .shift      ()
     );
 
     always #(HALF_NS) clk = ~clk;
