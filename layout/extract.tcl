@@ -97,12 +97,32 @@ if {[llength $floating] > 0 && "VSS" ni $order} {
     fail "$cell has floating nets ($floating) but no VSS port to tie them to"
 }
 
+# CAPACITOR ORDER
+# Magic writes the coupling capacitors in a different order from one run to the next, and the
+# order of a netlist's elements can tip a marginal transient, so they are sorted by their nets
+# and numbered again.
+set capacitors {}
+foreach line $lines {
+    if {[string match C* $line]} {
+        lappend capacitors [lrange [regexp -all -inline {\S+} $line] 1 end]
+    }
+}
+set capacitors [lsort -dictionary $capacitors]
+
 set out [open $env(NETLIST) w]
 puts $out "* $cell, extracted by Magic with parallel devices merged (layout/extract.tcl)"
 foreach line $lines {
+    if {[string match C* $line]} {
+        continue
+    }
     if {[regexp -nocase {^\.subckt\s} $line]} {
         puts $out ".subckt $cell $order"
     } elseif {[regexp -nocase {^\.ends} $line]} {
+        set index 0
+        foreach capacitor $capacitors {
+            puts $out "C$index [join $capacitor]"
+            incr index
+        }
         set index 0
         foreach net $floating {
             puts $out "Rfloat$index $net VSS 1e15"

@@ -69,7 +69,9 @@ cloadn outn 0 {cload}
 cclkbuf clkbuf 0 10f
 cq q 0 5f
 
-.options method=gear
+* Nodes left undriven at low supply made the ramp fail with a timestep too small at ff_cold for
+* one order of the extracted netlist's elements; a 1 Tohm shunt on every node removes that.
+.options method=gear rshunt=1e12
 .save i(vdd) v(outp) v(outn) v(xdut.vcmref)
 .save i(vprobenb) i(vprobepb) i(vprobenc) i(vproberf) i(vprobelo)
 
