@@ -11,8 +11,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # INPUTS
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# RSTN is synchronous, released by the system just after a falling edge.
-set_input_delay [expr {$clk_period / 2}] -clock CLK [get_ports rstn]
+# RSTN is synchronous, released by the system just after a falling edge. TRACK and RATE come
+# from the same system logic and change the same way.
+set_input_delay [expr {$clk_period / 2}] -clock CLK [get_ports {rstn track rate[*]}]
 
 # The comparator evaluates while CLK is low and decides within 3 ns of the falling edge.
 set_input_delay -min [expr {$clk_period / 2}] -clock CLK [get_ports q]

@@ -85,19 +85,22 @@ if {$counts eq ""} {
 set antenna [lindex $counts end]
 
 # KLAYOUT DRC
-# The platform's deck on the final GDS, with its density rules off. Those are rules of the whole
-# chip, met once it is filled, and signoff's DRC of the drawn core leaves them out too.
-set deck [file join $::env(FLOW_HOME) platforms ihp-sg13g2 drc sg13g2_minimal.lydrc]
+# The platform's maximal deck on the final GDS, with only its density rules off. Those are rules
+# of the whole chip, met once it is filled, and signoff's DRC of the drawn core leaves them out
+# too. Every rule output is a category of the report, whether it found anything or not.
+set deck [file join $::env(FLOW_HOME) platforms ihp-sg13g2 drc sg13g2_maximal.lydrc]
 set database [file join $reports 6_drc_block.lyrdb]
 file delete $database
 run [file join $work drc.log] klayout -b -r $deck -rd in_gds=[file join $results 6_final.gds] \
-    -rd report_file=$database -rd densityRules=false
+    -rd report_file=$database -rd densityRules=false -rd threads=1
 set report [read_file $database]
 if {![string match "*</report-database>*" $report]} {
     fail "$database is incomplete"
 }
 set klayout [regexp -all {<item>} $report]
+set rules [regexp -all {<category>} $report]
 
+puts "KLayout deck [file tail $deck] with density rules off, $rules rule outputs"
 puts "routing violations $routing, antenna violations $antenna, KLayout DRC items $klayout"
 puts "violations = [expr {$routing + $antenna + $klayout}]"
 

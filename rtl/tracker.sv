@@ -68,28 +68,27 @@ module tracker (
     // The evidence was gathered against the old settings, so a change of rate starts again.
     assign restart = !active || rate != rate_held;
 
-    always_comb begin
-        next_code = code;
-        if (!restart) begin
-            if (jump_up || jump_down)
-                next_code = rounded;
-            else if (slow_up)
-                next_code = code + 6'd1;
-            else if (slow_down)
-                next_code = code - 6'd1;
-        end
-    end
+    // Conditional operators rather than if, so that an unknown tracker flop reaches the code in
+    // four-state simulation instead of being read as false.
+    assign next_code = restart ? code
+                     : (jump_up || jump_down) ? rounded
+                     : slow_up ? code + 6'd1
+                     : slow_down ? code - 6'd1
+                     : code;
 
     // UPDATE
     // Any code move voids the slow path's count. A slow step keeps the fast estimate where it is,
     // and a gear shift puts it on the new code, so that one shift moves the code exactly once.
+    // A change of rate keeps the direction of the last move, so a shift against it still needs a
+    // slow step first.
     always_ff @(posedge clk) begin
         rate_held <= rate;
         if (!rstn || restart) begin
             count <= '0;
             ahead <= '0;
-            last  <= NONE;
             shift <= 1'b0;
+            if (!rstn || !active)
+                last <= NONE;
         end else if (jump_up || jump_down) begin
             count <= '0;
             ahead <= '0;

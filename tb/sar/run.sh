@@ -32,6 +32,10 @@ step icarus_build.log iverilog -g2012 -o sar_tb.vvp "$root/tb/sar/sar_tb.sv" "${
 step icarus.log vvp -n sar_tb.vvp
 icarus=$(figure failures icarus.log)
 
+step track_icarus_build.log iverilog -g2012 -o track_tb.vvp "$root/tb/sar/track_tb.sv" "${model[@]}"
+step track_icarus.log vvp -n track_tb.vvp
+track_icarus=$(figure track_failures track_icarus.log)
+
 # VERILATOR
 # Two-state, every flop starting at zero, where a reset that only acts on an X start would fail.
 step verilator_build.log verilator --binary --timing --x-initial 0 --build-jobs 1 \
@@ -39,17 +43,25 @@ step verilator_build.log verilator --binary --timing --x-initial 0 --build-jobs 
 step verilator.log ./verilator/sar_tb
 verilator=$(figure failures verilator.log)
 
+step track_verilator_build.log verilator --binary --timing --x-initial 0 --build-jobs 1 \
+    -Mdir verilator_track --top-module track_tb -o track_tb "$root/tb/sar/track_tb.sv" "${model[@]}"
+step track_verilator.log ./verilator_track/track_tb
+track_verilator=$(figure track_failures track_verilator.log)
+
 # RESET TEST
 step reset_build.log iverilog -g2012 -o sar_reset_tb.vvp "$root/tb/sar/sar_reset_tb.sv" "${model[@]}"
 step reset.log vvp -n sar_reset_tb.vvp
 unknowns=$(figure unknowns reset.log)
 
 # Up to 20 failures of each log are shown here, and the logs keep them all.
-for log in icarus.log verilator.log reset.log; do
+for log in icarus.log verilator.log track_icarus.log track_verilator.log reset.log; do
     grep -e '^FAIL' -e '^unknown:' "$log" | head -20 | sed "s/^/$log: /" || true
 done
 
 echo "failures_icarus = $icarus"
 echo "failures_verilator = $verilator"
 echo "failures = $((icarus + verilator))"
+echo "track_failures_icarus = $track_icarus"
+echo "track_failures_verilator = $track_verilator"
+echo "track_failures = $((track_icarus + track_verilator))"
 echo "unknowns = $unknowns"

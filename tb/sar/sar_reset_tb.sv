@@ -14,14 +14,16 @@ module sar_reset_tb;
     logic       done;
     logic       en;
     logic       q;
+    logic       shift;
 
-    // No flop of the SAR or of the comparator is initialised, so each starts at X.
+    // No flop of the SAR, the tracker or the comparator is initialised, so each starts at X.
+    // TRACK is high, so the tracker runs after DONE and its flops reach the outputs.
     papillon_model dut (
         .clk        (clk),
         .rstn       (rstn),
         .rf         (0.0),
         .leak_pct   (17.0),
-        .track      (1'b0),
+        .track      (1'b1),
         .rate       (2'd0),
         .vod        (vod),
         .ideal_code (ideal_code),
@@ -29,7 +31,7 @@ module sar_reset_tb;
         .done       (done),
         .en         (en),
         .q          (q),
-        .shift      ()
+        .shift      (shift)
     );
 
     always #(HALF_NS) clk = ~clk;
@@ -42,17 +44,17 @@ module sar_reset_tb;
     end
 
     // SAMPLING
-    logic [7:0] outputs;
-    logic [7:0] seen_unknown = '0;
-    string      names[8] = '{"en", "done", "code[0]", "code[1]", "code[2]", "code[3]", "code[4]",
-                             "code[5]"};
+    logic [8:0] outputs;
+    logic [8:0] seen_unknown = '0;
+    string      names[9] = '{"en", "done", "code[0]", "code[1]", "code[2]", "code[3]", "code[4]",
+                             "code[5]", "shift"};
     int         unknowns = 0;
 
-    assign outputs = {code, done, en};
+    assign outputs = {shift, code, done, en};
 
     initial begin
         #(SAMPLE_NS);
-        if (outputs !== 8'bxxxxxxxx) begin
+        if (outputs !== 9'bxxxxxxxxx) begin
             $display("Error: outputs %b before the first clock edge, where every bit must be X",
                      outputs);
             $finish;
@@ -61,7 +63,7 @@ module sar_reset_tb;
         @(posedge clk);
         repeat (int'(PERIODS * 2.0 * HALF_NS / SAMPLE_NS)) begin
             #(SAMPLE_NS);
-            for (int bit_index = 0; bit_index < 8; bit_index++)
+            for (int bit_index = 0; bit_index < 9; bit_index++)
                 if ($isunknown(outputs[bit_index]) && !seen_unknown[bit_index]) begin
                     seen_unknown[bit_index] = 1'b1;
                     unknowns++;

@@ -50,18 +50,17 @@ module sar_tb;
         $display("FAIL %s, edge %0d at %0.2f ns: %s", case_name, edge_count, $realtime, message);
     endtask
 
+    // The comparator decides q = vod > vos, so every trial code at or below the ideal code is kept
+    // and the search must end on the ideal code rounded down, clipped to the DAC's ends. The
+    // model is noiseless, so exactly that code is allowed.
     task automatic judge_code();
-        real low, high;
-        int  lowest, highest;
+        int expected;
 
-        // Within one step of the ideal code, clipped to the DAC's ends.
-        low = $ceil(ideal_code) - 1.0;
-        high = $floor(ideal_code) + 1.0;
-        lowest = (low < 0.0) ? 0 : (low > 63.0) ? 63 : int'(low);
-        highest = (high < 0.0) ? 0 : (high > 63.0) ? 63 : int'(high);
-        if ($isunknown(code) || int'(code) < lowest || int'(code) > highest)
-            fail($sformatf("final code %0d, ideal %0.3f allows %0d to %0d",
-                           code, ideal_code, lowest, highest));
+        expected = ($floor(ideal_code) < 0.0) ? 0 : ($floor(ideal_code) > 63.0) ? 63
+                 : int'($floor(ideal_code));
+        if ($isunknown(code) || int'(code) != expected)
+            fail($sformatf("final code %0d, the threshold of ideal %0.3f gives %0d", code,
+                           ideal_code, expected));
         final_code = code;
         cases_judged++;
     endtask
@@ -147,9 +146,12 @@ module sar_tb;
         end
 
         // The DAC's ends (-24 % and +23.25 % at the design values), then past them with RSTN
-        // low for a single rising edge.
-        targets.push_back(0.0);
-        targets.push_back(63.0);
+        // low for a single rising edge. An integer ideal code puts the threshold on a trial code,
+        // so the ends are approached 0.005 codes inside and outside.
+        targets.push_back(0.005);
+        targets.push_back(-0.005);
+        targets.push_back(62.995);
+        targets.push_back(63.005);
         foreach (targets[i]) begin
             run_case(targets[i], 1'b0, 2);
             run_case(targets[i], 1'b1, 2);
