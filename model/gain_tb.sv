@@ -16,7 +16,7 @@ module gain_tb;
     logic [5:0] code;
     logic       done, en, q;
 
-    real f_if = 8e6;
+    real f_if;
     real amplitude = 5e-3;
     real in_phase = 0.0;
     real quadrature = 0.0;
@@ -44,7 +44,9 @@ module gain_tb;
     always #31.25 clk = ~clk;
 
     initial begin
-        void'($value$plusargs("f_if=%f", f_if));
+        // The tone goes in at the IF of the model's own r_if.
+        wait (dut.loaded);
+        f_if = dut.f_if;
         window_ns = PERIODS * 1e9 / f_if;
 
         // TONE AND CORRELATION

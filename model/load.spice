@@ -26,8 +26,9 @@ rd1 d1s d1 1k
 rd0 d0s d0 1k
 
 * THE QUAD'S BIAS CURRENT, AND A TEST CURRENT INTO OUTP AND OUT OF OUTN
-* The ideal sinks stand for the quad's drains at DC and leave the impedance alone; the quad's
-* own output admittance is counted in the quad run, which reads the current into this network.
+* The ideal sinks stand for the quad's drains at DC and leave the impedance alone. The signal's
+* switching factor is read as current into this network, so it sees this impedance; the DC
+* transresistance with the quad's own output conductance beside it comes from the quad run.
 isinkp outp 0 {i_leg}
 isinkn outn 0 {i_leg}
 itestp 0 outp dc 0 ac 0.5
@@ -45,8 +46,8 @@ op
 let cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcmref))
 echo "cm_error_mv = $&cm_error_mv"
 ac lin 1 1k 1k
-let r_dc = mag(v(outp) - v(outn))
-echo "r_dc = $&r_dc"
+let r_load = mag(v(outp) - v(outn))
+echo "r_load = $&r_load"
 ac lin 1 8meg 8meg
 let r_if = mag(v(outp) - v(outn))
 echo "r_if = $&r_if"

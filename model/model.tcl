@@ -132,22 +132,97 @@ proc gain_error_db {model transistors} {
     return [expr {abs($model - $transistors)}]
 }
 
-# MODEL
-proc plusargs {parameters} {
-    set arguments {}
-    dict for {name value} $parameters {
-        lappend arguments "+$name=$value"
+# MODEL PARAMETERS
+# The model takes every one of these exactly once from a file of "+name=value" lines, and stops
+# on a missing, repeated or unknown name; the same checks stand here, where the file is written
+# and read.
+set parameter_names {gm coupling switching r_dc r_load r_if f_if i_unit i_zero i_mid i_leg vos}
+
+proc check_names {names where} {
+    global parameter_names
+    set seen [dict create]
+    foreach name $names {
+        if {$name ni $parameter_names} {
+            error "$where: unknown parameter '$name'"
+        }
+        if {[dict exists $seen $name]} {
+            error "$where: $name given twice"
+        }
+        dict set seen $name 1
     }
-    return $arguments
+    foreach name $parameter_names {
+        if {![dict exists $seen $name]} {
+            error "$where has no $name"
+        }
+    }
+}
+
+proc write_parameters {path parameters} {
+    check_names [dict keys $parameters] "the block runs' parameters"
+    set handle [open $path w]
+    dict for {name value} $parameters {
+        puts $handle "+$name=$value"
+    }
+    close $handle
+    return $path
+}
+
+proc read_parameters {path} {
+    if {![file readable $path]} {
+        error "no parameter file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set parameters {}
+    set names {}
+    foreach line $lines {
+        if {![regexp {^\+([a-z_]+)=([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)$} $line -> name value]} {
+            error "$path: '$line' is not a parameter"
+        }
+        lappend names $name
+        lappend parameters $name $value
+    }
+    check_names $names $path
+    return $parameters
+}
+
+# Runs a model bench on a parameter file, or on the design values when the file is "design".
+proc run_model {dir bench parameters {arguments {}}} {
+    global root
+    set image [file join $dir $bench.vvp]
+    exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] \
+        [file join $root rtl sar_cal.sv] [file join $root rtl tracker.sv] [file join $root model $bench.sv]
+    set source [expr {$parameters eq "design" ? "+design_values" : "+parameters=$parameters"}]
+    if {[catch {exec vvp -n $image $source {*}$arguments} log]} {
+        set shown [lsearch -inline -glob [split $log "\n"] Error*]
+        error "the model's $bench failed: [expr {$shown eq "" ? $log : $shown}]"
+    }
+    return $log
 }
 
 proc model_gain_db {dir parameters} {
-    global root
-    set image [file join $dir gain_tb.vvp]
-    exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] \
-        [file join $root rtl sar_cal.sv] [file join $root rtl tracker.sv] [file join $root model gain_tb.sv]
-    set log [exec vvp -n $image {*}[plusargs $parameters]]
-    return [dict get [figures $log gain_db] gain_db]
+    return [dict get [figures [run_model $dir gain_tb $parameters] gain_db] gain_db]
+}
+
+# DC TRANSRESISTANCE
+# As top's scaling run reads it: a step of test current into OUTP at 43.75 ns, the mean
+# differential output over 75 LO periods before it and after it, each from 12.5 ns after a step.
+set test_current 10e-6
+
+proc transresistance {data current} {
+    set times [measure::column $data time]
+    set vod [measure::column $data vod]
+    set before [measure::mean $times $vod 12.5e-9 43.75e-9]
+    set after [measure::mean $times $vod 56.25e-9 87.5e-9]
+    return [expr {($after - $before) / $current}]
+}
+
+proc rdc_error_pct {model transistors} {
+    if {$transistors <= 0} {
+        error "the transistors' transresistance is $transistors ohm"
+    }
+    return [expr {100.0 * abs($model - $transistors) / $transistors}]
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
@@ -160,7 +235,9 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
         # QUAD WHILE SWITCHING
         # The other blocks are held at the quad run's mean node voltages, because the pair's
         # drains sit higher while the LO swings than at the operating point with the LO at rest.
-        compose $dir quad "model quad" {model/quad.spice} [list ainj $injected] [wiring_lines $wiring quad]
+        # The same deck's second run reads the DC transresistance with the quad attached.
+        compose $dir quad "model quad" {model/quad.spice} [list ainj $injected itest $test_current] \
+            [wiring_lines $wiring quad]
         simulate $dir quad
         set data [measure::read [file join $dir quad.dat]]
         set switching [switching_factor $data $if_frequency $start $stop $injected]
@@ -169,6 +246,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
             dict set held $parameter [measure::mean [measure::column $data time] \
                 [measure::column $data $vector] $start $stop]
         }
+        set r_dc [transresistance [measure::read [file join $dir quad_rdc.dat]] $test_current]
 
         # BLOCK RUNS
         compose $dir gm_pair "model gm_pair" {model/gm_pair.spice} [dict filter $held key v_ip v_in] \
@@ -177,7 +255,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
 
         compose $dir load "model load" {model/load.spice} [list i_leg [dict get $pair i_leg]] \
             [wiring_lines $wiring load]
-        set load [figures [simulate $dir load] {r_dc r_if cm_error_mv}]
+        set load [figures [simulate $dir load] {r_load r_if cm_error_mv}]
 
         compose $dir dac "model dac" {model/dac.spice} [dict filter $held key v_outp v_outn v_ct] \
             [wiring_lines $wiring dac]
@@ -189,23 +267,29 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
         # PARAMETERS, KEPT FOR THE MODEL'S RECORDS
         set parameters [dict create \
             gm [dict get $pair gm] coupling [dict get $pair coupling] switching $switching \
-            r_dc [dict get $load r_dc] r_if [dict get $load r_if] f_if $if_frequency \
+            r_dc $r_dc r_load [dict get $load r_load] r_if [dict get $load r_if] f_if $if_frequency \
             i_unit [dict get $dac i_unit] i_zero [dict get $dac i_zero] i_mid [dict get $dac i_mid] \
             i_leg [dict get $pair i_leg] vos [expr {[dict get $comparator vos_mv] * 1e-3}]]
-        set handle [open [file join $dir parameters.txt] w]
-        puts $handle [join [plusargs $parameters] "\n"]
-        close $handle
+        set file [write_parameters [file join $dir parameters.txt] $parameters]
 
         # MODEL AND TRANSISTORS
-        set model [model_gain_db $dir $parameters]
+        # The transistors' gain from conv's deck, and their transresistance from the whole core
+        # with the SAR in reset, on the same netlists.
+        set model [model_gain_db $dir $file]
         compose $dir conv "model conv" {tb/fixture.spice tb/conv.spice} {}
         simulate $dir conv
         set transistors [gain_db [measure::read [file join $dir conv.dat]] $lo $if_frequency $start $stop]
 
+        compose $dir rdc "model rdc" {tb/fixture.spice model/rdc.spice} [list itest $test_current]
+        simulate $dir rdc
+        set rdc_transistors [transresistance [measure::read [file join $dir rdc.dat]] $test_current]
+
         list gain_model_db $model gain_transistor_db $transistors \
             gain_err_db [gain_error_db $model $transistors] \
+            r_dc_ohm $r_dc rdc_transistor_ohm $rdc_transistors \
+            rdc_err_pct [rdc_error_pct $r_dc $rdc_transistors] \
             gm_ms [expr {[dict get $pair gm] * 1e3}] coupling [dict get $pair coupling] \
-            switching $switching r_dc_ohm [dict get $load r_dc] r_if_ohm [dict get $load r_if] \
+            switching $switching r_load_ohm [dict get $load r_load] r_if_ohm [dict get $load r_if] \
             i_unit_ua [expr {[dict get $dac i_unit] * 1e6}] i_mid_ua [expr {[dict get $dac i_mid] * 1e6}] \
             i_leg_ua [expr {[dict get $pair i_leg] * 1e6}] vos_mv [dict get $comparator vos_mv] \
             load_cm_error_mv [dict get $load cm_error_mv]

@@ -1,6 +1,9 @@
 * model quad: switching factor, a current at LO + 8 MHz injected at IP and IN, read at 8 MHz;
-* also the mean node voltages while switching, at which the other blocks are held
+* also the mean node voltages while switching, at which the other blocks are held, and the DC
+* transresistance at the outputs with the quad switching
 .param flo=2.4g fif=8meg
+* The second run turns the injection off and steps itest into OUTP.
+.param rdcrun=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -48,6 +51,9 @@ rd2 d2s d2 1k
 rd1 d1s d1 1k
 rd0 d0s d0 1k
 
+* TEST CURRENT FOR THE DC TRANSRESISTANCE, AS IN TOP'S SCALING RUN
+itest 0 outp pwl(0 0 43.75n 0 44.75n {itest*rdcrun})
+
 * BASEBAND LOAD
 .param cload=1p rload=10k
 rloadp outp 0 {rload}
@@ -69,4 +75,12 @@ let vct = v(ct)
 set wr_singlescale
 set wr_vecnames
 wrdata quad.dat iout vip vin voutp voutn vct
+
+* DC TRANSRESISTANCE: INJECTION OFF, TEST CURRENT STEP
+alterparam ainj=0
+alterparam rdcrun=1
+reset
+tran 10p 87.5n
+let vod = v(outp) - v(outn)
+wrdata quad_rdc.dat vod
 .endc

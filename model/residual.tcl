@@ -2,29 +2,15 @@
 # Usage: tclsh model/residual.tcl RUNS OUTPUT.csv, where RUNS holds one folder a corner, each with
 # the parameters.txt that the model bench wrote there.
 set root [file normalize [file join [file dirname [info script]] ..]]
-
-proc parameters {path} {
-    if {![file readable $path]} {
-        error "no parameter file $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
-    foreach line $lines {
-        if {![regexp {^\+[a-z_]+=[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $line]} {
-            error "$path: '$line' is not a parameter"
-        }
-    }
-    if {[llength $lines] < 11} {
-        error "$path holds [llength $lines] parameters, not 11"
-    }
-    return $lines
-}
+source [file join $root model model.tcl]
 
 # Rows of the bench's table, each "leak_pct,code,residual_mv,saturated".
-proc sweep {image arguments} {
+proc sweep {image path} {
+    read_parameters $path
     set rows {}
-    set log [exec vvp -n $image {*}$arguments]
+    if {[catch {exec vvp -n $image +parameters=$path} log]} {
+        error "the model failed on $path: $log"
+    }
     foreach line [split $log "\n"] {
         if {[string match Error* $line]} {
             error $line
@@ -53,7 +39,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "residual.tcl"} {
     set handle [open $output w]
     puts $handle "corner,leak_pct,code,residual_mv,saturated"
     foreach corner {tt ss_cold ss_hot ff_cold} {
-        set rows [sweep $image [parameters [file join $runs $corner parameters.txt]]]
+        set rows [sweep $image [file join $runs $corner parameters.txt]]
         set worst 0.0
         set worst_inside 0.0
         set saturated {}

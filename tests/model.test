@@ -66,22 +66,121 @@ test gain-error-both-orders {the gain error is the same whichever gain is larger
     list [format %.3f [gain_error_db 8.33 8.54]] [format %.3f [gain_error_db 8.54 8.33]]
 } -result {0.210 0.210}
 
-# RESIDUAL RECORD
-test parameters-garbled {a parameter file with a garbled line is an error} -body {
-    set path [file join $scratch parameters.txt]
-    write $path "+gm=7.5e-3\n+coupling=abc\n"
-    parameters $path
-} -returnCodes error -match glob -result {*'+coupling=abc' is not a parameter}
+# MODEL PARAMETERS
+# The same file goes to the Tcl reader and to the model itself; each must refuse it.
+set parameterCases [file join $here cases parameters]
 
-test parameters-missing {a corner without its parameter file is an error} -body {
-    parameters [file join $scratch nocorner parameters.txt]
+test parameters-read {a complete file is read in its own order} -body {
+    set parameters [read_parameters [file join $parameterCases good.txt]]
+    list [llength [dict keys $parameters]] [dict get $parameters r_dc] [dict get $parameters i_unit]
+} -result {12 722.5 4.61E-06}
+
+test parameters-garbled {a garbled value is an error} -body {
+    read_parameters [file join $parameterCases garbled.txt]
+} -returnCodes error -match glob -result {*'+switching=0.4l0' is not a parameter}
+
+test parameters-misspelt {a misspelt name is an error} -body {
+    read_parameters [file join $parameterCases misspelt.txt]
+} -returnCodes error -match glob -result {*: unknown parameter 'r_dcc'}
+
+test parameters-missing {a missing name is an error} -body {
+    read_parameters [file join $parameterCases missing.txt]
+} -returnCodes error -match glob -result {*missing.txt has no vos}
+
+test parameters-repeated {a name given twice is an error} -body {
+    read_parameters [file join $parameterCases repeated.txt]
+} -returnCodes error -match glob -result {*: gm given twice}
+
+test parameters-no-file {a corner without its parameter file is an error} -body {
+    read_parameters [file join $scratch nocorner parameters.txt]
 } -returnCodes error -match glob -result {no parameter file*}
 
-test parameters-short {a parameter file with fewer than the model's 11 is an error} -body {
-    set path [file join $scratch short.txt]
-    write $path "+gm=7.5e-3\n+coupling=0.95\n"
-    parameters $path
-} -returnCodes error -result "$scratch/short.txt holds 2 parameters, not 11"
+test parameters-write-missing {the block runs' parameters without one name are not written} -body {
+    set parameters [read_parameters [file join $parameterCases good.txt]]
+    write_parameters [file join $scratch written.txt] [dict remove $parameters r_load]
+} -returnCodes error -result {the block runs' parameters has no r_load}
+
+test parameters-write-unknown {an unknown name is not written} -body {
+    set parameters [read_parameters [file join $parameterCases good.txt]]
+    write_parameters [file join $scratch written.txt] [dict merge $parameters {r_lod 890}]
+} -returnCodes error -result {the block runs' parameters: unknown parameter 'r_lod'}
+
+test parameters-round-trip {a written file reads back the same} -body {
+    set parameters [read_parameters [file join $parameterCases good.txt]]
+    expr {[read_parameters [write_parameters [file join $scratch written.txt] $parameters]] eq $parameters}
+} -result 1
+
+# The model's gain at the IF is coupling gm switching r_if: 8.330 dB for the good file.
+test model-known {the model runs on a complete file} -body {
+    format %.3f [model_gain_db $scratch [file join $parameterCases good.txt]]
+} -result 8.330
+
+test model-misspelt {the model stops on a misspelt name} -body {
+    model_gain_db $scratch [file join $parameterCases misspelt.txt]
+} -returnCodes error -match glob -result {*unknown parameter 'r_dcc'}
+
+test model-missing {the model stops on a missing name} -body {
+    model_gain_db $scratch [file join $parameterCases missing.txt]
+} -returnCodes error -match glob -result {*missing.txt has no vos}
+
+test model-repeated {the model stops on a name given twice} -body {
+    model_gain_db $scratch [file join $parameterCases repeated.txt]
+} -returnCodes error -match glob -result {*line 13: gm given twice}
+
+test model-garbled {the model stops on a garbled value} -body {
+    model_gain_db $scratch [file join $parameterCases garbled.txt]
+} -returnCodes error -match glob -result {*'0.4l0' is not a number}
+
+test model-none {the model stops when given no parameters at all} -body {
+    run_model $scratch gain_tb design
+    exec vvp -n [file join $scratch gain_tb.vvp]
+} -returnCodes error -match glob -result {*Error: model parameters: none given*}
+
+test model-both {a parameter file and the design-value switch together stop the model} -body {
+    run_model $scratch gain_tb [file join $parameterCases good.txt] +design_values
+} -returnCodes error -match glob -result {*+parameters and +design_values together}
+
+# Design values: 7.5 mS, 0.93, 0.5 and 870 ohm give 9.641 dB.
+test model-design {the design-value switch runs the model on its design values} -body {
+    format %.3f [model_gain_db $scratch design]
+} -result 9.641
+
+# DC TRANSRESISTANCE
+# 7.2 mV more after a 10 uA step at 43.75 ns reads 720 ohm, under LO ripple and a settling tail
+# that is gone before each window.
+proc rdc_record {path step} {
+    global pi
+    synthetic $path 10e-12 87.5e-9 [list vod "{t} {expr {-0.004 + (\$t > 43.75e-9 ? $step : 0) + 0.002*sin(2*$pi*4.8e9*\$t) + 0.01*exp(-\$t/1e-9)}}"]
+    return $path
+}
+
+test rdc-known {a 7.2 mV step for 10 uA is 720 ohm} -body {
+    format %.2f [transresistance [measure::read [rdc_record [file join $scratch rdc.dat] 0.0072]] 10e-6]
+} -result 720.00
+
+test rdc-sign {a step the wrong way reads negative} -body {
+    format %.2f [transresistance [measure::read [rdc_record [file join $scratch rdc_neg.dat] -0.0072]] 10e-6]
+} -result -720.00
+
+test rdc-short {a run that ends before the second window is an error} -body {
+    set path [file join $scratch rdc_short.dat]
+    synthetic $path 10e-12 60e-9 {vod {{t} {expr {0.0}}}}
+    transresistance [measure::read $path] 10e-6
+} -returnCodes error -match glob -result {window * lies outside the run*}
+
+test rdc-no-vector {a data file without vod is an error} -body {
+    set path [file join $scratch rdc_other.dat]
+    synthetic $path 10e-12 87.5e-9 {vd {{t} {expr {0.0}}}}
+    transresistance [measure::read $path] 10e-6
+} -returnCodes error -match glob -result {no vector vod*}
+
+test rdc-error-both-orders {the error is taken against the transistors, either way round} -body {
+    list [format %.2f [rdc_error_pct 880 720]] [format %.2f [rdc_error_pct 720 880]]
+} -result {22.22 18.18}
+
+test rdc-error-bad {a transistor reading of zero or below is an error} -body {
+    rdc_error_pct 720 -5
+} -returnCodes error -result {the transistors' transresistance is -5 ohm}
 
 # IM3 AGAINST LEVEL
 # Output at 20 MHz rises 1 dB a dB of input and IM3 at 10 MHz 3 dB a dB: one run a level, in
