@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout pex picture clean cosim sim test check-measure check-guard signoff crossings crossings-load residual iip3-levels
+.PHONY: all netlists layout pex picture clean cosim sim test check-measure check-guard signoff crossings crossings-load residual records iip3-levels
 
 all: netlists layout pex cosim
 
@@ -145,8 +145,16 @@ crossings-load: all
 # level on the transistors, three levels 5 dB apart around the iip3 bench's -30 dBm.
 residual: all
 	rm -rf build/records/model
-	signoff sim signoff/papillon.toml model --corner $(CORNERS) --samples 0 --out build/records/model
+	signoff sim signoff/papillon.toml model --corner $(CORNERS) --samples 0 -j 2 --out build/records/model
 	tclsh model/residual.tcl build/records/model/spec/model build/records/residual.csv
+
+# The tracking loop's records at each RATE: settling after offset steps, activity over long
+# records, tones locked to CLK and the response to baseband tones, on the model with the block
+# runs' parameters at tt.
+records: all
+	rm -rf build/records/model_tt build/records/tracking
+	signoff sim signoff/papillon.toml model --corner tt --samples 0 --out build/records/model_tt
+	tclsh model/tracking.tcl build/records/model_tt/spec/model/tt/parameters.txt build/records/tracking
 
 iip3-levels: all
 	rm -rf build/records/iip3
@@ -167,9 +175,11 @@ TOP_RUN ?= make test, tt, leak +17
 CMFB_RUN ?= make plots
 RESIDUAL ?= build/records/residual.csv
 RESIDUAL_RUN ?= make residual
+TRACKING ?= build/records/tracking
+TRACKING_RUN ?= make records
 NEED_GNUPLOT := @command -v gnuplot >/dev/null || { echo "Error: gnuplot is not installed (apt-get install -y gnuplot-nox)" >&2; exit 1; }
 
-.PHONY: plots plots-residual check-plots
+.PHONY: plots plots-residual plots-tracking check-plots
 
 check-plots:
 	$(NEED_GNUPLOT)
@@ -189,3 +199,8 @@ plots: check-plots netlists layout
 plots-residual: check-plots
 	$(NEED_GNUPLOT)
 	tclsh doc/plots/plots.tcl residual $(RESIDUAL) doc/plots/residual.png "$(RESIDUAL_RUN)"
+
+# The tracking plot needs the records from `make records`.
+plots-tracking: check-plots
+	$(NEED_GNUPLOT)
+	tclsh doc/plots/plots.tcl tracking $(TRACKING) doc/plots/tracking.png "$(TRACKING_RUN)"

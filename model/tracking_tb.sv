@@ -69,8 +69,9 @@ module tracking_tb;
     endfunction
 
     // EVENTS
-    // One line each time the code or SHIFT changes, read 1 ns after the rising edge, and at the
-    // step and the end: "@ time_ns code shift residual_mv". Between lines nothing changes.
+    // "@ time_ns code shift residual_mv", read 1 ns after each rising edge at which the code or
+    // SHIFT changes or SHIFT is high, so that every gear shift has a line of its own, and at the
+    // start of tracking, the step and the end. Between lines nothing changes.
     logic [5:0] last_code;
     logic       last_shift;
 
@@ -82,7 +83,7 @@ module tracking_tb;
 
     always @(posedge clk) begin
         #1;
-        if (started && (code !== last_code || shift !== last_shift))
+        if (started && (code !== last_code || shift !== last_shift || shift))
             event_line();
     end
 
@@ -142,6 +143,7 @@ module tracking_tb;
         amplitude_rf = amplitude_mv * 1e-3 / dut.gain(signal == "tone" ? frequency : 0.0);
         $display("period_ns = %.4f", PERIOD_NS);
         $display("lsb_mv = %.6f", dut.r_dc * dut.i_unit * 1e3);
+        $display("vos_mv = %.6f", dut.vos * 1e3);
         $display("ideal_before = %.6f", ideal_code);
         started = 1'b1;
         is_tone = signal == "tone";

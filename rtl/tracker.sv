@@ -26,10 +26,10 @@ module tracker (
 
     always_comb begin
         case (rate)
-            2'd0:    begin slow_bits = 4'd2;  gain_bits = 4'd1; leak_bits = 4'd4;  jump = 3'd3; end
-            2'd1:    begin slow_bits = 4'd4;  gain_bits = 4'd3; leak_bits = 4'd6;  jump = 3'd3; end
-            2'd2:    begin slow_bits = 4'd7;  gain_bits = 4'd6; leak_bits = 4'd9;  jump = 3'd3; end
-            default: begin slow_bits = 4'd10; gain_bits = 4'd8; leak_bits = 4'd10; jump = 3'd4; end
+            2'd0:    begin slow_bits = 4'd1;  gain_bits = 4'd0; leak_bits = 4'd3;  jump = 3'd4; end
+            2'd1:    begin slow_bits = 4'd4;  gain_bits = 4'd3; leak_bits = 4'd7;  jump = 3'd4; end
+            2'd2:    begin slow_bits = 4'd7;  gain_bits = 4'd6; leak_bits = 4'd10; jump = 3'd4; end
+            default: begin slow_bits = 4'd10; gain_bits = 4'd9; leak_bits = 4'd12; jump = 3'd4; end
         endcase
     end
 

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root model model.tcl]
 source [file join $root model residual.tcl]
+source [file join $root model tracking.tcl]
 source [file join $root tb post iip3_levels.tcl]
 source [file join $root model wiring.tcl]
 
@@ -287,5 +288,96 @@ test wiring-lines-missing {a block net that the core's wiring lacks is an error}
 test wiring-no-netlist {a missing netlist is an error} -body {
     wiring::capacitance [file join $wiringCases none.spice] top
 } -returnCodes error -match glob -result {no netlist *}
+
+# TRACKING RECORDS
+# settle.log: a step at 1000 ns, a gear shift at 1188.5 ns, inside one LSB of the threshold
+# (0.5 mV) from 1313.5 ns but for an excursion to 5.18 mV from 1813.5 to 1938.5 ns.
+set trackingCases [file join $here cases tracking]
+
+proc tracking_case {name} {
+    global trackingCases
+    set handle [open [file join $trackingCases $name.log] r]
+    set text [read $handle]
+    close $handle
+    return [tracking::parse $text]
+}
+
+test tracking-settle {the last return into one LSB of the threshold is the settling time} -body {
+    format %.1f [tracking::settle_time [tracking_case settle] 3.3]
+} -result 938.5
+
+test tracking-settle-band {a band of 5 mV around the threshold, not around zero, takes in the excursion} -body {
+    format %.1f [tracking::settle_time [tracking_case settle] 5.0]
+} -result 313.5
+
+test tracking-under {the output offset stays under 20 mV from the second slow step} -body {
+    format %.1f [tracking::time_under [tracking_case settle] 20.0]
+} -result 126.0
+
+test tracking-unsettled {a record that ends outside the band never settled} -body {
+    tracking::settle_time [tracking_case unsettled] 3.3
+} -result Inf
+
+test tracking-one-move {a gear shift that moves the code once counts one move} -body {
+    tracking::moves_per_shift [tracking_case settle]
+} -result 1
+
+test tracking-double-first {a second move on the decision after the first shift counts, one two periods after the second does not} -body {
+    set counts [tracking::moves_per_shift [tracking_case double]]
+    list $counts [tracking::worst $counts]
+} -result {{2 1} 2}
+
+test tracking-double-second {the double move on the second shift is the worst too} -body {
+    set counts [tracking::moves_per_shift [tracking_case double_late]]
+    list $counts [tracking::worst $counts]
+} -result {{1 2} 2}
+
+test tracking-activity {moves and gear shifts over the record} -body {
+    set record [tracking_case double]
+    list [llength [tracking::move_times $record]] [llength [tracking::shift_times $record]] \
+        [tracking::count_from [tracking::shift_times $record] 1500]
+} -result {8 2 1}
+
+test tracking-span {the span counts the code in force at its start} -body {
+    set record [tracking_case double]
+    list [tracking::span $record 1000] [tracking::span $record 2000]
+} -result {14 3}
+
+test tracking-worst-abs {the worst residual is the largest magnitude, in either order} -body {
+    list [tracking::worst_abs {-9.5 3.2}] [tracking::worst_abs {3.2 -9.5}]
+} -result {9.5 9.5}
+
+test tracking-worst-empty {no values have no worst} -body {
+    tracking::worst {}
+} -returnCodes error -result {no values to take the worst of}
+
+test tracking-garbled {a garbled residual is an error} -body {
+    tracking_case garbled
+} -returnCodes error -match glob -result {line 14: '-1.42O0' is not a number}
+
+test tracking-no-header {a record without its LSB is an error} -body {
+    tracking_case no_lsb
+} -returnCodes error -result {the record has no lsb_mv}
+
+test tracking-backwards {events out of time order are an error} -body {
+    tracking_case backwards
+} -returnCodes error -result {line 13: time runs backwards}
+
+test tracking-code-range {a code beyond 63 is an error} -body {
+    tracking_case code_range
+} -returnCodes error -result {line 14: code '64' or shift '0' out of range}
+
+test tracking-stopped {a bench that stopped is an error} -body {
+    tracking_case stopped
+} -returnCodes error -result {the bench stopped: Error: DONE did not rise}
+
+test tracking-bench-known {the bench on the design values: an 8-unit step at RATE 0 settles with gear shifts of one move} -body {
+    set image [file join $scratch tracking_tb.vvp]
+    exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] [file join $root rtl sar_cal.sv] \
+        [file join $root rtl tracker.sv] [file join $root model tracking_tb.sv]
+    set record [tracking::parse [exec vvp -n $image +design_values +rate=0 +step_lsb=8 +step_us=3 +record_us=5 +leak_pct=3.3]]
+    list [dict get $record lsb_mv] [format %.3f [expr {[dict get $record ideal_after] - [dict get $record ideal_before]}]] \
+        [expr {[tracking::settle_time $record 3.24] < 1500}] [tracking::worst [tracking::moves_per_shift $record]]
+} -result {3.240000 8.000 1 1}
 
 cleanupTests

@@ -187,4 +187,60 @@ test residual-plot {gnuplot draws the made-up record as a PNG} -body {
     expr {$signature eq "\x89PNG\r\n\x1a\n" && [file size $output] > 5000}
 } -result 1
 
+# TRACKING RECORDS
+set trackingCases [file join $here cases tracking]
+
+proc tracking_variant {name from to} {
+    set folder [file join $::scratch tracking_$name]
+    file mkdir $folder
+    foreach file {settle response locked} {
+        set handle [open [file join $::trackingCases $file.csv] r]
+        set text [read $handle]
+        close $handle
+        write_file [file join $folder $file.csv] [string map [list $from $to] $text]
+    }
+    return $folder
+}
+
+test tracking-settle-steps {steady steps without signal, in us, leaving out zero and never} -body {
+    plots::tracking_settle $trackingCases step_lsb {[dict get $record amplitude_mv] == 0 && [dict get $record step_lsb] > 0}
+} -result {0 {{2.000 0.2198} {8.000 0.9698}} 3 {{8.000 129.7198}}}
+
+test tracking-settle-amplitude {the 8 LSB step against the tone's amplitude} -body {
+    plots::tracking_settle $trackingCases amplitude_mv {[dict get $record step_lsb] == 8}
+} -result {0 {{0 0.9698} {10 0.5948}} 3 {{0 129.7198} {4 149.4072}}}
+
+test tracking-response {spans at 10 mV, sorted by frequency} -body {
+    plots::tracking_response $trackingCases 10
+} -result {3 {{1e3 4} {10e3 1}} 0 {{1e3 7} {1e6 2}}}
+
+test tracking-locked-worst {the worst residual at each phase, whichever rate or step comes first} -body {
+    plots::tracking_locked $trackingCases
+} -result {8e6 {{0 9.9} {30 8.4}} 4e6 {{0 6.8}}}
+
+test tracking-garbled {a garbled span is an error} -body {
+    plots::tracking_response [tracking_variant garbled "3,10e3,4,3.0,1,0" "3,10e3,4,3.0,l,0"] 10
+} -returnCodes error -match glob -result {*response.csv line 4 span: 'l' is not a finite number}
+
+test tracking-never-elsewhere {never stands only for a settling time} -body {
+    plots::tracking_settle [tracking_variant never ",1,1\n3,steady,4" ",never,1\n3,steady,4"] step_lsb {1}
+} -returnCodes error -match glob -result {*settle.csv line 9 shifts: 'never' is not a finite number}
+
+test tracking-rate {a rate beyond 3 is an error} -body {
+    plots::tracking_locked [tracking_variant rate "3,4e6,10,0,4" "4,4e6,10,0,4"]
+} -returnCodes error -match glob -result {locked.csv line 7: rate '4' is not 0 to 3}
+
+test tracking-missing {a folder without its records is an error} -body {
+    plots::tracking_settle [file join $scratch no_records] step_lsb {1}
+} -returnCodes error -match glob -result {no file *settle.csv}
+
+test tracking-plot {gnuplot draws the made-up records as a PNG} -body {
+    set output [file join $scratch tracking.png]
+    plots::tracking_plot $trackingCases $output "made-up test records"
+    set handle [open $output rb]
+    set signature [read $handle 8]
+    close $handle
+    expr {$signature eq "\x89PNG\r\n\x1a\n" && [file size $output] > 5000}
+} -result 1
+
 cleanupTests

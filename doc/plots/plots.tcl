@@ -489,10 +489,139 @@ set label \"offset limit 20 mV\" at graph 0.99, first 20 right offset 0, 0.7 tc 
     gnuplot $script $output
 }
 
+# TRACKING RECORDS
+# The folder that model/tracking.tcl writes. Settling times are in ns, or "never".
+proc plots::tracking_csv {folder name header} {
+    set records [read_csv [file join $folder $name.csv] $header]
+    set row 1
+    foreach record $records {
+        incr row
+        dict for {key value} $record {
+            if {$key in {start signal} || ($key in {settle_ns under20_ns} && $value eq "never")} {
+                continue
+            }
+            check_number $value "$name.csv line $row $key"
+        }
+        if {[dict get $record rate] ni {0 1 2 3}} {
+            error "$name.csv line $row: rate '[dict get $record rate]' is not 0 to 3"
+        }
+    }
+    return $records
+}
+
+# Rows of x and y by rate, for the records that pass the filter, sorted by x.
+proc plots::series {records x y filter} {
+    set table [dict create]
+    foreach record $records {
+        if {![apply $filter $record]} {
+            continue
+        }
+        dict lappend table [dict get $record rate] [list [dict get $record $x] [dict get $record $y]]
+    }
+    dict for {rate rows} $table {
+        dict set table $rate [lsort -real -index 0 $rows]
+    }
+    return $table
+}
+
+# Settling in us from a steady start against the step or the signal's amplitude, one series a
+# rate. Steps that stayed within the band (0 ns) or never settled are left out.
+proc plots::tracking_settle {folder x filter} {
+    set records [tracking_csv $folder settle {rate start amplitude_mv step_lsb settle_ns under20_ns shifts moves_per_shift}]
+    set table [series $records $x settle_ns [list {record} "expr {\[dict get \$record start\] eq \"steady\"
+        && \[dict get \$record settle_ns\] ne \"never\" && \[dict get \$record settle_ns\] > 0 && $filter}"]]
+    dict for {rate rows} $table {
+        dict set table $rate [lmap row $rows {list [lindex $row 0] [format %.4f [expr {[lindex $row 1] / 1e3}]]}]
+    }
+    return $table
+}
+
+proc plots::tracking_response {folder amplitude} {
+    set records [tracking_csv $folder response {rate frequency_hz amplitude_mv leak_pct span shifts}]
+    return [series $records frequency_hz span [list {record} "expr {\[dict get \$record amplitude_mv\] == $amplitude}"]]
+}
+
+# The worst residual over the rates and steps at each phase, for each locked frequency.
+proc plots::tracking_locked {folder} {
+    set records [tracking_csv $folder locked {rate frequency_hz amplitude_mv phase_deg step_lsb residual_mv span shifts}]
+    set worst [dict create]
+    foreach record $records {
+        set key [list [dict get $record frequency_hz] [dict get $record phase_deg]]
+        set value [expr {abs([dict get $record residual_mv])}]
+        if {![dict exists $worst $key] || $value > [dict get $worst $key]} {
+            dict set worst $key $value
+        }
+    }
+    set table [dict create]
+    dict for {key value} $worst {
+        lassign $key frequency phase
+        dict lappend table $frequency [list $phase $value]
+    }
+    dict for {frequency rows} $table {
+        dict set table $frequency [lsort -real -index 0 $rows]
+    }
+    return $table
+}
+
+proc plots::tracking_plot {folder output run} {
+    set settle [tracking_settle $folder step_lsb {[dict get $record amplitude_mv] == 0 && [dict get $record step_lsb] > 0}]
+    set signal [tracking_settle $folder amplitude_mv {[dict get $record step_lsb] == 8}]
+    set response [tracking_response $folder 10]
+    set locked [tracking_locked $folder]
+    set script "set terminal pngcairo size 800,600 font \"DejaVu Sans,9\" noenhanced
+set output [quote $output]
+"
+    set colours {0 "#1f4e9a" 1 "#2e8b57" 2 "#c05000" 3 "#7030a0"}
+    foreach {name table} [list settle $settle signal $signal response $response] {
+        dict for {rate rows} $table {
+            append script [datablock ${name}$rate $rows]
+        }
+    }
+    set index 0
+    dict for {frequency rows} $locked {
+        incr index
+        append script [datablock locked$index $rows]
+    }
+    append script "set multiplot layout 2,2 margins 0.08,0.98,0.09,0.9 spacing 0.09,0.12 title [quote "Tracking records, model at tt ($run)"]
+set grid
+set key top left font \",8\"
+set title \"Settling after an offset step, no signal\"
+set xlabel \"step (LSB)\"
+set ylabel \"settling time (us)\"
+set logscale y
+set xrange \[0:17\]
+plot [join [lmap rate [dict keys $settle] {format {$settle%s using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb "%s" title "RATE %s"} $rate [dict get $colours $rate] $rate}] ", "]
+set title \"Settling after an 8 LSB step, tone at 6.11 MHz\"
+set xlabel \"tone amplitude at the outputs (mV)\"
+set xrange \[-0.5:10.5\]
+plot [join [lmap rate [dict keys $signal] {format {$signal%s using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb "%s" title "RATE %s"} $rate [dict get $colours $rate] $rate}] ", "]
+unset logscale y
+set title \"Code span under a 10 mV baseband tone\"
+set xlabel \"tone frequency (Hz)\"
+set ylabel \"code peak to peak (LSB)\"
+set logscale x
+set format x \"%.0s%c\"
+set xrange \[*:*\]
+set key top right
+plot [join [lmap rate [dict keys $response] {format {$response%s using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb "%s" title "RATE %s"} $rate [dict get $colours $rate] $rate}] ", "]
+unset logscale x
+set format x \"%g\"
+set title \"Residual under a 10 mV tone locked to CLK, worst of the four rates\"
+set xlabel \"tone phase at the decisions (deg)\"
+set ylabel \"|residual offset| (mV)\"
+set xrange \[0:180\]
+set yrange \[0:*\]
+set key top right
+plot [join [lmap frequency [dict keys $locked] index [lsearch -all [dict keys $locked] *] {format {$locked%d using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 title "%s MHz"} [expr {$index + 1}] [expr {$frequency / 1e6}]}] ", "]
+unset multiplot
+"
+    gnuplot $script $output
+}
+
 # COMMAND LINE
 proc plots::main {arguments} {
     if {[llength $arguments] != 4} {
-        error "usage: plots.tcl gain|calibration|cmfb|residual INPUT OUTPUT.png RUN"
+        error "usage: plots.tcl gain|calibration|cmfb|residual|tracking INPUT OUTPUT.png RUN"
     }
     lassign $arguments kind input output run
     switch -- $kind {
@@ -500,7 +629,8 @@ proc plots::main {arguments} {
         calibration { calibration_plot $input $output $run }
         cmfb { cmfb_plot $input $output $run }
         residual { residual_plot $input $output $run }
-        default { error "unknown plot '$kind': gain, calibration, cmfb or residual" }
+        tracking { tracking_plot $input $output $run }
+        default { error "unknown plot '$kind': gain, calibration, cmfb, residual or tracking" }
     }
 }
 
