@@ -296,7 +296,7 @@ set trackingCases [file join $here cases tracking]
 
 proc tracking_case {name} {
     global trackingCases
-    set handle [open [file join $trackingCases $name.log] r]
+    set handle [open [file join $trackingCases $name.txt] r]
     set text [read $handle]
     close $handle
     return [tracking::parse $text]
