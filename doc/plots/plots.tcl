@@ -584,7 +584,7 @@ set output [quote $output]
     }
     append script "set multiplot layout 2,2 margins 0.08,0.98,0.09,0.9 spacing 0.09,0.12 title [quote "Tracking records, model at tt ($run)"]
 set grid
-set key top left font \",8\"
+set key bottom right font \",8\"
 set title \"Settling after an offset step, no signal\"
 set xlabel \"step (LSB)\"
 set ylabel \"settling time (us)\"
@@ -592,6 +592,8 @@ set logscale y
 set xrange \[0:17\]
 plot [join [lmap rate [dict keys $settle] {format {$settle%s using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb "%s" title "RATE %s"} $rate [dict get $colours $rate] $rate}] ", "]
 set title \"Settling after an 8 LSB step, tone at 6.11 MHz\"
+set key top right
+set yrange \[0.1:1e4\]
 set xlabel \"tone amplitude at the outputs (mV)\"
 set xrange \[-0.5:10.5\]
 plot [join [lmap rate [dict keys $signal] {format {$signal%s using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb "%s" title "RATE %s"} $rate [dict get $colours $rate] $rate}] ", "]
@@ -602,16 +604,18 @@ set ylabel \"code peak to peak (LSB)\"
 set logscale x
 set format x \"%.0s%c\"
 set xrange \[*:*\]
-set key top right
+set yrange \[0:*\]
+set key default
+set key top right font \",8\"
 plot [join [lmap rate [dict keys $response] {format {$response%s using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb "%s" title "RATE %s"} $rate [dict get $colours $rate] $rate}] ", "]
 unset logscale x
 set format x \"%g\"
-set title \"Residual under a 10 mV tone locked to CLK, worst of the four rates\"
+set title \"Residual under a 10 mV tone locked to CLK\"
 set xlabel \"tone phase at the decisions (deg)\"
-set ylabel \"|residual offset| (mV)\"
+set ylabel \"|residual offset|, worst of the rates (mV)\"
 set xrange \[0:180\]
 set yrange \[0:*\]
-set key top right
+set key top center
 plot [join [lmap frequency [dict keys $locked] index [lsearch -all [dict keys $locked] *] {format {$locked%d using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 title "%s MHz"} [expr {$index + 1}] [expr {$frequency / 1e6}]}] ", "]
 unset multiplot
 "

@@ -13,15 +13,34 @@ c and LO leakage of L percent of leg bias:
 ```
 i_signal = coupling * gm * switching * v_rf
 i_offset = i_zero + c * i_unit - i_mid - (L / 100) * i_leg
-vod      = r_dc * (i_offset + i_signal), through one pole that makes |Z(f_if)| = r_if
+vod      = r_dc * i_offset + r_load * i_signal, through one pole that makes the load's |Z(f_if)| = r_if
 q        = (vod > vos), latched at each CLK falling edge while EN is high
 ```
 
-Here the currents are the difference between the currents into OUTP and OUTN, and r_dc and r_if
-are vod over that difference. Unselected DAC units go into CT, which splits evenly and adds no
-difference. The model's conversion gain is therefore coupling * gm * switching * r_if. The
-calibration settles where vod crosses vos, at the ideal code
-(i_mid - i_zero + L i_leg / 100 + vos / r_dc) / i_unit.
+Here the currents are the difference between the currents into OUTP and OUTN. The DAC's and the
+leakage's currents see the quad's output conductance beside the load, so they meet r_dc, the DC
+transresistance at the outputs with the quad attached and switching. The signal current is read
+as current into the load, after the quad's own output conductance has taken its share, so it
+meets the load alone: r_load at DC and r_if at the IF. Unselected DAC units go into CT, which
+splits evenly and adds no difference. The model's conversion gain is therefore
+coupling * gm * switching * r_if, since r_if lies below r_load at every corner. The calibration settles where vod crosses vos, at the ideal code
+(i_mid - i_zero + L i_leg / 100 + vos / r_dc) / i_unit, and one LSB at the output is r_dc i_unit.
+
+## Parameters
+
+The model reads its parameters from a file of `+name=value` lines given as
+`+parameters=FILE`, and every one of gm, coupling, switching, r_dc, r_load, r_if, f_if, i_unit,
+i_zero, i_mid, i_leg and vos must be there exactly once. A missing, repeated or unknown name, a
+value that is not a number, or no file at all stops the model with an Error line and `$fatal`,
+so that a misspelt name can never leave a design value in a corner's run. `+design_values`
+instead runs the model on its design values, for the logic's own benches, and may not be given
+with a file. The model bench writes and reads the file through the same checks
+(model/model.tcl), and so does the residual record (model/residual.tcl). tests/model.test feeds
+the model a complete file, a misspelt, a missing and a repeated name, a garbled value, both
+switches together and neither.
+
+The design values are gm 7.5 mS, coupling 0.93, switching 0.5, r_dc 720 ohm, r_load and r_if
+870 ohm at 8 MHz, i_unit 4.5 uA, i_zero 0, i_mid 144 uA, i_leg 600 uA and vos 0.
 
 ## Block runs
 
@@ -30,7 +49,8 @@ calibration settles where vod crosses vos, at the ideal code
 | switching | quad with the transconductor (RF quiet), load, DAC, CMFB and bias; 20 uA a side injected at IP and IN at LO + 8 MHz, LO from 50 ohm; transient | differential current into the load at 8 MHz over the injected 40 uA, one IF period from 175 ns |
 | held voltages | the same run | mean IP, IN, OUTP, OUTN and CT over that period |
 | gm, coupling, i_leg | gm_pair with bias, drains held at the mean IP and IN, RF from 50 ohm a side; AC at 2.408 GHz | drain current difference over gate voltage difference; gate over pin voltage; half the tail |
-| r_dc, r_if | load, DAC at code 32, CMFB, bias and the 1 pF, 10 kohm bench load, with the quad's DC current as ideal sinks; AC current into OUTP and out of OUTN | vod over the current difference at 1 kHz and 8 MHz |
+| r_dc | the quad run again, injection off, with a 10 uA step into OUTP at 43.75 ns, as in top's scaling run; transient | change of the mean vod over 75 LO periods, from 12.5 ns after the step and before it, over 10 uA |
+| r_load, r_if | load, DAC at code 32, CMFB, bias and the 1 pF, 10 kohm bench load, with the quad's DC current as ideal sinks; AC current into OUTP and out of OUTN | vod over the current difference at 1 kHz and 8 MHz |
 | i_unit, i_zero, i_mid | dac with bias, outputs held at their mean; operating points at codes 0 and 63 | current into OUTP and OUTN |
 | vos | strongarm, the comparator bench's own offset search | input offset |
 
@@ -38,6 +58,11 @@ The injected current divides between the quad and the transconductor's own outpu
 the pair's signal current does, because the pair sits at IP and IN in that run. The current is
 read at 8 MHz through ammeters between the quad and the load, so the quad's output admittance is
 counted in the switching factor and not in the load.
+
+r_dc was first read in the load run, with ideal sinks in place of the quad (884 ohm at tt),
+while the whole core, read with the quad switching as top's scaling run reads it, gives 719 ohm. The model's
+LSB and offset per code were then 1.8 dB large. r_dc now comes from the quad run, where the
+quad's output conductance stands beside the load as it does in top.
 
 The block runs instantiate the four drawn leaves from their own merged extractions, while every
 bench that instantiates the core simulates the assembled core, whose wires between the leaves
@@ -54,17 +79,51 @@ Holding the blocks at the switching run's mean voltages brought every corner wit
 ## Agreement with the transistors
 
 The bench then runs the conv deck on the same netlists and prints both gains and gain_err_db,
-held to at most 0.5 dB at every corner (row model_gain). From the model bench at the four
-corners in the CI run on commit 964a51a (the block runs on the leaves' merged extractions with the
-assembly's wiring, conv on the assembled core):
+held to at most 0.5 dB at every corner (row model_gain). It also composes a deck of the whole
+core in the conv fixture (code 32 with EN low, the SAR's reset state, LO running, no RF) with the
+same 10 uA step into OUTP and the same windows as top's scaling run (model/rdc.spice), and holds
+the model's r_dc to that reading within 10 % (row model_rdc, figure rdc_err_pct). The model's
+own gain, gain_model_db, is held to the gain limit of at least 5 dB (row model_own_gain), so that
+a slip in a block that the model reads fails a figure of the model. The fault entry
+fault_circuit_model_own_gain plants the doubled NB diode of fault_circuit_model for that row.
 
-| Corner | gm (mS) | coupling | switching | r_if (ohm) | i_unit (uA) | i_leg (uA) | model (dB) | transistors (dB) | error (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 7.62 | 0.949 | 0.410 | 883 | 4.61 | 571 | 8.37 | 8.51 | 0.14 |
-| ss_cold | 7.96 | 0.953 | 0.421 | 945 | 4.41 | 544 | 9.58 | 9.71 | 0.13 |
-| ss_hot | 6.98 | 0.955 | 0.407 | 815 | 4.51 | 542 | 6.88 | 7.03 | 0.14 |
-| ff_cold | 8.09 | 0.943 | 0.450 | 807 | 4.72 | 578 | 8.85 | 8.97 | 0.12 |
+From the model bench at the four corners in `make residual` on commit 7df9431
+(`signoff sim signoff/papillon.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`,
+block runs on the leaves' merged extractions with the assembly's wiring, conv and the
+transresistance deck on the assembled core):
 
-The model reads 0.12 to 0.14 dB low at every corner. The switching factor of 0.41 to 0.45 is
-3.0 to 3.9 dB below the 2/pi of square-wave switching, in line with the loss of the sine LO
-recorded in doc/failures/core-gain-sine-lo.md.
+| Corner | gm (mS) | coupling | switching | r_load (ohm) | r_if (ohm) | i_unit (uA) | i_leg (uA) | LSB, r_dc i_unit (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.62 | 0.949 | 0.410 | 884 | 883 | 4.61 | 571 | 3.32 |
+| ss_cold | 7.96 | 0.953 | 0.421 | 946 | 945 | 4.41 | 544 | 3.45 |
+| ss_hot | 6.98 | 0.955 | 0.407 | 816 | 815 | 4.51 | 542 | 3.04 |
+| ff_cold | 8.09 | 0.943 | 0.450 | 808 | 807 | 4.72 | 578 | 3.37 |
+
+| Corner | r_dc, model (ohm) | whole core (ohm) | error (%) | r_dc as first read, ideal sinks (ohm) | model gain (dB) | transistors (dB) | error (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 719.1 | 718.8 | 0.05 | 884.2 | 8.37 | 8.51 | 0.14 |
+| ss_cold | 783.0 | 782.7 | 0.05 | 946.2 | 9.58 | 9.71 | 0.13 |
+| ss_hot | 673.8 | 673.4 | 0.05 | 816.1 | 6.88 | 7.03 | 0.14 |
+| ff_cold | 712.6 | 712.4 | 0.03 | 807.8 | 8.85 | 8.97 | 0.12 |
+
+The model's r_dc agrees with the whole core's to 0.05 % at every corner. Both are read the same way,
+the model's on the leaves with the assembly's wiring and the other on the assembled core. The
+reading with ideal sinks, now r_load, was 13 to 23 % high. The model's gain, 6.88 dB at ss_hot to 9.58 dB at ss_cold, reads 0.12 to 0.14 dB under the
+transistors. The switching factor of 0.41 to 0.45 is 3.0 to 3.9 dB below the 2/pi of square-wave
+switching, in line with the loss of the sine LO recorded in doc/failures/core-gain-sine-lo.md.
+
+## Tracking
+
+model/tracking_tb.sv calibrates the model with TRACK high and no signal, then tracks with a
+baseband signal from DONE (a tone, locked or not, or random NRZ data, its amplitude given at the
+outputs and converted to the RF pins with the model's own gain at its frequency) and an offset
+step in DAC units at a chosen time. Every decision comes from the comparator model, with the
+corner's vos, at a CLK falling edge. The bench prints a line at each code move and each period
+that SHIFT is high, and model/tracking.tcl measures the records from those lines (settling time,
+time under 20 mV, moves per gear shift, moves and gear shifts, code span, final residual). The
+records run the model with a 3.125 ns step of the output pole, a tenth of the half clock period,
+against its own 0.25 ns. With the tt parameters, an 8 LSB step under a 6 mV tone at 6.11 MHz
+settled at the same time at RATE 0 and within two decisions (125 ns) at RATES 1 and 2 with
+either step, with the same gear shift. The moves of the dithered limit cycle that follows fall
+on other decisions, because a decision within one step of the threshold depends on the sampling
+instant. The records and the choice of the RATE settings are in doc/records.md.

@@ -8,27 +8,156 @@ run that made them.
 `make residual` runs the model bench at the four corners, then calibrates the real-number model
 with each corner's parameters against LO leakage from -24 % to +24 % of leg bias in 1 % steps
 (model/residual.tcl, model/residual_tb.sv). RSTN is released 1.25 ns after a falling edge, and
-the residual is read two clock periods after DONE. Run on commit b9e4d9c, extracted core:
+the residual is read two clock periods after DONE. Run on commit 7df9431, extracted core, with
+r_dc read with the quad switching (doc/model.md):
 
 | Corner | DAC span (% of leg bias) | Worst residual, -17 to +17 % | Worst residual, -24 to +24 % | Saturated |
 |---|---|---|---|---|
-| tt | -25.9 to +25.0 | 3.91 mV | 4.05 mV | none |
-| ss_cold | -25.9 to +25.1 | 4.17 mV | 4.17 mV | none |
-| ss_hot | -26.6 to +25.8 | 3.63 mV | 3.63 mV | none |
-| ff_cold | -26.1 to +25.3 | 3.73 mV | 3.73 mV | none |
+| tt | -25.9 to +25.0 | 3.18 mV | 3.29 mV | none |
+| ss_cold | -25.9 to +25.1 | 3.45 mV | 3.45 mV | none |
+| ss_hot | -26.6 to +25.8 | 3.00 mV | 3.00 mV | none |
+| ff_cold | -26.1 to +25.3 | 3.29 mV | 3.29 mV | none |
 
 ![Residual offset after trim against leakage, model, four corners](plots/residual.png)
 
-The residual is always between one LSB below the comparator's offset and the offset itself,
-because a decision of Q = 1 clears the trial bit: the search ends on the highest code whose
-output still lies below the comparator's threshold. One LSB is r_dc i_unit, 3.7 to 4.2 mV. The
-leakage here is a percentage of each corner's own leg bias from its gm_pair run (540 to 580 uA),
-so the DAC spans a little more than the design's -24 % to +23.25 % of 0.6 mA, and no corner
-saturates inside ±24 %. The top bench scales its leakage against the design leg bias of 0.6 mA
-instead. The model's comparator offset is that of the nominal comparator (under 0.003 mV), so
-these figures leave out the mismatch offset that offset_mc covers on the transistors. The
+The plot is drawn by `make plots-residual` from that run. The residual is always between one LSB
+below the comparator's offset and the offset itself, because a decision of Q = 1 clears the trial
+bit: the search ends on the highest code whose output still lies below the comparator's
+threshold. One LSB is r_dc i_unit, 3.0 to 3.5 mV. Before r_dc was read with the quad switching
+(commit b9e4d9c) the LSB read 3.7 to 4.2 mV and the worst residual 3.63 to 4.17 mV, 1.8 dB too
+large. The leakage here is a percentage of each corner's own leg bias from its gm_pair run (540
+to 580 uA), so the DAC spans a little more than the design's -24 % to +23.25 % of 0.6 mA, and no
+corner saturates inside ±24 %. The top bench scales its leakage against the design leg bias of
+0.6 mA instead. The model's comparator offset is that of the nominal comparator (under 0.003 mV),
+so these figures leave out the mismatch offset that offset_mc covers on the transistors. The
 saturation at both ends of the code, with DONE still rising, is covered by the sar bench with
 the model's design parameters.
+
+## Tracking loop (model)
+
+`make records` runs the model bench at tt (`signoff sim signoff/papillon.toml model --corner tt
+--samples 0`) for its parameters, then model/tracking.tcl runs model/tracking_tb.sv in Icarus, one
+record at a time, with the tracker of rtl/tracker.sv deciding every clock from the comparator
+model after DONE with TRACK high. The run below took 9.5 minutes of CPU, 7 of them for the
+records, on commit 7df9431 (LSB 3.32 mV, the 6 % leakage step is 7.43 DAC units). Leakage starts
+at 3 % of leg bias, calibration runs without signal, and the signal starts at DONE. Amplitudes
+are differential at the outputs and go to the RF pins through the model's own gain. The
+unlocked tone is at 6.11 MHz, whose ratio to the 16 MHz clock is near the golden section, so
+each decision sees a new phase. The random data is NRZ at 1 Mbit/s with a fixed seed, a harder
+case than a BLE-like FSK signal, whose baseband changes sign within two bits. Settling is
+counted from the step to the last return of the output offset within one LSB plus the signal's
+amplitude of the comparator's threshold, and "under 20 mV" to the last return of the offset
+under 20 mV. Steps of the table below come several limit cycles after DONE (3, 20, 100 and
+600 us at RATE 0 to 3).
+
+### RATE settings
+
+| RATE | slow_bits | gain_bits | leak_bits | jump |
+|---|---|---|---|---|
+| 0 | 1 | 0 | 3 | 4 |
+| 1 | 4 | 3 | 7 | 4 |
+| 2 | 7 | 6 | 10 | 4 |
+| 3 | 10 | 9 | 12 | 4 |
+
+The slow path takes 2, 16, 128 and 1024 net decisions a code step, so the limit cycle with no
+signal runs at 4 MHz, 500 kHz, 62.5 kHz and 7.8 kHz. The settings were first found by a search
+with a sign-only copy of the loop, not kept in the project, and then kept only if every record
+below holds: no step of 1 to 16
+LSB hunts (doc/failures/tracker-rate-hunting.md), RATE 0 settles the 6 % step with one gear
+shift well inside 1.5 us, no gear shift without a step, and RATE 3 holds its code under a
+10 kHz tone. In the same copy the first cut took 20 decisions for an 8 LSB step at RATE 0 and
+never shifted at RATE 3.
+
+### Settling after an offset step
+
+Settling time in us, and gear shifts in parentheses where there were any:
+
+| RATE | signal | 1 LSB | 2 LSB | 4 LSB | 6 % (7.43 LSB) | 8 LSB | -8 LSB | 16 LSB |
+|---|---|---|---|---|---|---|---|---|
+| 0 | none | 0.09 | 0.22 | 0.47 | 0.97 (1) | 0.97 (1) | 0.84 (1) | 2.09 (2) |
+| 0 | 4 mV tone | 0.00 | 0.09 | 0.34 | 0.72 (1) | 0.84 (1) | 0.72 (1) | 1.97 (2) |
+| 0 | 10 mV tone | 0.00 | 0.00 | 0.09 | 0.59 | 0.59 (1) | 0.47 | 1.22 (1) |
+| 1 | none | 0.97 | 1.97 | 7.78 (1) | 4.78 (1) | 4.78 (1) | 3.84 (1) | 9.47 (2) |
+| 1 | 4 mV tone | 0.00 | 0.00 | 1.97 | 3.78 (1) | 3.78 (1) | 4.91 (1) | 8.47 (2) |
+| 1 | 10 mV tone | 0.00 | 0.00 | 0.72 | 3.72 (1) | 3.72 (1) | 4.22 (1) | 8.41 (2) |
+| 2 | none | 3.97 | 12.0 | 57.8 (1) | 33.8 (1) | 33.8 (1) | 35.6 (1) | 71.0 (2) |
+| 2 | 4 mV tone | 0.00 | 0.00 | 17.2 | 30.9 (1) | 30.9 (1) | 38.5 (1) | 68.0 (2) |
+| 2 | 10 mV tone | 0.00 | 0.00 | 0.00 | 33.3 (1) | 33.3 (1) | 36.2 (1) | 70.5 (2) |
+| 3 | none | 0.00 | 88.0 | 216 | 338 (1) | 338 (1) | 488 | 780 (2) |
+| 3 | 4 mV tone | 0.00 | 54.7 | 183 | 307 (1) | 307 (1) | 393 | 686 (2) |
+| 3 | 10 mV tone | 0.00 | 0.00 | 0.00 | 267 | 267 | 309 | 577 (1) |
+
+The 6 % step falls under 20 mV after 0.34 us at RATE 0 (3.0, 20 and 152 us at RATE 1 to 3
+without signal). At RATE 0 the same step from DONE, as in the transistor run, settles after
+0.97 us with one gear shift without signal and 0.72 us with one gear shift under the 4 mV tone.
+Under the 10 mV tone it settles after 0.59 us on the slow path alone, with no gear shift: the
+dither lowers the fast estimate's slope below what reaches the jump. So a transistor run that
+must show a gear shift at RATE 0 needs the unlocked tone at 4 mV or less at the outputs (about
+0.75 mV a side at the RF pins at tt), not the 13 mV of top's tone. Every gear shift in every
+record moved the code exactly once (moves per gear shift 1, the shift's own edge and the next
+decision).
+
+### Activity with no signal and with random data
+
+Code moves and gear shifts over 10 ms after DONE:
+
+| RATE | no signal | data, 4 mV | data, 6 mV | data, 10 mV |
+|---|---|---|---|---|
+| 0 | 80000 moves, 0 shifts | 74985 moves, 0 shifts | 74984 moves, 0 shifts | 80000 moves, 5016 shifts |
+| 1 | 10000 moves, 0 shifts | 6094 moves, 0 shifts | 6114 moves, 43 shifts | 6312 moves, 226 shifts |
+| 2 | 1250 moves, 0 shifts | 196 moves, 0 shifts | 147 moves, 0 shifts | 145 moves, 0 shifts |
+| 3 | 156 moves, 0 shifts | 3 moves, 0 shifts | 2 moves, 0 shifts | 2 moves, 0 shifts |
+
+With no signal every RATE sits in its one-LSB limit cycle and never shifts. Random data of 4 mV
+gives no gear shift at any RATE. RATE 1 shifts from 6 mV and RATE 0 at 10 mV, because data bits
+of 16 equal decisions outlast their fast estimates.
+
+### Tones locked to CLK
+
+A 10 mV tone at 8 MHz or 4 MHz, with its phase at the decisions swept from 0 to 165 deg in 15 deg
+steps, and offset steps of +4, -4 and +8 LSB: the loop stops where the residual first lies within
+the tone's sampled swing and holds its code there. The worst residual was 9.0 mV at 8 MHz at
+every RATE, and 5.7 mV at 4 MHz (9.0 mV at RATE 0), against A cos(phase) and
+A min(|cos|, |sin|) for a loop that stops at the edge of the swing. Over the last half of every record the code moved by at most one LSB and no gear shift
+came, so the loop never ran away.
+
+### Response to a baseband tone
+
+Peak-to-peak code (LSB) under a tone from DONE, over the record after the RATE's lead time (three
+tone periods at least), with gear shifts in parentheses:
+
+| RATE | amplitude | 1 kHz | 2 kHz | 5 kHz | 10 kHz | 20 kHz | 50 kHz | 100 kHz | 200 kHz | 500 kHz | 1 MHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 4 mV | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 0 | 10 mV | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 3 |
+| 1 | 4 mV | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 2 | 1 | 1 |
+| 1 | 10 mV | 7 | 7 | 7 | 7 | 7 | 9 (6) | 5 | 2 | 1 | 1 |
+| 2 | 4 mV | 3 | 3 | 3 | 3 | 3 | 1 | 1 | 1 | 1 | 1 |
+| 2 | 10 mV | 7 | 7 | 10 (6) | 9 (8) | 3 | 1 | 1 | 1 | 1 | 1 |
+| 3 | 4 mV | 3 | 3 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 3 | 10 mV | 7 | 3 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+A span of 1 is the limit cycle alone. A 4 mV tone (2.4 LSB pp) is followed by every RATE below
+its corner and never shifts gear. At 10 mV RATE 1 shifts at 50 kHz and RATE 2 at 5 and 10 kHz.
+RATE 3 at 10 kHz, with amplitudes of 1, 2, 3, 4, 6, 8, 10, 15 and 20 mV and starting leakage of
+3.0 to 3.8 % in 0.2 % steps (45 records, each 2 ms after a 600 us lead), never moved the code by
+more than one LSB and never shifted.
+
+### Amplitude while tracking
+
+The premise of the loop is a baseband signal much smaller than the offset jump it follows. From
+these records we propose that the datasheet allow, while TRACK is high, a baseband signal of at
+most 10 mV amplitude at the outputs at RATE 3, and at most 4 mV at RATE 0 to 2. At RATE 3 that is
+2.5 times below a 6 % jump (24.6 mV at tt), keeps the code within its limit cycle under a 10 kHz
+tone (held up to 20 mV), and leaves at most 9 mV of residual under a tone locked to CLK, inside
+the 20 mV offset limit. At RATE 0 to 2 the 4 mV bound is set by random data at RATE 1 and by
+10 kHz tones at RATE 2, and at RATE 0 it keeps the gear shift of the 6 % step.
+
+![Tracking records of the model at tt](plots/tracking.png)
+
+The plot is drawn by `make plots-tracking` from the run above. Not run: the tracking records at
+the other corners (the loop acts on signs, so a corner moves only the LSB in mV, from 3.0 to
+3.5 mV), noise on the decisions, and the comparator's mismatch offset.
 
 ## IM3 against input level (transistors)
 
