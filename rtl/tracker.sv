@@ -41,7 +41,7 @@ module tracker (
 
     // FAST ESTIMATE
     // It leaks towards the applied code and stays within the DAC's range.
-    logic signed [WIDTH-1:0] applied, gain, ahead_sum, ahead_next, threshold;
+    logic signed [WIDTH-1:0] applied, gain, leak, ahead_sum, ahead_next, threshold;
     logic signed [11:0]      count_next, limit;
     logic                    up, restart, jump_up, jump_down, slow_up, slow_down;
     logic [5:0]              rounded;
@@ -49,7 +49,11 @@ module tracker (
     assign applied    = {{(WIDTH-6){1'b0}}, code} <<< FRAC;
     assign up         = !q;
     assign gain       = ONE >>> gain_bits;
-    assign ahead_sum  = ahead + (up ? gain : -gain) - (ahead >>> leak_bits);
+
+    // The leak is rounded towards zero, because an arithmetic shift would leak a negative estimate
+    // harder and keep a slow rate from ever shifting gear downwards.
+    assign leak       = (ahead < 0) ? -((-ahead) >>> leak_bits) : ahead >>> leak_bits;
+    assign ahead_sum  = ahead + (up ? gain : -gain) - leak;
     assign ahead_next = (ahead_sum < -applied) ? -applied
                       : (ahead_sum > TOP - applied) ? TOP - applied : ahead_sum;
     assign threshold  = {{(WIDTH-3){1'b0}}, jump} <<< FRAC;

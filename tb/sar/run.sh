@@ -29,28 +29,28 @@ figure() {
 
 # ICARUS
 step icarus_build.log iverilog -g2012 -o sar_tb.vvp "$root/tb/sar/sar_tb.sv" "${model[@]}"
-step icarus.log vvp -n sar_tb.vvp
+step icarus.log vvp -n sar_tb.vvp +design_values
 icarus=$(figure failures icarus.log)
 
 step track_icarus_build.log iverilog -g2012 -o track_tb.vvp "$root/tb/sar/track_tb.sv" "${model[@]}"
-step track_icarus.log vvp -n track_tb.vvp
+step track_icarus.log vvp -n track_tb.vvp +design_values
 track_icarus=$(figure track_failures track_icarus.log)
 
 # VERILATOR
 # Two-state, every flop starting at zero, where a reset that only acts on an X start would fail.
 step verilator_build.log verilator --binary --timing --x-initial 0 --build-jobs 1 \
     -Mdir verilator --top-module sar_tb -o sar_tb "$root/tb/sar/sar_tb.sv" "${model[@]}"
-step verilator.log ./verilator/sar_tb
+step verilator.log ./verilator/sar_tb +design_values
 verilator=$(figure failures verilator.log)
 
 step track_verilator_build.log verilator --binary --timing --x-initial 0 --build-jobs 1 \
     -Mdir verilator_track --top-module track_tb -o track_tb "$root/tb/sar/track_tb.sv" "${model[@]}"
-step track_verilator.log ./verilator_track/track_tb
+step track_verilator.log ./verilator_track/track_tb +design_values
 track_verilator=$(figure track_failures track_verilator.log)
 
 # RESET TEST
 step reset_build.log iverilog -g2012 -o sar_reset_tb.vvp "$root/tb/sar/sar_reset_tb.sv" "${model[@]}"
-step reset.log vvp -n sar_reset_tb.vvp
+step reset.log vvp -n sar_reset_tb.vvp +design_values
 unknowns=$(figure unknowns reset.log)
 
 # Up to 20 failures of each log are shown here, and the logs keep them all.

@@ -12,9 +12,9 @@ module track_tb;
     // A copy of the tracker's rate table, from which every limit below is worked out, so the two
     // must change together. The slow path steps once per 2**slow_bits net decisions, the fast
     // estimate gains 2**-gain_bits a decision and shifts gear at jump codes.
-    int slow_bits[4] = '{2, 4, 7, 10};
-    int gain_bits[4] = '{1, 3, 6, 8};
-    int jump[4]      = '{3, 3, 3, 4};
+    int slow_bits[4] = '{1, 4, 7, 10};
+    int gain_bits[4] = '{0, 3, 6, 9};
+    int jump[4]      = '{4, 4, 4, 4};
 
     // Decisions per slow step.
     function automatic int period(input int r);
