@@ -38,8 +38,8 @@ the model's design parameters.
 `make records` runs the model bench at tt (`signoff sim signoff/papillon.toml model --corner tt
 --samples 0`) for its parameters, then model/tracking.tcl runs model/tracking_tb.sv in Icarus, one
 record at a time, with the tracker of rtl/tracker.sv deciding every clock from the comparator
-model after DONE with TRACK high. The run below took 9.5 minutes of CPU, 7 of them for the
-records, on commit 7df9431 (LSB 3.32 mV, the 6 % leakage step is 7.43 DAC units). Leakage starts
+model after DONE with TRACK high. The run below took 8.6 minutes of CPU on commit 200b05e
+(LSB 3.32 mV, the 6 % leakage step is 7.43 DAC units). Leakage starts
 at 3 % of leg bias, calibration runs without signal, and the signal starts at DONE. Amplitudes
 are differential at the outputs and go to the RF pins through the model's own gain. The
 unlocked tone is at 6.11 MHz, whose ratio to the 16 MHz clock is near the golden section, so
@@ -79,13 +79,13 @@ Settling time in us, and gear shifts in parentheses where there were any:
 | 0 | 10 mV tone | 0.00 | 0.00 | 0.09 | 0.59 | 0.59 (1) | 0.47 | 1.22 (1) |
 | 1 | none | 0.97 | 1.97 | 7.78 (1) | 4.78 (1) | 4.78 (1) | 3.84 (1) | 9.47 (2) |
 | 1 | 4 mV tone | 0.00 | 0.00 | 1.97 | 3.78 (1) | 3.78 (1) | 4.91 (1) | 8.47 (2) |
-| 1 | 10 mV tone | 0.00 | 0.00 | 0.72 | 3.72 (1) | 3.72 (1) | 4.22 (1) | 8.41 (2) |
-| 2 | none | 3.97 | 12.0 | 57.8 (1) | 33.8 (1) | 33.8 (1) | 35.6 (1) | 71.0 (2) |
-| 2 | 4 mV tone | 0.00 | 0.00 | 17.2 | 30.9 (1) | 30.9 (1) | 38.5 (1) | 68.0 (2) |
-| 2 | 10 mV tone | 0.00 | 0.00 | 0.00 | 33.3 (1) | 33.3 (1) | 36.2 (1) | 70.5 (2) |
-| 3 | none | 0.00 | 88.0 | 216 | 338 (1) | 338 (1) | 488 | 780 (2) |
-| 3 | 4 mV tone | 0.00 | 54.7 | 183 | 307 (1) | 307 (1) | 393 | 686 (2) |
-| 3 | 10 mV tone | 0.00 | 0.00 | 0.00 | 267 | 267 | 309 | 577 (1) |
+| 1 | 10 mV tone | 0.00 | 0.00 | 0.72 | 4.41 (1) | 4.41 (1) | 4.22 (1) | 9.09 (2) |
+| 2 | none | 3.97 | 12.0 | 58.1 (1) | 34.1 (1) | 34.1 (1) | 34.8 (1) | 71.2 (2) |
+| 2 | 4 mV tone | 0.00 | 0.00 | 17.2 | 31.2 (1) | 31.2 (1) | 37.8 (1) | 68.3 (2) |
+| 2 | 10 mV tone | 0.00 | 0.00 | 0.00 | 33.5 (1) | 33.5 (1) | 35.4 (1) | 70.7 (2) |
+| 3 | none | 0.00 | 88.0 | 216 | 343 (1) | 343 (1) | 478 (1) | 785 (2) |
+| 3 | 4 mV tone | 0.00 | 54.7 | 183 | 370 (1) | 370 (1) | 387 (1) | 749 (2) |
+| 3 | 10 mV tone | 0.00 | 0.00 | 0.00 | 267 | 267 | 309 (1) | 579 (1) |
 
 The 6 % step falls under 20 mV after 0.34 us at RATE 0 (3.0, 20 and 152 us at RATE 1 to 3
 without signal). At RATE 0 the same step from DONE, as in the transistor run, settles after
@@ -104,7 +104,7 @@ Code moves and gear shifts over 10 ms after DONE:
 | RATE | no signal | data, 4 mV | data, 6 mV | data, 10 mV |
 |---|---|---|---|---|
 | 0 | 80000 moves, 0 shifts | 74985 moves, 0 shifts | 74984 moves, 0 shifts | 80000 moves, 5016 shifts |
-| 1 | 10000 moves, 0 shifts | 6094 moves, 0 shifts | 6114 moves, 43 shifts | 6312 moves, 226 shifts |
+| 1 | 10000 moves, 0 shifts | 6094 moves, 0 shifts | 5683 moves, 36 shifts | 6121 moves, 229 shifts |
 | 2 | 1250 moves, 0 shifts | 196 moves, 0 shifts | 147 moves, 0 shifts | 145 moves, 0 shifts |
 | 3 | 156 moves, 0 shifts | 3 moves, 0 shifts | 2 moves, 0 shifts | 2 moves, 0 shifts |
 
@@ -133,12 +133,12 @@ tone periods at least), with gear shifts in parentheses:
 | 1 | 4 mV | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 2 | 1 | 1 |
 | 1 | 10 mV | 7 | 7 | 7 | 7 | 7 | 9 (6) | 5 | 2 | 1 | 1 |
 | 2 | 4 mV | 3 | 3 | 3 | 3 | 3 | 1 | 1 | 1 | 1 | 1 |
-| 2 | 10 mV | 7 | 7 | 10 (6) | 9 (8) | 3 | 1 | 1 | 1 | 1 | 1 |
+| 2 | 10 mV | 7 | 7 | 10 (6) | 6 | 3 | 1 | 1 | 1 | 1 | 1 |
 | 3 | 4 mV | 3 | 3 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 3 | 10 mV | 7 | 3 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
 A span of 1 is the limit cycle alone. A 4 mV tone (2.4 LSB pp) is followed by every RATE below
-its corner and never shifts gear. At 10 mV RATE 1 shifts at 50 kHz and RATE 2 at 5 and 10 kHz.
+its corner and never shifts gear. At 10 mV RATE 1 shifts at 50 kHz and RATE 2 at 5 kHz.
 RATE 3 at 10 kHz, with amplitudes of 1, 2, 3, 4, 6, 8, 10, 15 and 20 mV and starting leakage of
 3.0 to 3.8 % in 0.2 % steps (45 records, each 2 ms after a 600 us lead), never moved the code by
 more than one LSB and never shifted.
@@ -151,7 +151,7 @@ most 10 mV amplitude at the outputs at RATE 3, and at most 4 mV at RATE 0 to 2. 
 2.5 times below a 6 % jump (24.6 mV at tt), keeps the code within its limit cycle under a 10 kHz
 tone (held up to 20 mV), and leaves at most 9 mV of residual under a tone locked to CLK, inside
 the 20 mV offset limit. At RATE 0 to 2 the 4 mV bound is set by random data at RATE 1 and by
-10 kHz tones at RATE 2, and at RATE 0 it keeps the gear shift of the 6 % step.
+5 kHz tones at RATE 2, and at RATE 0 it keeps the gear shift of the 6 % step.
 
 ![Tracking records of the model at tt](plots/tracking.png)
 

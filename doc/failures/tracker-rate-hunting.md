@@ -27,4 +27,4 @@ codes. The walk back from an overshoot, which is under J, then ends before anoth
 of 1 to 16 LSB both ways, at three fractional offsets and two limit-cycle phases, with no gear
 shift allowed without a step, and the records check them again (doc/records.md): slow_bits 1,
 4, 7, 10, gain_bits 0, 3, 6, 9, leak_bits 3, 7, 10, 12 and jump 4 at every RATE. No step of the
-records hunts (doc/records.md, `make records` on commit 7df9431).
+records hunts (doc/records.md, `make records` on commit 7df9431, and again on 200b05e with the leak rounded towards zero).
