@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout pex picture clean cosim sim test check-measure check-guard signoff crossings crossings-load residual iip3-levels
+.PHONY: all netlists layout pex picture clean cosim sim test check-measure check-guard signoff crossings crossings-load residual iip3-levels ports
 
 all: netlists layout pex cosim
 
@@ -152,6 +152,21 @@ iip3-levels: all
 	rm -rf build/records/iip3
 	signoff sim signoff/papillon.toml iip3 --corner tt --samples 0 --at arf=7.95m,14.1m,25.1m --out build/records/iip3
 	tclsh tb/post/iip3_levels.tcl build/records/iip3/spec/iip3
+
+# PORT FIGURES
+# The datasheet's port figures, kept in doc/records.md: the RF and LO input impedance with the LO
+# running, and the output swing from conv's fixture stepped in RF level (-45 dBm, conv's level,
+# as the small-signal gain, then -31 to -12 dBm a tone), each at the four corners.
+SWING_LEVELS := --at arf=2.51m,12.6m,19.9m,25.1m,31.6m,39.8m,50.1m,63.1m,79.4m,112m
+
+ports: all
+	rm -rf build/records/ports
+	signoff sim tb/ports.toml ports --corner $(CORNERS) --samples 0 -j 2 --out build/records/ports/impedance
+	signoff sim tb/ports.toml swing --corner $(CORNERS) --samples 0 -j 2 $(SWING_LEVELS) --out build/records/ports/swing
+	set -e; for corner in $$(echo $(CORNERS) | tr , ' '); do \
+		echo "== $$corner"; \
+		tclsh tb/post/swing_levels.tcl build/records/ports/swing/spec/swing "$${corner}_arf_*"; \
+	done
 
 clean:
 	rm -rf build

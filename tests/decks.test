@@ -445,4 +445,38 @@ test strongarm-idle-clears {Q cleared by EN low trips only the EN guard} -body {
     errors [simulate strongarm idle_clears [latch_case clear_idle 1] $latch_sources]
 } -result {{Error: Q not held with EN low}}
 
+
+# PORTS
+# The deck's currents and the post script's phasors on parallel R and C at each pin, with a tenth
+# of the LO in series with the RF pins' loads.
+proc ports_case {args} {
+    dict merge [dict create flo 2.4e9 frf 2.408e9 arf 2.5e-3 rrf 200 crf 600e-15 rlo 100 clo 1e-12] $args
+}
+
+proc ports_run {run case} {
+    set output [simulate ports $run $case {}]
+    set code [catch {exec env SIGNOFF_DIR=[file join $::scratch ports-$run] \
+        tclsh [file join $::root tb post ports.tcl]} printed]
+    if {$code} {
+        error $printed
+    }
+    list [errors $output] [figures $printed]
+}
+
+# Each figure within 1 % of its value (ngspice's integration reads the capacitors 0.3 % high at
+# 42 steps a period); returns the misses.
+proc ports_misses {found expected} {
+    misses $found [dict map {name value} $expected {list $value [expr {abs($value) * 0.01}]}]
+}
+
+test ports-known {200 ohm and 600 fF at each RF pin read 400 ohm and 300 fF; 100 ohm and 1 pF at each LO pin, 200 ohm and 500 fF} -body {
+    lassign [ports_run known [ports_case]] errors found
+    list $errors [ports_misses $found {rf_rp_ohm 400 rf_cp_ff 300 lo_rp_ohm 200 lo_cp_ff 500}]
+} -result {{} {}}
+
+test ports-second {50 ohm and 2 pF at each RF pin read 100 ohm and 1 pF; 300 ohm and 200 fF at each LO pin, 600 ohm and 100 fF} -body {
+    lassign [ports_run second [ports_case rrf 50 crf 2e-12 rlo 300 clo 200e-15]] errors found
+    list $errors [ports_misses $found {rf_rp_ohm 100 rf_cp_ff 1000 lo_rp_ohm 600 lo_cp_ff 100}]
+} -result {{} {}}
+
 cleanupTests
