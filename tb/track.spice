@@ -4,18 +4,20 @@
 * Leakage during calibration and its step after DONE, both in % of the design leg bias.
 .param leak=6 step=6
 .param ileg=0.6m
-* The tone is 8.3 MHz, 0.3 MHz off half the clock. Successive decisions see it half a cycle and
-* 0.01875 cycle apart, so the pattern of phases repeats only after 160 decisions (10 us), longer
-* than the run. It has the level of conv's tone, 2.5 mV a side, about 13 mV at the output.
-.param flo=2.4g fif=8.3meg arf=2.5m
+* The tone is at 6.11 MHz, whose ratio to the clock is close to the golden section, so every
+* decision sees a new phase and the tone dithers the comparator well. Its level, 0.75 mV a side,
+* gives about 4 mV at the output, the most that the datasheet allows while tracking at RATE 0.
+* The model settles this step with one gear shift under such a tone, but on its slow path alone
+* under 10 mV.
+.param flo=2.4g fif=6.11meg arf=0.75m
 .param frf={flo+fif}
 
 * TIMELINE
 * RSTN rises 1.25 ns after the falling edge at 156.25 ns, the first rising edge that sees it is at
 * 187.5 ns, and DONE rises at the seventh, 562.5 ns. The step and the tone start at 570 ns, a whole
-* number of LO periods, so the step's sine joins the leakage in phase. At RATE 0 the gear shift
-* comes at the fifteenth tracking decision, 1.5 us, and the run ends 500 ns later, so the end
-* residual is read over the last tone period well after it. The leakage step is also applied from
+* number of LO periods, so the step's sine joins the leakage in phase. At RATE 0 the slow path
+* steps every second decision, and the gear shift comes after six such steps, at about 1.44 us.
+* The run ends 560 ns later, so the end residual is read over the last tone period well after it. The leakage step is also applied from
 * 0 to 62.5 ns while RSTN is low, so that its level can be read before calibration.
 .param trelease=157.5n tcheck=62.5n tstep=570n tstop=2u
 

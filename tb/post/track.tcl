@@ -1,9 +1,9 @@
 # track: settle time and residual after a leakage step with TRACK high, code moves, gear shifts, IF gain
 source [file join [file dirname [info script]] measure.tcl]
 
-# Must match tb/track.spice: LO 2.4 GHz, tone at IF 8.3 MHz.
+# Must match tb/track.spice: LO 2.4 GHz, tone at IF 6.11 MHz.
 set lo 2.4e9
-set if_frequency 8.3e6
+set if_frequency 6.11e6
 set limit 20e-3
 
 # TRACE SAMPLING

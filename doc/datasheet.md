@@ -6,10 +6,11 @@ PMOS load with rppd resistors. A 6-bit offset-binary PMOS current DAC steers cur
 against a fixed mid-scale source in the other, so code 32 is null and the range is -24 % to
 +23.25 % of the 0.6 mA leg bias in steps of 0.75 %. A successive-approximation loop reads the sign
 of the baseband offset through a StrongARM comparator and finds the code in 7 cycles of a 16 MHz
-clock. After DONE the comparator is stopped and the code is held.
+clock. After DONE the code is held, or, with TRACK high, a gear-shifting loop keeps it on the
+offset while the receiver runs.
 
 The transconductor, quad, load and DAC are drawn. The CMFB amplifier, bias and comparator are
-schematics, and the SAR logic is SystemVerilog.
+schematics, and the SAR and tracking logic is SystemVerilog.
 
 ![The assembled core: quad at the top, the pair upside down below it, then load and dac](plots/core_layout.png)
 
@@ -26,8 +27,11 @@ schematics, and the SAR logic is SystemVerilog.
 | CLK | input | calibration clock, CMOS levels, into a kit buffer |
 | RSTN | input | calibration reset, active low, synchronous to CLK |
 | OUTP, OUTN | output | baseband outputs |
-| DONE | output | high once the code is final |
+| TRACK | input | high: after DONE the comparator keeps deciding and the code tracks the offset; low: the code is held from DONE |
+| RATE[1:0] | input | tracking rate, 0 fastest, 3 slowest; set it while TRACK is low, because a change while tracking restarts the loop's estimates |
+| DONE | output | high once the calibration's code is final |
 | CODE[5:0] | output | trim code, offset binary, 32 is null |
+| SHIFT | output | high for one clock period after each gear shift of the tracking loop |
 
 ## Operating conditions
 
@@ -60,8 +64,11 @@ The calibration runs once after power-up:
   resolve one bit, and the last of them applies the final code and raises DONE, 7 cycles in all.
 - The comparator evaluates while CLK is low, so the DAC and the outputs settle during the high
   phase.
-- After DONE the comparator's clock is gated off, so it stays idle during reception. The code is
-  held until RSTN is pulled low again.
+- With TRACK low, the comparator's clock is gated off after DONE, so it stays idle during
+  reception, and the code is held until RSTN is pulled low again. With TRACK high the comparator
+  keeps deciding and the tracking loop moves the code (section Tracking).
+- RSTN low resets the SAR and the tracking loop together, so a second wake-up calibrates again
+  from code 32.
 
 The whole-circuit bench (top) ramps the supply in 100 ns and releases RSTN 1.25 ns after the
 falling edge at 406.25 ns, 307.5 ns after the ramp. The first rising edge that samples it is at
@@ -74,6 +81,29 @@ the tone at LO + 8 MHz starts at 822.5 ns.
 *Wake-up calibration on transistors (assembled core, merged extraction), top bench at tt with
 leakage +17 %, from CI on 964a51a. The output is averaged over bins of 2.5 ns (six LO periods), and the code is read at
 the end of each bin. Drawn by `make plots`.*
+
+## Timing
+
+All logic inputs are sampled at rising edges of CLK, and every logic output changes just after
+one. The comparator evaluates while CLK is low.
+
+| Parameter | Value |
+|---|---|
+| CLK | 16 MHz (62.5 ns period), about 50 % duty, running from power-up |
+| RSTN low after VDD, IBIAS and the LO are valid | at least 300 ns |
+| RSTN release | while CLK is low, so that the next rising edge samples it |
+| EN, comparator enabled | at the first rising edge that sees RSTN high |
+| DONE | rises at the sixth rising edge after that, 375 ns later (7 rising edges counting the first), and stays high until RSTN is pulled low |
+| CODE[5:0] during calibration | one bit resolved at each of those six edges, the final code applied at the edge that raises DONE |
+| CODE[5:0] while tracking | changes only at a rising edge, by one step or by one gear shift, at most once a clock period |
+| SHIFT | high from the rising edge that applies a gear shift to the next rising edge |
+| TRACK | takes effect at the next rising edge; the first tracking decision is the one after EN has been high for a whole period |
+| RATE[1:0] | read at every rising edge; a change restarts the tracking loop's estimates |
+| Logic outputs after a rising edge | below 1 ns in the benches, where the SAR runs in d_cosim with 100 ps delays |
+| Output settling after a code step | within the high phase of CLK, before the comparator's next decision |
+
+The SAR and tracking logic closes timing in the stock flow at the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) corners at 16 MHz with 5 % derate (flow rows in Results).
 
 ## Results
 
