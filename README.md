@@ -5,7 +5,8 @@ devices, 1.08 to 1.32 V, -20 to 85 C) that trims its own output offset when the 
 up. A Gilbert cell with a split PMOS load takes a 6-bit offset-binary PMOS current DAC into one
 leg against a fixed mid-scale source in the other (code 32 is null, range -24% to +23.25% of leg
 bias). A successive-approximation loop, closed through a StrongARM comparator on the baseband
-outputs, finds the code in 7 cycles of the 16 MHz calibration clock. The differential load is
+outputs, finds the code in 7 cycles of the 16 MHz calibration clock. With TRACK high, a
+gear-shifting loop then keeps the code on the offset while the receiver runs. The differential load is
 rppd, not PMOS output resistance, so gain and swing stay flat across codes. The core
 (transconductor, quad, load and DAC) is drawn with Magic scripts and simulated extracted; the
 CMFB amplifier, bias and comparator are schematics.
@@ -19,7 +20,7 @@ CMFB amplifier, bias and comparator are schematics.
       quad: M5..M8, LO AC-coupled, VLOP, VLON from VLO      └──────────────┘
       gm_pair: M1/M2, RF AC-coupled, bias VRF, tail M0 from NB
  VSS ─┘
- OUTP/OUTN ─► strongarm (EN, CLK low evaluates) ─► Q ─► sar_cal ─► D[5:0] ─► dac
+ OUTP/OUTN ─► strongarm (EN, CLK low evaluates) ─► Q ─► sar_cal + tracker (TRACK, RATE) ─► D[5:0] ─► dac
 ```
 
 ## Results
@@ -167,8 +168,11 @@ make crossings-load # conv, cmfb and startup at the baseband load's ends, part o
 make sar       # the SAR's self-checking bench in Icarus and Verilator, and its reset test
 make flow      # the SAR through the stock OpenROAD flow, with its violations and slacks
 make residual  # the model's residual offset against leakage at every corner (doc/records.md)
+make records   # the model's tracking records at each RATE, at tt (doc/records.md)
+make ports     # RF and LO input impedance and the output swing at the four corners (doc/records.md)
 make iip3-levels # IM3 against input level on the transistors at tt (doc/records.md)
 make plots     # the datasheet's plots, with gnuplot, outside CI
+make plots-tracking # the tracking records' plot, from make records
 ```
 
 `make test` ends with `signoff run` on signoff/core.toml (the drawn core: DRC, LVS, and
@@ -200,10 +204,10 @@ the same CI would take about four times as long, near or past a 120-minute limit
 | Magic with the kit's device generators | the drawn core (layout/), its merged extraction (layout/extract.tcl), and signoff's extraction and LVS with Netgen |
 | KLayout | the kit's DRC deck, run by signoff; its Python module ($PYTHON_EXE) draws doc/plots/core_layout.png |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Verilator (through `ngspice vlnggen`) | the SAR logic inside ngspice |
+| Verilator (through `ngspice vlnggen`) | the SAR and tracking logic inside ngspice |
 | tclsh with tcltest | measurement scripts and their tests |
-| Icarus Verilog (`iverilog -g2012`) | the SAR's self-checking bench around the real-number model, and its four-state reset test (tb/sar/, `make sar`) |
-| Verilator (`--binary --timing`) | the same SAR bench in two-state simulation |
+| Icarus Verilog (`iverilog -g2012`) | the SAR's and the tracking loop's self-checking benches around the real-number model, their four-state reset test (tb/sar/, `make sar`), and the model's records |
+| Verilator (`--binary --timing`) | the same SAR and tracking benches in two-state simulation |
 | OpenROAD flow scripts under FLOW_HOME, with Yosys, OpenROAD, OpenSTA and KLayout | the SAR's stock flow for ihp-sg13g2 at slow and fast corners (flow/, `make flow`), without the flow's `make lvs`, which fails as installed |
 
 ## Ports
@@ -217,8 +221,11 @@ the same CI would take about four times as long, near or past a 120-minute limit
 | CLK | input | 16 MHz calibration clock, CMOS levels, into a kit buffer |
 | RSTN | input | synchronous to CLK, released after a falling edge |
 | OUTP, OUTN | output | baseband, specified into 1 pF in parallel with 10 kohm a side. Holds into 0.5 to 2 pF with 10 kohm, and into 0.5 to 1 pF with 10 kohm or more, open included (Corners and crossings, section Baseband load) |
-| DONE | output | high once the code is final |
+| TRACK | input | high: after DONE the comparator keeps deciding and the code tracks the offset; low: the code is held from DONE |
+| RATE[1:0] | input | tracking rate, 0 fastest, 3 slowest, set while TRACK is low (a change while tracking restarts the loop's estimates) |
+| DONE | output | high once the calibration's code is final |
 | CODE[5:0] | output | trim code, offset binary, 32 is null |
+| SHIFT | output | high for one clock period after each gear shift of the tracking loop |
 
 ## Calibration
 
@@ -230,8 +237,16 @@ where the outputs come within 30 mV of VCMREF 225 ns after the end of a 100 ns s
 top bench releases RSTN 1.25 ns after the falling clock edge at 406.25 ns, 307.5 ns after the
 ramp, and the first rising edge samples it at 437.5 ns. The first rising edge that sees
 RSTN high enables the comparator, each of the next six resolves one bit, and the seventh
-applies the final code and raises DONE, after which the comparator's clock is gated off. The
-comparator evaluates while CLK is low, so the DAC and the outputs settle during the high phase.
+applies the final code and raises DONE, after which the comparator's clock is gated off unless
+TRACK is high. The comparator evaluates while CLK is low, so the DAC and the outputs settle
+during the high phase.
+
+With TRACK high the comparator keeps deciding at every clock after DONE, and rtl/tracker.sv
+moves the code: a slow path that steps once per 2^slow_bits net decisions of one sign, and a
+fast estimate that shifts gear, moving the code once by four codes or more, when it stands four
+codes from the code. RATE sets the rates (2 to 1024 decisions a slow step). The datasheet's
+Tracking section gives the settings, their settle times, the signal allowed while tracking and
+the transistor run. The specification's rows are read with TRACK low.
 
 ## Benches
 
@@ -251,9 +266,10 @@ answers.
 | iip3 | two tones 10 MHz apart at IF 20 and 30 MHz, IM3 at 10 MHz |
 | nf | an estimate: .noise at 2.408 GHz with the quad frozen, scaled by pi^2/8 for switching and both sidebands |
 | strongarm | the comparator alone, driven from 870 ohm a side at tt (945 ohm at ss_cold) into 1 pF: offset of one sample, decision time, kick_mv and kick_peak_mv |
-| model | a command bench: block runs at the corner (quad while switching, gm_pair, load with CMFB, dac, strongarm), each carrying the assembly's wiring capacitance, give the real-number model its parameters, the model's gain runs in Icarus, and the conv deck runs on the same netlists: gain_err_db with both gains |
-| sar | a command bench: the SAR's self-checking bench around the model in Icarus and Verilator (failures), and the four-state reset test in Icarus (unknowns) |
-| flow | a command bench: the stock OpenROAD flow on sar_cal, routing and DRC violations, and setup and hold slack at the slow and fast Liberty corners with a 5 % derate |
+| model | a command bench: block runs at the corner (quad while switching, also reading r_dc with a DC test current into OUTP, gm_pair, load with CMFB, dac, strongarm), each carrying the assembly's wiring capacitance, give the real-number model its parameters in one file, the model's gain runs in Icarus, the conv deck runs on the same netlists, and a deck reads the whole core's DC transresistance as top's scaling run does: gain_err_db with both gains, gain_model_db, rdc_err_pct |
+| track | top's leakage scaling at the settled supply, then calibration against +6 % of leg bias with TRACK high and RATE 0, a further 6 % step right after DONE and a 6.11 MHz tone of 4 mV at the outputs: settle_ns, residual_mv, moves, shifts, if_gain_db |
+| sar | a command bench: the SAR's self-checking bench around the model in Icarus and Verilator (failures, 409 cases each, each requiring the one code that the comparator gives), the tracking bench (track_failures: offset steps in both signs at each RATE, TRACK and RATE changing, the code held at 0 and 63, RSTN low while tracking, no signal, random data, tones locked to CLK), and the four-state reset test in Icarus with TRACK high (unknowns) |
+| flow | a command bench: the stock OpenROAD flow on sar_cal with its tracker, routing violations, antenna violations and the platform's maximal KLayout DRC deck with its density rules off, and setup and hold slack at the slow and fast Liberty corners with a 5 % derate |
 
 The strongarm bench finds the offset with a bracket that starts at plus and minus 20 mV and
 doubles outwards up to 320 mV, then bisects. kick_mv is what two positive and two negative
@@ -273,7 +289,8 @@ trial run, not kept), the check read 45 % (the VRF replica) with PB 7 % short.
 
 The model's equations, its block runs and its agreement with the transistors are in
 doc/model.md. The records too long for CI, the model's residual offset against leakage at every
-corner and IM3 against input level, are in doc/records.md.
+corner, its tracking records at each RATE, IM3 against input level, and the input impedance and
+output swing, are in doc/records.md.
 
 `make crossings` runs conv, cmfb, startup and strongarm once at the crossings of the supply,
 temperature, process and passive ranges that the four corners leave out, from tb/crossings.toml,
@@ -304,6 +321,8 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project.
 | fault_layout | one DAC unit wired to the bit 5 drain track instead of bit 4 | LVS (signoff/core.toml) |
 | fault_logic | the SAR keeps the trial bit when Q is 1 instead of clearing it | sar_bench (signoff/papillon.toml) |
 | fault_circuit_model | the NB diode, the unit of the tail mirror, entered as two 4 um fingers, which halves the tail current and the model's gm | gain at ss_hot (signoff/papillon.toml) |
+| fault_circuit_model_own_gain | the same NB slip | model_own_gain, the model's own gain (signoff/papillon.toml) |
+| fault_track | a gear shift clears the tracker's evidence and raises SHIFT but leaves the code where it was | track_bench (signoff/papillon.toml) |
 
 tests/guard.sh also plants a reset code of 0 in the SAR and checks that the top bench's guard
 voids the run.

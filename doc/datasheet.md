@@ -82,6 +82,76 @@ the tone at LO + 8 MHz starts at 822.5 ns.
 leakage +17 %, from CI on 964a51a. The output is averaged over bins of 2.5 ns (six LO periods), and the code is read at
 the end of each bin. Drawn by `make plots`.*
 
+## Tracking
+
+During reception the LO leakage can move, for instance as the antenna's match changes, and the
+calibrated code then leaves an offset. With TRACK high after DONE the comparator keeps deciding
+at every clock, on outputs that now carry the received signal too, and a gear-shifting loop
+after the adaptive offset cancellation paper (section 3) keeps the code on the offset. The
+signal dithers the comparator, so the mean decision still measures the offset.
+
+- The slow path is the applied code. It steps by one code when the decisions since the last move
+  add up to 2^slow_bits of one sign, so with no signal the code sits in a one-step limit cycle.
+- The fast path is an estimate that gains 2^-gain_bits code a decision and leaks towards the
+  code. When it stands 4 codes or more from the code, the loop shifts gear: the code takes the
+  fast estimate, rounded, and SHIFT is high for one clock period.
+- Every code move clears the slow path's count, and a gear shift also puts the fast estimate on
+  the new code, so one gear shift moves the code once. A gear shift only goes the way of the last
+  move, and the code saturates at 0 and 63.
+- With TRACK low the code is held and the comparator is stopped, as without tracking. RSTN low
+  resets the loop with the SAR.
+
+| RATE | Net decisions a slow step | Limit cycle, no signal | 6 % step (7.4 steps) settled | Under 20 mV | Gear shifts on it | Allowed signal at the outputs |
+|---|---|---|---|---|---|---|
+| 0 | 2 | 4 MHz | 0.97 us | 0.34 us | 1 | 4 mV |
+| 1 | 16 | 500 kHz | 4.8 us | 3.0 us | 1 | 4 mV |
+| 2 | 128 | 62.5 kHz | 34 us | 20 us | 1 | 4 mV |
+| 3 | 1024 | 7.8 kHz | 343 us | 152 us | 1 | 10 mV |
+
+*Model at tt, `make records` on 200b05e, with the comparator's offset from its schematic run,
+no signal, the step several limit cycles after DONE. The allowed signal is the amplitude of the
+differential baseband signal at the outputs while tracking (doc/records.md, section Amplitude
+while tracking).*
+
+The table's settings come from the model's records (doc/records.md, section Tracking loop):
+
+- Settling: a step of 1 to 16 steps settles at every RATE without hunting, with one gear shift
+  for 6 to 8 steps and two for 16 (one for 4 steps at RATE 1 and 2). Every gear shift moved the
+  code exactly once.
+- Activity: with no signal every RATE stays in its limit cycle and never shifts gear; under
+  random data of 4 mV at 1 Mbit/s no RATE shifts gear. Above the allowed signal the fast RATEs
+  follow it (RATE 1 shifts 36 times in 10 ms under 6 mV of data, RATE 0 5016 times under 10 mV).
+- Baseband tones: RATE 3 holds the code within its limit cycle under a 10 kHz tone of 1 to 20 mV.
+  A 4 mV tone is followed, about 3 steps peak to peak, below a RATE's corner, and above it the
+  code stays within its limit cycle: from 5 kHz at RATE 3, 50 kHz at RATE 2 and 500 kHz at
+  RATE 1, while RATE 0 follows up to 1 MHz.
+- Tones locked to CLK (8 MHz is half the clock, 4 MHz a quarter) dither nothing, so the loop
+  stops wherever the residual first lies within the tone's sampled swing. Under 10 mV tones at
+  8 and 4 MHz swept over phase, the residual was at most 9.0 mV at every RATE, the code moved by
+  at most one step once held, and no gear shift came. Under unlocked signals the loop settles
+  within one step plus the signal's amplitude of the comparator's threshold.
+
+On transistors, one run at tt shows the loop closed through the comparator, DAC and mixer (track
+bench, `signoff sim signoff/papillon.toml track --corner tt --samples 0` on a95d4c0, assembled
+core from its merged extraction, CMFB, bias and comparator from their schematics). It starts at
+the settled supply with +6 % of leg bias of leakage, releases RSTN after two clock periods with
+TRACK high and RATE 0, and steps the leakage by 6 % more right after DONE, with a 6.11 MHz tone
+of 4 mV at the outputs.
+
+| Event or figure | Value |
+|---|---|
+| DONE, code 39 | 563 ns |
+| Leakage step and tone | 570 ns |
+| Slow steps, 39 to 45 | 688 to 1313 ns, one every 125 ns |
+| Residual back under 20 mV for good | 390 ns after the step (track_settle, at most 1260 ns) |
+| Gear shift, 45 to 49 | 1438 ns, then one slow step back to 48 |
+| Residual at the end, 2 us | 0.83 mV (track_residual, at most 20 mV) |
+| Code moves, gear shifts, net change after the step | 8, 1, +9 |
+| IF gain with tracking on | 8.42 dB (conv at tt, code 32: 8.51 dB) |
+
+The run took 739 s of CPU alone on one thread. The specification's rows are all read with TRACK
+low.
+
 ## Timing
 
 All logic inputs are sampled at rising edges of CLK, and every logic output changes just after
@@ -173,6 +243,37 @@ values table.*
 *CMFB loop gain by double injection at PCM, tt, code 32, assembled core. The cmfb bench was run
 by `make plots` on commit b918d6d, whose circuits are those of 964a51a, and printed
 pm_deg = 87.8482, the same as CI on 964a51a.*
+
+## Input impedance and output swing
+
+Both inputs are almost purely capacitive at 2.4 GHz. The figures are differential, with the LO
+running at 0.3 V a side from 50 ohm and code 32, from `make ports` on b37825a (whose circuits
+are those of a95d4c0), assembled core.
+
+| Corner | RF input at 2.408 GHz | RF as R in parallel with C | LO input at 2.4 GHz | LO as R in parallel with C |
+|---|---|---|---|---|
+| tt | 137 - j894 ohm | 5.98 kohm, 72.3 fF | 168 - j1978 ohm | 23.4 kohm, 33.3 fF |
+| ss_cold | 137 - j874 ohm | 5.72 kohm, 73.9 fF | 154 - j1983 ohm | 25.7 kohm, 33.2 fF |
+| ss_hot | 145 - j916 ohm | 5.92 kohm, 70.4 fF | 193 - j1999 ohm | 20.9 kohm, 32.9 fF |
+| ff_cold | 124 - j890 ohm | 6.51 kohm, 72.9 fF | 183 - j1967 ohm | 21.4 kohm, 33.4 fF |
+
+The RF figure is small-signal, at a -45 dBm tone. The LO figure is what the LO's own drive sees.
+Against a 100 ohm differential source S11 is -0.26 to -0.30 dB at RF and -0.07 to -0.08 dB at
+the LO, so a source that must be matched needs a network off chip.
+
+The output swing is set by the gain's compression, not by the outputs reaching a rail. At the
+1 dB compression point the outputs are still 0.30 V or more from either supply, and the common
+mode stays within 1.4 mV of VCMREF.
+
+| Corner | Input at 1 dB compression, a tone | Differential output there | Single-ended outputs there |
+|---|---|---|---|
+| tt | -17.0 dBm | 292 mV peak | 0.544 to 0.851 V |
+| ss_cold | -18.4 dBm | 286 mV peak | 0.476 to 0.776 V |
+| ss_hot | -16.6 dBm | 259 mV peak | 0.489 to 0.763 V |
+| ff_cold | -16.7 dBm | 320 mV peak | 0.598 to 0.936 V |
+
+*conv's fixture stepped from -45 to -12 dBm a tone from the 100 ohm differential source,
+`make ports` on b37825a (doc/records.md, section Port impedance and output swing).*
 
 ## Residual offset against leakage
 
