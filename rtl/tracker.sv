@@ -2,7 +2,7 @@
 module tracker (
     input  logic       clk,
     input  logic       rstn,
-    input  logic       active,     // DONE and TRACK: q is a tracking decision this cycle
+    input  logic       active,     // DONE, TRACK and EN: q is a fresh tracking decision
     input  logic [1:0] rate,       // 0 fastest, 3 slowest
     input  logic       q,          // 1 when V(OUTP) > V(OUTN), so the code is too high
     input  logic [5:0] code,       // applied code
@@ -34,7 +34,7 @@ module tracker (
     end
 
     // STATE
-    logic signed [11:0]      count;       // slow path: net decisions since the last code move
+    logic signed [11:0]      count;       // net decisions since the last move, room for slow_bits up to 10
     logic signed [WIDTH-1:0] ahead;       // fast estimate less the applied code, in code units
     direction_t              last;        // direction of the last code move
     logic [1:0]              rate_held;
