@@ -271,14 +271,9 @@ module track_tb;
         #(MARGIN_NS);
     endtask
 
-    // Reset and search at the target with no signal, then the limit cycle for 1.5 slow periods.
-    task automatic wake(input real target, input int r);
-        @(negedge clk);
-        #(MARGIN_NS);
-        band_on = 1'b0;
-        judge_direction = 1'b0;
+    // RSTN low for two rising edges from just after a falling edge, then the search at the target.
+    task automatic search(input real target);
         rstn = 1'b0;
-        rate = 2'(r);
         set_ideal(target);
         sar_exact = 1'b1;
         repeat (2) @(posedge clk);
@@ -289,6 +284,16 @@ module track_tb;
         @(negedge clk);
         #(MARGIN_NS);
         sar_exact = 1'b0;
+    endtask
+
+    // Reset and search at the target with no signal, then the limit cycle for 1.5 slow periods.
+    task automatic wake(input real target, input int r);
+        @(negedge clk);
+        #(MARGIN_NS);
+        band_on = 1'b0;
+        judge_direction = 1'b0;
+        rate = 2'(r);
+        search(target);
         wait_decisions(period(r) + period(r) / 2);
     endtask
 
@@ -446,17 +451,7 @@ module track_tb;
         wait_decisions(2 * period(r) + 2);
         @(negedge clk);
         #(MARGIN_NS);
-        rstn = 1'b0;
-        set_ideal(again);
-        sar_exact = 1'b1;
-        repeat (2) @(posedge clk);
-        @(negedge clk);
-        #(MARGIN_NS);
-        rstn = 1'b1;
-        repeat (DONE_EDGE) @(posedge clk);
-        @(negedge clk);
-        #(MARGIN_NS);
-        sar_exact = 1'b0;
+        search(again);
         next_case($sformatf("rate %0d, second wake-up at %0.2f", r, again));
         expect_settled(again);
         wait_decisions(8 * period(r));
