@@ -101,15 +101,16 @@ signal dithers the comparator, so the mean decision still measures the offset.
 - With TRACK low the code is held and the comparator is stopped, as without tracking. RSTN low
   resets the loop with the SAR.
 
-| RATE | Net decisions a slow step | Limit cycle, no signal | 6 % step (7.4 steps) settled | Under 20 mV | Gear shifts on it | Allowed signal at the outputs |
-|---|---|---|---|---|---|---|
-| 0 | 2 | 4 MHz | 0.97 us | 0.34 us | 1 | 4 mV |
-| 1 | 16 | 500 kHz | 4.8 us | 3.0 us | 1 | 4 mV |
-| 2 | 128 | 62.5 kHz | 34 us | 20 us | 1 | 4 mV |
-| 3 | 1024 | 7.8 kHz | 343 us | 152 us | 1 | 10 mV |
+| RATE | Net decisions a slow step | Slow path's time a step | Limit cycle, no signal | 6 % step (7.4 steps) settled | Under 20 mV | Gear shifts on it | Allowed signal at the outputs |
+|---|---|---|---|---|---|---|---|
+| 0 | 2 | 0.125 us | 4 MHz | 0.97 us | 0.34 us | 1 | 4 mV |
+| 1 | 16 | 1 us | 500 kHz | 4.8 us | 3.0 us | 1 | 4 mV |
+| 2 | 128 | 8 us | 62.5 kHz | 34 us | 20 us | 1 | 4 mV |
+| 3 | 1024 | 64 us | 7.8 kHz | 343 us | 152 us | 1 | 10 mV |
 
 *Model at tt, `make records` on 200b05e, with the comparator's offset from its schematic run,
-no signal, the step several limit cycles after DONE. The allowed signal is the amplitude of the
+no signal, the step several limit cycles after DONE. The slow path's time a step holds while
+every decision has one sign, 2^slow_bits clock periods, and sets how fast the code slews. The allowed signal is the amplitude of the
 differential baseband signal at the outputs while tracking (doc/records.md, section Amplitude
 while tracking).*
 
