@@ -25,12 +25,13 @@ CMFB amplifier, bias and comparator are schematics.
 
 ## Results
 
-The figures are from one whole CI run, `.ci/run` in a clean clone of commit 964a51a (32 minutes
-on 8 cores, SIGNOFF PASS for signoff/core.toml and for signoff/papillon.toml, all four planted
+The figures are from one whole CI run, `.ci/run` in a clean clone of commit a95d4c0 (50 minutes
+on 8 cores, SIGNOFF PASS for signoff/core.toml and for signoff/papillon.toml, all seven planted
 faults caught). "Extracted" means the assembled core (gm_pair, quad, load and dac placed and wired
 in one drawn cell) from its merged extraction, with the CMFB amplifier, bias and comparator from
 their schematics; signoff's table calls such a mixed netlist "schematic". Worst over the four
-corners, both leakage signs and, where marked, the 10-seed mismatch set at tt. The datasheet
+corners, both leakage signs and, where marked, the 10-seed mismatch set at tt. The specification's
+rows are read with TRACK low; the tracking rows are the project's own. The datasheet
 (doc/datasheet.md) gives the typical values too.
 
 | Row | Limit | Worst | Where | View |
@@ -48,20 +49,31 @@ corners, both leakage signs and, where marked, the 10-seed mismatch set at tt. T
 | bias after a supply ramp, worst of the bias lines' probe currents and VCMREF | at most 5 % | 0.21 % | ss_cold, 100 ns ramp | extracted |
 | output common mode 300 ns after a supply ramp | at most 30 mV | 1.69 mV | ss_cold, 100 ns ramp | extracted |
 | model gain against the transistors | at most 0.5 dB | 0.14 dB | ss_hot | model against extracted |
-| SAR bench failures, Icarus and Verilator | 0 | 0 | 405 cases each | model and RTL |
-| outputs unknown after reset, Icarus | 0 | 0 | | RTL |
-| SAR flow routing and DRC violations | 0 | 0 | | SAR layout |
-| SAR setup slack, 5 % derate | at least 0 ns | 5.22 ns | slow (5.82 ns fast) | SAR layout |
-| SAR hold slack, 5 % derate | at least 0 ns | 0.19 ns | fast (0.44 ns slow) | SAR layout |
+| model DC transresistance against the whole core's (model_rdc) | at most 10 % | 0.053 % | ss_hot | model against extracted |
+| model's own conversion gain (model_own_gain) | at least 5 dB | 6.88 dB | ss_hot | model |
+| SAR bench failures, Icarus and Verilator | 0 | 0 | 409 cases each | model and RTL |
+| tracking bench failures, Icarus and Verilator (track_bench) | 0 | 0 | 82 cases each | model and RTL |
+| outputs unknown after reset, Icarus, TRACK high | 0 | 0 | 9 outputs | RTL |
+| logic flow routing, antenna and DRC violations (maximal deck, density rules off) | 0 | 0 | SAR and tracker | logic layout |
+| logic setup slack, 5 % derate | at least 0 ns | 5.11 ns | slow (5.77 ns fast) | logic layout |
+| logic hold slack, 5 % derate | at least 0 ns | 0.18 ns | fast (0.43 ns slow) | logic layout |
+| tracking: residual at the end of the run, RATE 0 (track_residual) | at most 20 mV | 0.83 mV | tt | extracted |
+| tracking: step to residual under 20 mV for good, RATE 0 (track_settle) | at most 1260 ns | 390 ns | tt | extracted |
 | IIP3 at -30 dBm a tone (stretch, printed only) | at least -5 dBm | -8.13 dBm, unmet | tt | extracted |
 | DSB noise figure (stretch, estimate) | at most 18 dB | 11.9 dB | tt | extracted |
 | comparator decision for 1 mV (budget) | at most 3 ns | 1.30 ns | ss_cold | schematic |
 | comparator kickback left at the next decision (budget) | at most 1 mV | 0.000002 mV | tt and ss_cold | schematic |
 | comparator sigma(Vos) (budget) | at most 3 mV | 2.19 mV | tt, 10 samples | schematic |
 
+The tracking run (track bench) calibrates against +6 % of leg bias, then takes a further 6 % step
+right after DONE with TRACK high and RATE 0 and a 6.11 MHz tone of 4 mV at the outputs: 8 code
+moves and one gear shift (code 39 to 48), IF gain 8.42 dB with tracking on. The model's records
+at each RATE are in doc/records.md and the datasheet's Tracking section.
+
 The planted faults were caught as follows: fault_circuit by cmfb_pm (44.0 deg at ff_cold),
-fault_logic by sar_bench (810 failures), fault_circuit_model by gain (2.64 dB at ss_hot) and
-fault_layout by LVS of dac and core in signoff/core.toml.
+fault_logic by sar_bench (818 failures), fault_track by track_bench (466 failures),
+fault_circuit_model by gain (2.64 dB at ss_hot), fault_circuit_model_own_gain by model_own_gain
+(2.55 dB at ss_hot) and fault_layout by LVS of dac and core in signoff/core.toml.
 
 The leakage reached 16.77 to 16.92 % of leg bias before trim in every top run (pre_pct). The
 whole table, every value and its run folder are in build/signoff/papillon/spec/ after
@@ -187,12 +199,18 @@ own extraction before the merge (the same command on 786f204). That meets the 6-
 second. On the machine shared with other runs, the same command took 904 s of CPU on 2d02d34
 and 452 s with the four leaves merged but not yet assembled.
 
-The whole of CI, `.ci/run` in a clean clone of 964a51a with an empty HOME, took 31.8 minutes of
-wall time on 8 cores (1908 s), of which signoff's spec check of the whole circuit was 26.5
-minutes and its three planted faults 1.9 minutes. That is under the 45-minute aim of the merged
-extraction and just over the specification's 30-minute aim. One top run of another checkout
-shared the machine for about seven minutes of it. The 28 top runs still dominate; on 2 cores
-the same CI would take about four times as long, near or past a 120-minute limit.
+The tracking run (track bench) takes 739 s of CPU alone on one thread (12.3 minutes,
+`signoff sim signoff/papillon.toml track --corner tt --samples 0 -j 1` on a95d4c0), for 2 us
+simulated; its `minutes` is 45.
+
+The whole of CI, `.ci/run` in a clean clone of a95d4c0 with an empty HOME, took 50.1 minutes of
+wall time on 8 cores (3007 s), nothing else running. signoff's spec check of the whole circuit
+was 36.8 minutes and its five planted faults 9.2 minutes (the two model faults rerun the model
+bench at four corners). That is under the 60-minute aim of the tracking mode and over the
+specification's 30-minute aim. The 28 top runs come first and the tracking run starts as they
+end, so it sits on the critical path. The previous CI, on 964a51a without the tracking run,
+took 31.8 minutes. On 2 cores the same CI would take about four times as long, past a
+120-minute limit.
 
 ## Tools
 

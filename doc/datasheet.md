@@ -178,8 +178,9 @@ fast (1.32 V, -40 C) corners at 16 MHz with 5 % derate (flow rows in Results).
 
 ## Results
 
-The figures are from one whole CI run, `.ci/run` on a clean clone of commit 964a51a (SIGNOFF PASS
-for both configurations), read from its values table. Typical is the tt corner, worst is over
+The figures are from one whole CI run, `.ci/run` on a clean clone of commit a95d4c0 (SIGNOFF PASS
+for both configurations), read from its values table. The specification's rows are read with
+TRACK low. Typical is the tt corner, worst is over
 the four corners, both leakage signs and, for the offset, the mismatch set. Leak +17 or -17 is
 the LO leakage at the RF pins, scaled in each run to an offset current of 17 % of leg bias before
 trim. "Extracted" means that the assembled core (the four drawn cells placed and wired as one
@@ -189,28 +190,33 @@ are from its schematic bench alone.
 
 | Figure (row) | Limit | Typical (tt) | Worst | Where worst | View | Run |
 |---|---|---|---|---|---|---|
-| Residual output offset after trim, every corner (offset) | at most 20 mV | 0.76 mV (leak +17), 2.53 mV (leak -17) | 2.60 mV | ss_cold, leak -17 | extracted | CI on 964a51a |
-| Residual output offset after trim, mismatch set (offset_mc) | at most 20 mV | 0.34 to 7.39 mV over 20 runs | 7.39 mV | tt, leak +17, sample 9 | extracted | CI on 964a51a |
-| Calibration time (cal_cycles) | at most 8 cycles | 7 cycles | 7 cycles | every corner, both signs | extracted | CI on 964a51a |
-| IF gain after calibration (function_tt, function) | at least 5 dB | 8.34 dB (leak +17), 8.39 dB (leak -17) | 6.84 dB | ss_hot, leak +17 | extracted | CI on 964a51a |
-| Output common mode from VCMREF, downconverting (function_cm) | at most 30 mV | 0.78 mV | 1.19 mV | ss_hot, leak +17 | extracted | CI on 964a51a |
-| Conversion gain, code 32 (gain) | at least 5 dB | 8.51 dB | 7.03 dB | ss_hot | extracted | CI on 964a51a |
-| Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.060 dB | 0.075 dB | ff_cold | extracted | CI on 964a51a |
-| Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 1.64 mA | only tt measured | tt | extracted | CI on 964a51a |
-| CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 87.8 deg (code 32) | 80.2 deg | ff_cold, code 32 | extracted | CI on 964a51a |
-| Bias 300 ns after a supply ramp, worst of the bias lines' probe currents and VCMREF (startup_bias) | at most 5 % | 0.17 % | 0.21 % | ss_cold, 100 ns ramp | extracted | CI on 964a51a |
-| Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.99 mV | 1.69 mV | ss_cold, 100 ns ramp | extracted | CI on 964a51a |
-| IIP3 at -30 dBm a tone, stretch (iip3) | at least -5 dBm | -8.13 dBm, unmet | only tt measured | tt | extracted | CI on 964a51a |
-| DSB noise figure, stretch, estimate (nf) | at most 18 dB | 11.9 dB | only tt measured | tt | extracted | CI on 964a51a |
-| Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on 964a51a |
-| Comparator kickback left at the next decision (comparator_kick) | at most 1 mV | 0.000002 mV | 0.000002 mV | tt and ss_cold | schematic | CI on 964a51a |
-| Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.19 mV | only tt measured | tt, 10 samples | schematic | CI on 964a51a |
-| Model gain against the transistors (model_gain) | at most 0.5 dB | 0.14 dB | 0.14 dB | ss_hot | model against extracted | CI on 964a51a |
-| SAR bench failures, Icarus and Verilator (sar_bench) | 0 | 0 | 0 | 405 cases in each simulator | model and RTL | CI on 964a51a |
-| Outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | 0 | | RTL | CI on 964a51a |
-| Routing and DRC violations of the SAR (flow_violations) | 0 | 0 | 0 | | SAR layout | CI on 964a51a |
-| Setup slack, slow and fast corners, 5 % derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | | 5.22 ns | slow (5.82 ns fast) | SAR layout | CI on 964a51a |
-| Hold slack, slow and fast corners, 5 % derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | | 0.19 ns | fast (0.44 ns slow) | SAR layout | CI on 964a51a |
+| Residual output offset after trim, every corner (offset) | at most 20 mV | 0.76 mV (leak +17), 2.53 mV (leak -17) | 2.60 mV | ss_cold, leak -17 | extracted | CI on a95d4c0 |
+| Residual output offset after trim, mismatch set (offset_mc) | at most 20 mV | 0.34 to 7.39 mV over 20 runs | 7.39 mV | tt, leak +17, sample 9 | extracted | CI on a95d4c0 |
+| Calibration time (cal_cycles) | at most 8 cycles | 7 cycles | 7 cycles | every corner, both signs | extracted | CI on a95d4c0 |
+| IF gain after calibration (function_tt, function) | at least 5 dB | 8.34 dB (leak +17), 8.39 dB (leak -17) | 6.84 dB | ss_hot, leak +17 | extracted | CI on a95d4c0 |
+| Output common mode from VCMREF, downconverting (function_cm) | at most 30 mV | 0.78 mV | 1.19 mV | ss_hot, leak +17 | extracted | CI on a95d4c0 |
+| Conversion gain, code 32 (gain) | at least 5 dB | 8.51 dB | 7.03 dB | ss_hot | extracted | CI on a95d4c0 |
+| Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.060 dB | 0.075 dB | ff_cold | extracted | CI on a95d4c0 |
+| Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 1.64 mA | only tt measured | tt | extracted | CI on a95d4c0 |
+| CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 87.8 deg (code 32) | 80.2 deg | ff_cold, code 32 | extracted | CI on a95d4c0 |
+| Bias 300 ns after a supply ramp, worst of the bias lines' probe currents and VCMREF (startup_bias) | at most 5 % | 0.17 % | 0.21 % | ss_cold, 100 ns ramp | extracted | CI on a95d4c0 |
+| Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.99 mV | 1.69 mV | ss_cold, 100 ns ramp | extracted | CI on a95d4c0 |
+| IIP3 at -30 dBm a tone, stretch (iip3) | at least -5 dBm | -8.13 dBm, unmet | only tt measured | tt | extracted | CI on a95d4c0 |
+| DSB noise figure, stretch, estimate (nf) | at most 18 dB | 11.9 dB | only tt measured | tt | extracted | CI on a95d4c0 |
+| Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on a95d4c0 |
+| Comparator kickback left at the next decision (comparator_kick) | at most 1 mV | 0.000002 mV | 0.000002 mV | tt and ss_cold | schematic | CI on a95d4c0 |
+| Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.19 mV | only tt measured | tt, 10 samples | schematic | CI on a95d4c0 |
+| Model gain against the transistors (model_gain) | at most 0.5 dB | 0.14 dB | 0.14 dB | ss_hot | model against extracted | CI on a95d4c0 |
+| Model DC transresistance against the whole core's (model_rdc) | at most 10 % | 0.049 % | 0.053 % | ss_hot | model against extracted | CI on a95d4c0 |
+| Model's own conversion gain (model_own_gain) | at least 5 dB | 8.37 dB | 6.88 dB | ss_hot | model | CI on a95d4c0 |
+| SAR bench failures, Icarus and Verilator (sar_bench) | 0 | 0 | 0 | 409 cases in each simulator | model and RTL | CI on a95d4c0 |
+| Tracking bench failures, Icarus and Verilator (track_bench) | 0 | 0 | 0 | 82 cases in each simulator | model and RTL | CI on a95d4c0 |
+| Outputs unknown after reset, Icarus, TRACK high (sar_reset) | 0 | 0 | 0 | 9 outputs | RTL | CI on a95d4c0 |
+| Routing, antenna and DRC violations of the logic (flow_violations) | 0 | 0 | 0 | SAR and tracker | logic layout | CI on a95d4c0 |
+| Setup slack, slow and fast corners, 5 % derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | | 5.11 ns | slow (5.77 ns fast) | logic layout | CI on a95d4c0 |
+| Hold slack, slow and fast corners, 5 % derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | | 0.18 ns | fast (0.43 ns slow) | logic layout | CI on a95d4c0 |
+| Tracking: residual at the end of the run, RATE 0 (track_residual) | at most 20 mV | 0.83 mV | only tt measured | tt | extracted | CI on a95d4c0 |
+| Tracking: step to residual under 20 mV for good, RATE 0 (track_settle) | at most 1260 ns | 390 ns | only tt measured | tt | extracted | CI on a95d4c0 |
 
 Notes on the table:
 
@@ -223,10 +229,14 @@ Notes on the table:
   rises 3 dB a dB (doc/records.md). It is a stretch row, printed only, and gates nothing. The
   attempts to raise it are in doc/failures/iip3-linearity.md.
 - The model's parameters come from block runs at each corner (doc/model.md). The model reads
-  0.12 to 0.14 dB below the transistors at every corner, on the assembled core.
-- The SAR's flow is the stock OpenROAD flow for ihp-sg13g2 with the kit's slow (1.08 V, 125 C) and
-  fast (1.32 V, -40 C) Liberty. Its DRC count leaves out the density rules, which belong to the
-  whole chip, and the flow's own LVS, which fails as installed.
+  0.12 to 0.14 dB below the transistors at every corner, on the assembled core. Its DC
+  transresistance, read with the quad switching and a DC test current into OUTP, is within
+  0.03 to 0.05 % of the same reading on the whole core (model_rdc).
+- The logic's flow is the stock OpenROAD flow for ihp-sg13g2 on the SAR with its tracker, with
+  the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. Its DRC count is the
+  platform's maximal KLayout deck with the density rules off (475 rule outputs), because those
+  rules belong to the whole chip. The flow's own LVS is left out, because it fails as
+  installed.
 - The noise figure is an estimate, because ngspice has no periodic noise analysis. It comes from
   .noise at 2.408 GHz with the quad frozen in one state (VLOP at VLO, VLON grounded), scaled by
   pi^2/8 for switching and both sidebands. Noise of the switches at the LO crossings is not in it.
@@ -281,9 +291,9 @@ mode stays within 1.4 mV of VCMREF.
 ![Residual offset after trim against leakage, model, four corners](plots/residual.png)
 
 *Residual offset after calibration against LO leakage from -24 % to +24 % of each corner's leg
-bias, from the real-number model with each corner's block runs, `make residual` on b9e4d9c (whose
-circuits, layouts and model are those of 786f204). The worst is 4.17 mV (ss_cold), one LSB, and
-no corner saturates inside ±24 % (doc/records.md).*
+bias, from the real-number model with each corner's block runs, `make residual` on 7df9431, with
+r_dc read with the quad switching. The worst is 3.45 mV (ss_cold), one LSB, and no corner
+saturates inside ±24 % (doc/records.md).*
 
 ## Plots
 
