@@ -250,3 +250,94 @@ of the tracking mode follow with it.
      - row model_gain on the assembled core (0.12 to 0.14 dB in CI on 964a51a); core_gain and
        every binding row on the assembled core in signoff/core.toml and signoff/papillon.toml,
        SIGNOFF PASS in the same run
+
+The findings on the model, the logic and the tracking mode were covered with the tracking loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The model's DC path used r_dc read with ideal sinks in place of the quad (about 880 ohm),
+       while top's own scaling run read 720 ohm with the quad switching, so the model's LSB and
+       offset per code were about 1.7 dB large and no row saw it.
+     - medium
+     - The quad block run reads r_dc with the LO switching and a 10 uA step into OUTP, as top's
+       scaling window does, and the model bench runs the same reading on the whole core
+       (model/rdc.spice).
+     - row model_rdc (rdc_err_pct at most 10 %): 0.031 to 0.053 % over the four corners
+       (model 673.8 to 783.1 ohm against 673.4 to 782.7 ohm), CI on a95d4c0
+   * - 22
+     - fault_circuit_model was caught by the transistor row gain, so the model bench never ran
+       on the patched copy, and nothing showed that the slip moves a figure of the model.
+     - medium
+     - A project row on the model's own gain, at least 5 dB like the gain row, and a second
+       fault entry with the same NB patch that must fail it.
+     - row model_own_gain (6.88 dB worst, ss_hot); fault_circuit_model_own_gain caught by it
+       (2.55 dB at ss_hot), CI on a95d4c0
+   * - 23
+     - The SAR flow's DRC count came from the platform's minimal deck (77 rule outputs against 491
+       in the maximal one), while the documents said that only density rules were left out.
+     - medium
+     - flow/flow.tcl runs the platform's maximal deck with its density rules off (475 rule
+       outputs) on one thread, and prints the deck's name and its number of rule outputs.
+     - row flow_violations, 0 on the SAR with its tracker, CI on a95d4c0
+   * - 24
+     - tb/sar/sar_tb.sv accepted two codes for every non-integer ideal code, so a SAR that rounds
+       the wrong way passed all 405 cases.
+     - medium
+     - Every case requires exactly the code that the comparator gives (the ideal code rounded
+       down, clipped to 0 and 63); the ends sit 0.005 code off the thresholds, 409 cases.
+     - row sar_bench, 0 in CI on a95d4c0; a SAR rounding up failed 393 of 409 cases (8 of 405
+       on the old bench)
+   * - 25
+     - A misspelt or missing model parameter silently kept its design value.
+     - medium
+     - The model takes its parameters from one file or from the switch +design_values; a
+       missing, repeated or unknown name, a garbled value, no parameters, or a file together
+       with the switch stop it with an Error line, in the SV and in model.tcl and residual.tcl.
+     - tests/model.test: a misspelt, a missing and a repeated name fail, the switch runs
+   * - 27
+     - A gear shift stepped twice: the fast state copied into the slow one was at least J - T, so
+       the slow rule fired on the next decision.
+     - high
+     - A gear shift clears the slow path's count and sets the fast estimate on the new code, and
+       any code move clears the count; a shift may only go the way of the last move, so a step
+       opposite to the last comes only from the slow path.
+     - row track_bench (every shift moves the code once and then no move for the hold-off);
+       fault_track (the shift that leaves the code in place) caught; moves per gear shift 1 in
+       every model record
+   * - 28
+     - Decisions are correlated: with no signal every decision has one sign, so a fast filter
+       crossed J in about 20 decisions and the code hunted by two LSB, and a 10 kHz baseband
+       signal held one sign for 800 decisions.
+     - high
+     - The fast estimate leaks towards the code and a slow step keeps it where it is, so one-signed
+       decisions reach J only after the slow path has walked J codes; the RATE table was set from
+       the records (doc/failures/tracker-rate-hunting.md, doc/failures/tracker-leak-rounding.md).
+       RATE 3 takes 1024 net decisions a step.
+     - track_bench (no signal: one move a slow period, no shift); `make records` on 200b05e: no
+       gear shift with no signal or with 4 mV of random data at any RATE, RATE 3 within its limit
+       cycle under a 10 kHz tone of 1 to 20 mV
+   * - 30
+     - A tone locked to CLK (8 MHz is fclk/2) is sampled at two phases, so the loop holds anywhere
+       within A sin(phase) of the offset.
+     - medium
+     - The loop holds its code under a locked tone and never runs away; the datasheet states the
+       locked-tone residual apart from the unlocked one.
+     - track_bench (8 and 4 MHz at three phases, each RATE); `make records` on 200b05e: at most
+       9.0 mV under 10 mV tones at 8 and 4 MHz over phase, no shift while holding
+   * - 31
+     - The transistor tracking run as first planned (calibration from the ramp, a tone, the step,
+       full recovery) is about 5.5 us and 33 minutes of CPU.
+     - medium
+     - tb/track.spice starts from the settled supply, steps the leakage right after DONE and
+       ends 2 us after the start, with the bench's minutes set to 45; full recovery is the
+       model's.
+     - rows track_residual (0.83 mV) and track_settle (390 ns) at tt, CI on a95d4c0; 739 s of
+       CPU alone (README)
