@@ -311,8 +311,9 @@ The findings on the model, the logic and the tracking mode were covered with the
        opposite to the last comes only from the slow path.
      - row track_bench (every shift moves the code once and then no move for the hold-off);
        fault_track (the shift that leaves the code in place) caught; moves per gear shift 1 in
-       every model record. With the present RATE table the slow path always steps first after a
-       reversal, so the rule on a shift's direction never acts, and no test catches its removal.
+       every model record. The rule on a shift's direction is caught by no test: with it removed
+       from a copy of the RTL the tracking bench still read 0 failures, because with the present
+       RATE table the slow path stepped first after every reversal that the bench makes.
    * - 28
      - Decisions are correlated: with no signal every decision has one sign, so a fast filter
        crossed J in about 20 decisions and the code hunted by two LSB, and a 10 kHz baseband
