@@ -138,6 +138,9 @@ proc gain_error_db {model transistors} {
 # and read.
 set parameter_names {gm coupling switching r_dc r_load r_if f_if i_unit i_zero i_mid i_leg vos}
 
+# A decimal number with an optional sign, fraction and exponent.
+set number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
 proc check_names {names where} {
     global parameter_names
     set seen [dict create]
@@ -168,6 +171,7 @@ proc write_parameters {path parameters} {
 }
 
 proc read_parameters {path} {
+    global number_pattern
     if {![file readable $path]} {
         error "no parameter file $path"
     }
@@ -177,7 +181,7 @@ proc read_parameters {path} {
     set parameters {}
     set names {}
     foreach line $lines {
-        if {![regexp {^\+([a-z_]+)=([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)$} $line -> name value]} {
+        if {![regexp "^\\+(\[a-z_\]+)=($number_pattern)\$" $line -> name value]} {
             error "$path: '$line' is not a parameter"
         }
         lappend names $name
@@ -187,12 +191,17 @@ proc read_parameters {path} {
     return $parameters
 }
 
-# Runs a model bench on a parameter file, or on the design values when the file is "design".
-proc run_model {dir bench parameters {arguments {}}} {
+# Compiles a model bench (model/BENCH.sv) with the model and the logic into image.
+proc compile_model {image bench} {
     global root
-    set image [file join $dir $bench.vvp]
     exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] \
         [file join $root rtl sar_cal.sv] [file join $root rtl tracker.sv] [file join $root model $bench.sv]
+    return $image
+}
+
+# Runs a model bench on a parameter file, or on the design values when the file is "design".
+proc run_model {dir bench parameters {arguments {}}} {
+    set image [compile_model [file join $dir $bench.vvp] $bench]
     set source [expr {$parameters eq "design" ? "+design_values" : "+parameters=$parameters"}]
     if {[catch {exec vvp -n $image $source {*}$arguments} log]} {
         set shown [lsearch -inline -glob [split $log "\n"] Error*]

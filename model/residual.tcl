@@ -32,9 +32,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "residual.tcl"} {
         exit 2
     }
     file mkdir [file dirname $output]
-    set image [file join [file dirname $output] residual_tb.vvp]
-    exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] \
-        [file join $root rtl sar_cal.sv] [file join $root rtl tracker.sv] [file join $root model residual_tb.sv]
+    set image [compile_model [file join [file dirname $output] residual_tb.vvp] residual_tb]
 
     set handle [open $output w]
     puts $handle "corner,leak_pct,code,residual_mv,saturated"

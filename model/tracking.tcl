@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
 
 namespace eval tracking {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable number "^$::number_pattern\$"
     variable header {period_ns lsb_mv vos_mv ideal_before ideal_after step_ns end_ns}
 }
 
@@ -356,9 +356,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "tracking.tcl"} {
     if {[catch {
         set values [read_parameters $parameters]
         file mkdir $output
-        set image [file join $output tracking_tb.vvp]
-        exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] \
-            [file join $root rtl sar_cal.sv] [file join $root rtl tracker.sv] [file join $root model tracking_tb.sv]
+        set image [compile_model [file join $output tracking_tb.vvp] tracking_tb]
 
         set leak_step [expr {6.0 * [dict get $values i_leg] / 100.0 / [dict get $values i_unit]}]
         puts [format "6 %% leakage step: %.3f DAC units, LSB %.3f mV" $leak_step \

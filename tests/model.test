@@ -372,9 +372,7 @@ test tracking-stopped {a bench that stopped is an error} -body {
 } -returnCodes error -result {the bench stopped: Error: DONE did not rise}
 
 test tracking-bench-known {the bench on the design values: an 8-unit step at RATE 0 settles with gear shifts of one move} -body {
-    set image [file join $scratch tracking_tb.vvp]
-    exec iverilog -g2012 -o $image [file join $root model papillon_model.sv] [file join $root rtl sar_cal.sv] \
-        [file join $root rtl tracker.sv] [file join $root model tracking_tb.sv]
+    set image [compile_model [file join $scratch tracking_tb.vvp] tracking_tb]
     set record [tracking::parse [exec vvp -n $image +design_values +rate=0 +step_lsb=8 +step_us=3 +record_us=5 +leak_pct=3.3]]
     list [dict get $record lsb_mv] [format %.3f [expr {[dict get $record ideal_after] - [dict get $record ideal_before]}]] \
         [expr {[tracking::settle_time $record 3.24] < 1500}] [tracking::worst [tracking::moves_per_shift $record]]
