@@ -94,12 +94,19 @@ proc measure::mean {times values start stop} {
     return [expr {[Integral $times $values $start $stop $one] / ($stop - $start)}]
 }
 
-# Amplitude of the component at frequency over [start, stop], which should hold whole periods.
-proc measure::amplitude {times values frequency start stop} {
+# Complex amplitude {real imaginary} of the component at frequency over [start, stop], which
+# should hold whole periods, as 2/T times the integral of x exp(-j w t).
+proc measure::phasor {times values frequency start stop} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
-    set in_phase [Integral $times $values $start $stop [list {t} "expr {cos($omega * \$t)}"]]
-    set quadrature [Integral $times $values $start $stop [list {t} "expr {sin($omega * \$t)}"]]
-    return [expr {2.0 * hypot($in_phase, $quadrature) / ($stop - $start)}]
+    set scale [expr {2.0 / ($stop - $start)}]
+    set real [Integral $times $values $start $stop [list {t} "expr {cos($omega * \$t)}"]]
+    set imaginary [Integral $times $values $start $stop [list {t} "expr {-sin($omega * \$t)}"]]
+    return [list [expr {$scale * $real}] [expr {$scale * $imaginary}]]
+}
+
+proc measure::amplitude {times values frequency start stop} {
+    lassign [phasor $times $values $frequency $start $stop] real imaginary
+    return [expr {hypot($real, $imaginary)}]
 }
 
 # EDGES

@@ -9,16 +9,6 @@ set start 175e-9
 set stop 300e-9
 set reference 100.0
 
-# Complex amplitude {real imaginary} of the component at frequency, as 2/T times the integral of
-# x exp(-j w t); a ratio of two such phasors is independent of the convention.
-proc phasor {times values frequency start stop} {
-    set omega [expr {2.0 * acos(-1) * $frequency}]
-    set scale [expr {2.0 / ($stop - $start)}]
-    set real [measure::Integral $times $values $start $stop [list {t} "expr {cos($omega * \$t)}"]]
-    set imaginary [measure::Integral $times $values $start $stop [list {t} "expr {-sin($omega * \$t)}"]]
-    return [list [expr {$scale * $real}] [expr {$scale * $imaginary}]]
-}
-
 # Series resistance and reactance, parallel resistance and capacitance, and the match against
 # a differential reference in dB.
 proc impedance {voltage current frequency reference} {
@@ -50,8 +40,8 @@ proc port_figures {data lo rf start stop reference} {
     set times [measure::column $data time]
     set figures {}
     foreach {port frequency} [list rf $rf lo $lo] {
-        set voltage [phasor $times [measure::column $data v$port] $frequency $start $stop]
-        set current [phasor $times [measure::column $data i$port] $frequency $start $stop]
+        set voltage [measure::phasor $times [measure::column $data v$port] $frequency $start $stop]
+        set current [measure::phasor $times [measure::column $data i$port] $frequency $start $stop]
         foreach {name value} [impedance $voltage $current $frequency $reference] {
             lappend figures ${port}_$name $value
         }
