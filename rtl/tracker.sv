@@ -15,8 +15,6 @@ module tracker (
     localparam logic signed [WIDTH-1:0] ONE = 1 <<< FRAC;
     localparam logic signed [WIDTH-1:0] TOP = 63 <<< FRAC;
 
-    typedef enum logic [1:0] {NONE, UP, DOWN} direction_t;
-
     // RATE SETTINGS
     // Slow path: one code step per 2**slow_bits net decisions. Fast path: a gain of 2**-gain_bits
     // on each decision, a leak of 2**-leak_bits towards the code, and a gear shift when it stands
@@ -36,7 +34,6 @@ module tracker (
     // STATE
     logic signed [11:0]      count;       // net decisions since the last move, room for slow_bits up to 10
     logic signed [WIDTH-1:0] ahead;       // fast estimate less the applied code, in code units
-    direction_t              last;        // direction of the last code move
     logic [1:0]              rate_held;
 
     // FAST ESTIMATE
@@ -59,9 +56,9 @@ module tracker (
     assign threshold  = {{(WIDTH-3){1'b0}}, jump} <<< FRAC;
     assign rounded    = 6'((applied + ahead_next + (ONE >>> 1)) >>> FRAC);
 
-    // A shift may only repeat the last move's direction, so the code reverses only by the slow path.
-    assign jump_up   = ahead_next >= threshold && last != DOWN;
-    assign jump_down = ahead_next <= -threshold && last != UP;
+    // Gear shift
+    assign jump_up    = ahead_next >= threshold;
+    assign jump_down  = ahead_next <= -threshold;
 
     // SLOW PATH
     assign count_next = count + (up ? 12'sd1 : -12'sd1);
@@ -83,31 +80,24 @@ module tracker (
     // UPDATE
     // Any code move voids the slow path's count. A slow step keeps the fast estimate where it is,
     // and a gear shift puts it on the new code, so that one shift moves the code exactly once.
-    // A change of rate keeps the direction of the last move, so a shift against it still needs a
-    // slow step first.
     always_ff @(posedge clk) begin
         rate_held <= rate;
         if (!rstn || restart) begin
             count <= '0;
             ahead <= '0;
             shift <= 1'b0;
-            if (!rstn || !active)
-                last <= NONE;
         end else if (jump_up || jump_down) begin
             count <= '0;
             ahead <= '0;
-            last  <= direction_t'(jump_up ? UP : DOWN);
             shift <= 1'b1;
         end else begin
             shift <= 1'b0;
             if (slow_up) begin
                 count <= '0;
                 ahead <= ahead_next - ONE;
-                last  <= UP;
             end else if (slow_down) begin
                 count <= '0;
                 ahead <= ahead_next + ONE;
-                last  <= DOWN;
             end else begin
                 ahead <= ahead_next;
                 count <= (count_next >= limit || count_next <= -limit) ? 12'sd0 : count_next;

@@ -94,7 +94,6 @@ module track_tb;
     logic       last_done = 1'b0;
     logic       last_en = 1'b0;
     int         last_rate = 0;
-    int         last_direction = 0;   // of the last move since tracking started, +1 or -1
     bit         sar_exact = 1'b0;     // no signal during the search, so its code is exact
     bit         judge_direction = 1'b0;
 
@@ -166,7 +165,6 @@ module track_tb;
                 move = int'(code) - int'(last_code);
                 if (decision) decisions++;
                 if (!decision || edge_rate != last_rate) last_clear = decisions;
-                if (!decision) last_direction = 0;
                 if (shift) begin
                     shifts++;
                     if (!decision) begin
@@ -177,9 +175,6 @@ module track_tb;
                         if (move < jump[edge_rate] && move > -jump[edge_rate])
                             fail($sformatf("gear shift from %0d to %0d, less than %0d codes",
                                            last_code, code, jump[edge_rate]));
-                        if (last_direction != 0 && (move > 0 ? 1 : -1) != last_direction)
-                            fail($sformatf("gear shift from %0d to %0d against the last move",
-                                           last_code, code));
                         if (judge_direction && (move > 0) != (real'(last_code) < ideal_code))
                             fail($sformatf("gear shift from %0d to %0d, away from ideal %0.3f",
                                            last_code, code, ideal_code));
@@ -189,7 +184,6 @@ module track_tb;
                 end
                 if (move != 0) begin
                     moves++;
-                    last_direction = (move > 0) ? 1 : -1;
                     if (!decision)
                         fail($sformatf("code moved from %0d to %0d without a tracking decision",
                                        last_code, code));

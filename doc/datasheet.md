@@ -96,8 +96,7 @@ signal dithers the comparator, so the mean decision still measures the offset.
   code. When it stands 4 codes or more from the code, the loop shifts gear: the code takes the
   fast estimate, rounded, and SHIFT is high for one clock period.
 - Every code move clears the slow path's count, and a gear shift also puts the fast estimate on
-  the new code, so one gear shift moves the code once. A gear shift only goes the way of the last
-  move, and the code saturates at 0 and 63.
+  the new code, so one gear shift moves the code once. The code saturates at 0 and 63.
 - With TRACK low the code is held and the comparator is stopped, as without tracking. RSTN low
   resets the loop with the SAR.
 

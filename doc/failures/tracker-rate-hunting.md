@@ -28,3 +28,7 @@ of 1 to 16 LSB both ways, at three fractional offsets and two limit-cycle phases
 shift allowed without a step, and the records check them again (doc/records.md): slow_bits 1,
 4, 7, 10, gain_bits 0, 3, 6, 9, leak_bits 3, 7, 10, 12 and jump 4 at every RATE. No step of the
 records hunts (doc/records.md, `make records` on commit 7df9431, and again on 200b05e with the leak rounded towards zero).
+
+The cause above mentions the rule that a gear shift only goes the way of the last move. That rule
+was later removed from the tracker, because no test caught it and the present table never lets it
+act (doc/design_review.rst, finding 27).
