@@ -2,8 +2,8 @@
 .include ../spice/papillon_ana.spice
 
 .param tramp=1e-5
-* Design supply current with IBIAS: tail 1.2 mA, output loads 0.14 mA, bias and CMFB 0.3 mA.
-.param idd_design=1.64m
+* Design supply current with IBIAS: tail 1.76 mA, output loads 0.14 mA, bias, CMFB and the bleed's references 0.4 mA.
+.param idd_design=2.30m
 
 * SUPPLY AND BIAS, RAMPED TOGETHER
 vdd vdd0 0 pwl(0 0 {tramp} {vdd})

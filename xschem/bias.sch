@@ -25,14 +25,7 @@ C {lab_pin.sym} -380 -410 0 1 {name=l5 lab=NBD}
 C {lab_pin.sym} -420 -380 0 0 {name=l6 lab=NBD}
 C {lab_pin.sym} -380 -350 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -380 -380 0 1 {name=l8 lab=VSS}
-T {NB diode, the unit of the 60x tail} -340 -405 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 -240 0 0 {name=RNB w=0.5e-6 l=9.66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 -270 0 0 {name=l9 lab=NBD}
-C {lab_pin.sym} -400 -210 0 0 {name=l10 lab=NB}
-T {5 kohm and 1 pF: the tail follows NB within 20 ns after a supply ramp, and its noise is common mode} -340 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 -120 0 0 {name=CNB model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 -150 0 0 {name=l11 lab=NB}
-C {lab_pin.sym} -400 -90 0 0 {name=l12 lab=VSS}
+T {Reference diode, mirrored by M1 into PB} -340 -405 0 0 0.2 0.2 {}
 T {PB MIRROR} 300 -650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MPB l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 1 {name=l13 lab=VDD}
@@ -40,6 +33,13 @@ C {lab_pin.sym} 280 -500 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 320 -470 0 1 {name=l15 lab=PB}
 C {lab_pin.sym} 320 -500 0 1 {name=l16 lab=VDD}
 T {PB diode: sixteen DAC units at 74 uA, so PB settles within 30 ns of the ramp against 3.5 pF of DAC gates} 360 -525 0 0 0.2 0.2 {}
+T {NB CURRENT} 300 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MNB l=1u w=22u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 280 -100 0 0 {name=l100 lab=PB}
+C {lab_pin.sym} 320 -70 0 1 {name=l101 lab=NB}
+C {lab_pin.sym} 320 -100 0 1 {name=l102 lab=VDD}
+T {25 uA into the slave diode beside the tail in gm_pair, so the tail's bias crosses the core as a current} 360 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -380 0 0 {name=M1C l=0.5u w=57.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -410 0 1 {name=l17 lab=PB}
 C {lab_pin.sym} 280 -380 0 0 {name=l18 lab=IBIAS}
