@@ -2,7 +2,7 @@
 .include fixture.spice
 .param code=0
 .tran 10p 300n
-.save v(outp) v(outn) v(rfp) v(rfn) i(vdd)
+.save v(outp) v(outn) v(rfp) v(rfn) i(vdd) v(vdd) v(xdut.ct)
 
 .control
 set wr_singlescale
@@ -11,7 +11,8 @@ run
 let vod = v(outp) - v(outn)
 let vid = v(rfp) - v(rfn)
 let idd = -i(vdd)
-wrdata code0.dat vod vid idd
+let ct_room = v(vdd) - v(xdut.ct)
+wrdata code0.dat vod vid idd ct_room
 alterparam code=63
 reset
 run

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tb post conv.tcl]
+source [file join $here .. tb post flat.tcl]
 
 # Writes a wrdata-like file of the named columns, each a lambda of t, sampled every step.
 proc synthetic {path step stop columns} {
@@ -59,8 +60,8 @@ test rising-order {rising edges come in time order, falling ones are not taken} 
 test flat-magnitude {the gain change is the same whichever code has the larger gain} -body {
     set path0 [file join $scratch low.dat]
     set path1 [file join $scratch high.dat]
-    synthetic $path0 5e-12 300e-9 [list vod "{t} {expr {0.0030*cos(2*$pi*8e6*\$t)}}" vid "{t} {expr {0.001*sin(2*$pi*2.408e9*\$t)}}"]
-    synthetic $path1 5e-12 300e-9 [list vod "{t} {expr {0.0036*cos(2*$pi*8e6*\$t)}}" vid "{t} {expr {0.001*sin(2*$pi*2.408e9*\$t)}}"]
+    synthetic $path0 5e-12 300e-9 [list vod "{t} {expr {0.0030*cos(2*$pi*8e6*\$t)}}" vid "{t} {expr {0.001*sin(2*$pi*2.408e9*\$t)}}" ct_room "{t} {expr {0.25}}"]
+    synthetic $path1 5e-12 300e-9 [list vod "{t} {expr {0.0036*cos(2*$pi*8e6*\$t)}}" vid "{t} {expr {0.001*sin(2*$pi*2.408e9*\$t)}}" ct_room "{t} {expr {0.5}}"]
     set results {}
     foreach {first second} [list $path0 $path1 $path1 $path0] {
         file copy -force $first [file join $scratch code0.dat]
@@ -71,6 +72,24 @@ test flat-magnitude {the gain change is the same whichever code has the larger g
     }
     set results
 } -result {1.584 1.584}
+
+test flat-ct-room {CT's headroom is read at code 0, whichever file holds the larger value} -body {
+    set results {}
+    foreach {first second} [list $path0 $path1 $path1 $path0] {
+        file copy -force $first [file join $scratch code0.dat]
+        file copy -force $second [file join $scratch code63.dat]
+        set out [exec env SIGNOFF_DIR=$scratch tclsh [file join $here .. tb post flat.tcl]]
+        regexp {ct_room_v = (\S+)} $out -> value
+        lappend results [format %.3f $value]
+    }
+    set results
+} -result {0.250 0.500}
+
+test flat-ct-room-missing {code 0 without CT's headroom is an error} -body {
+    set path [file join $scratch code0.dat]
+    synthetic $path 5e-12 300e-9 [list vod "{t} {expr {0.0030*cos(2*$pi*8e6*\$t)}}" vid "{t} {expr {0.001*sin(2*$pi*2.408e9*\$t)}}"]
+    ct_room_v [measure::read $path] 175e-9 300e-9
+} -returnCodes error -match glob -result {no vector ct_room*}
 
 # BAD INPUT
 test missing-file {a missing data file is an error} -body {

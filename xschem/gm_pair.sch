@@ -36,10 +36,10 @@ C {lab_pin.sym} 220 -40 0 1 {name=l14 lab=NB}
 C {lab_pin.sym} 180 -10 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 180 -40 0 0 {name=l16 lab=VSS}
 T {40 units of MD each: 0.88 mA at 0.18 V. L 0.5u keeps Vdsat near 0.15 V} -60 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 50 20 1 0 {name=RD w=4e-6 l=1.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 50 20 1 0 {name=RD w=4e-6 l=1.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 20 0 0 {name=l17 lab=SP}
 C {lab_pin.sym} 80 20 0 1 {name=l18 lab=SN}
-T {105 ohm between the sources: gm RD / 2 near 0.6, and no DC current, so no headroom} 0 50 0 0 0.2 0.2 {}
+T {110 ohm between the sources: gm RD / 2 near 0.6, and no DC current, so no headroom} 0 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -40 0 0 {name=MD l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 1 {name=l19 lab=NB}
 C {lab_pin.sym} 480 -40 0 0 {name=l20 lab=NB}
