@@ -1,4 +1,4 @@
-* model gm_pair: transconductance, RF coupling and leg bias, drains held at their mean while switching
+* model gm_pair: transconductance, RF coupling, pair and bleed currents, drains held at their mean while switching
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
@@ -13,7 +13,11 @@ rrfp rfp0 rfp 50
 rrfn rfn0 rfn 50
 
 * OUTPUTS HELD AT THE QUAD'S SOURCE VOLTAGE
-xgm 0 rfp rfn ip in nb vrf gm_pair
+* The gates take VRF through vrfoff, which takes them down to 0 V for the last operating point.
+* The pair is then off and the held sources carry the bleed alone at the same drain voltages,
+* because the bleed's bias comes from NB, which the pair does not load.
+xgm vdd 0 rfp rfn ip in nb vrfgm gm_pair
+vrfoff vrfgm vrf 0
 vip iph ip 0
 vin inh in 0
 vheldp iph 0 {v_ip}
@@ -21,8 +25,8 @@ vheldn inh 0 {v_in}
 
 .control
 op
-let i_leg = (i(vip) + i(vin)) / 2
-echo "i_leg = $&i_leg"
+let i_held = (i(vip) + i(vin)) / 2
+let v_rf = v(vrf)
 ac lin 1 2.408g 2.408g
 let vpin = v(rfp) - v(rfn)
 let vgate = v(xgm.gp) - v(xgm.gn)
@@ -31,4 +35,12 @@ let coupling = mag(vgate / vpin)
 let gm = mag(idiff / vgate)
 echo "coupling = $&coupling"
 echo "gm = $&gm"
+
+* PAIR OFF
+alter vrfoff dc = -op1.v_rf
+op
+let i_bleed = -(i(vip) + i(vin)) / 2
+let i_pair = op1.i_held + i_bleed
+echo "i_bleed = $&i_bleed"
+echo "i_pair = $&i_pair"
 .endc

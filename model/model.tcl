@@ -136,7 +136,7 @@ proc gain_error_db {model transistors} {
 # The model takes every one of these exactly once from a file of "+name=value" lines, and stops
 # on a missing, repeated or unknown name; the same checks stand here, where the file is written
 # and read.
-set parameter_names {gm coupling switching r_dc r_load r_if f_if i_unit i_zero i_mid i_leg vos}
+set parameter_names {gm coupling switching r_dc r_load r_if f_if i_unit i_zero i_mid i_pair i_bleed vos}
 
 # A decimal number with an optional sign, fraction and exponent.
 set number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -158,6 +158,17 @@ proc check_names {names where} {
             error "$where has no $name"
         }
     }
+}
+
+# LEG BIAS
+# The quad, the load and the DAC carry what the bleed leaves of the pair's current.
+proc leg_current {parameters} {
+    set pair [dict get $parameters i_pair]
+    set bleed [dict get $parameters i_bleed]
+    if {$bleed <= 0 || $pair <= $bleed} {
+        error "no leg bias from a pair at $pair A and a bleed at $bleed A"
+    }
+    return [expr {$pair - $bleed}]
 }
 
 proc write_parameters {path parameters} {
@@ -260,9 +271,10 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
         # BLOCK RUNS
         compose $dir gm_pair "model gm_pair" {model/gm_pair.spice} [dict filter $held key v_ip v_in] \
             [wiring_lines $wiring gm_pair]
-        set pair [figures [simulate $dir gm_pair] {i_leg coupling gm}]
+        set pair [figures [simulate $dir gm_pair] {i_pair i_bleed coupling gm}]
+        set i_leg [leg_current $pair]
 
-        compose $dir load "model load" {model/load.spice} [list i_leg [dict get $pair i_leg]] \
+        compose $dir load "model load" {model/load.spice} [list i_leg $i_leg] \
             [wiring_lines $wiring load]
         set load [figures [simulate $dir load] {r_load r_if cm_error_mv}]
 
@@ -278,7 +290,8 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
             gm [dict get $pair gm] coupling [dict get $pair coupling] switching $switching \
             r_dc $r_dc r_load [dict get $load r_load] r_if [dict get $load r_if] f_if $if_frequency \
             i_unit [dict get $dac i_unit] i_zero [dict get $dac i_zero] i_mid [dict get $dac i_mid] \
-            i_leg [dict get $pair i_leg] vos [expr {[dict get $comparator vos_mv] * 1e-3}]]
+            i_pair [dict get $pair i_pair] i_bleed [dict get $pair i_bleed] \
+            vos [expr {[dict get $comparator vos_mv] * 1e-3}]]
         set file [write_parameters [file join $dir parameters.txt] $parameters]
 
         # MODEL AND TRANSISTORS
@@ -300,7 +313,8 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
             gm_ms [expr {[dict get $pair gm] * 1e3}] coupling [dict get $pair coupling] \
             switching $switching r_load_ohm [dict get $load r_load] r_if_ohm [dict get $load r_if] \
             i_unit_ua [expr {[dict get $dac i_unit] * 1e6}] i_mid_ua [expr {[dict get $dac i_mid] * 1e6}] \
-            i_leg_ua [expr {[dict get $pair i_leg] * 1e6}] vos_mv [dict get $comparator vos_mv] \
+            i_pair_ua [expr {[dict get $pair i_pair] * 1e6}] i_bleed_ua [expr {[dict get $pair i_bleed] * 1e6}] \
+            i_leg_ua [expr {$i_leg * 1e6}] vos_mv [dict get $comparator vos_mv] \
             load_cm_error_mv [dict get $load cm_error_mv]
     }
 }

@@ -36,10 +36,11 @@ module papillon_model #(
     real i_unit;      // DAC unit current (A)
     real i_zero;      // DAC current into OUTP at code 0 (A)
     real i_mid;       // mid-scale source into OUTN (A)
-    real i_leg;       // leg bias, half the tail (A)
+    real i_pair;      // one device of the pair, half the tail (A)
+    real i_bleed;     // bleed into IP or IN, mean of the two (A)
     real vos;         // comparator offset, V(OUTP) - V(OUTN) at which Q flips (V)
 
-    localparam int COUNT = 12;
+    localparam int COUNT = 13;
 
     function automatic string name_of(input int index);
         case (index)
@@ -53,7 +54,8 @@ module papillon_model #(
             7:  return "i_unit";
             8:  return "i_zero";
             9:  return "i_mid";
-            10: return "i_leg";
+            10: return "i_pair";
+            11: return "i_bleed";
             default: return "vos";
         endcase
     endfunction
@@ -70,7 +72,8 @@ module papillon_model #(
             7:  return 4.5e-6;
             8:  return 0.0;
             9:  return 144e-6;
-            10: return 600e-6;
+            10: return 900e-6;
+            11: return 300e-6;
             default: return 0.0;
         endcase
     endfunction
@@ -78,6 +81,7 @@ module papillon_model #(
     bit  loaded = 1'b0;   // set once the parameters are in, for benches that read them
     real tau_ns;
     real settling;    // share of the way to the target covered in one step
+    real i_leg;       // leg bias of the quad, load and DAC (A)
     real i_offset;
     real i_signal;
     real target;
@@ -99,7 +103,8 @@ module papillon_model #(
             7:  i_unit = value;
             8:  i_zero = value;
             9:  i_mid = value;
-            10: i_leg = value;
+            10: i_pair = value;
+            11: i_bleed = value;
             default: vos = value;
         endcase
     endfunction
@@ -191,6 +196,10 @@ module papillon_model #(
         end
         loaded = 1'b1;
     end
+
+    // LEG BIAS
+    // The bleed supplies part of the pair's current, so the quad, load and DAC carry the rest.
+    assign i_leg = i_pair - i_bleed;
 
     // DAC AND LEAKAGE
     // Code units go into OUTP, the mid-scale source into OUTN, unselected units into CT, which

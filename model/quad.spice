@@ -25,7 +25,7 @@ vrfp rfp0 0 0
 vrfn rfn0 0 0
 rrfp rfp0 rfp 50
 rrfn rfn0 rfn 50
-xgm 0 rfp rfn ip in nb vrf gm_pair
+xgm vdd 0 rfp rfn ip in nb vrf gm_pair
 iinjp 0 ip sin(0 {ainj} {flo+fif})
 iinjn 0 in sin(0 {-ainj} {flo+fif})
 

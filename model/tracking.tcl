@@ -358,7 +358,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "tracking.tcl"} {
         file mkdir $output
         set image [compile_model [file join $output tracking_tb.vvp] tracking_tb]
 
-        set leak_step [expr {6.0 * [dict get $values i_leg] / 100.0 / [dict get $values i_unit]}]
+        set leak_step [expr {6.0 * [leg_current $values] / 100.0 / [dict get $values i_unit]}]
         puts [format "6 %% leakage step: %.3f DAC units, LSB %.3f mV" $leak_step \
             [expr {[dict get $values r_dc] * [dict get $values i_unit] * 1e3}]]
 

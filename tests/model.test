@@ -35,9 +35,9 @@ set pi [expr {acos(-1)}]
 
 # BLOCK FIGURES
 test figures-known {echoed figures are read by name, in any order} -body {
-    set found [figures "Doing analysis\ngm = 0.00757218\ncoupling = 0.948848\ni_leg = 5.67E-04\n" {i_leg gm}]
-    list [dict get $found gm] [dict get $found i_leg]
-} -result {0.00757218 5.67E-04}
+    set found [figures "Doing analysis\ngm = 0.00757218\ncoupling = 0.948848\ni_bleed = 3.03E-04\ni_pair = 8.70E-04\n" {i_pair gm}]
+    list [dict get $found gm] [dict get $found i_pair]
+} -result {0.00757218 8.70E-04}
 
 test figures-missing {a figure that the deck did not print is an error} -body {
     figures "gm = 0.0075\n" {gm coupling}
@@ -74,7 +74,7 @@ set parameterCases [file join $here cases parameters]
 test parameters-read {a complete file is read in its own order} -body {
     set parameters [read_parameters [file join $parameterCases good.txt]]
     list [llength [dict keys $parameters]] [dict get $parameters r_dc] [dict get $parameters i_unit]
-} -result {12 722.5 4.61E-06}
+} -result {13 722.5 4.61E-06}
 
 test parameters-garbled {a garbled value is an error} -body {
     read_parameters [file join $parameterCases garbled.txt]
@@ -91,6 +91,10 @@ test parameters-missing {a missing name is an error} -body {
 test parameters-repeated {a name given twice is an error} -body {
     read_parameters [file join $parameterCases repeated.txt]
 } -returnCodes error -match glob -result {*: gm given twice}
+
+test parameters-old-leg {a file from before the bleed, with i_leg in place of i_pair and i_bleed, is an error} -body {
+    read_parameters [file join $parameterCases old_leg.txt]
+} -returnCodes error -match glob -result {*: unknown parameter 'i_leg'}
 
 test parameters-no-file {a corner without its parameter file is an error} -body {
     read_parameters [file join $scratch nocorner parameters.txt]
@@ -126,11 +130,15 @@ test model-missing {the model stops on a missing name} -body {
 
 test model-repeated {the model stops on a name given twice} -body {
     model_gain_db $scratch [file join $parameterCases repeated.txt]
-} -returnCodes error -match glob -result {*line 13: gm given twice}
+} -returnCodes error -match glob -result {*line 14: gm given twice}
 
 test model-garbled {the model stops on a garbled value} -body {
     model_gain_db $scratch [file join $parameterCases garbled.txt]
 } -returnCodes error -match glob -result {*'0.4l0' is not a number}
+
+test model-old-leg {the model stops on a file from before the bleed} -body {
+    model_gain_db $scratch [file join $parameterCases old_leg.txt]
+} -returnCodes error -match glob -result {*line 11: unknown parameter 'i_leg'}
 
 test model-none {the model stops when given no parameters at all} -body {
     run_model $scratch gain_tb design
@@ -145,6 +153,27 @@ test model-both {a parameter file and the design-value switch together stop the 
 test model-design {the design-value switch runs the model on its design values} -body {
     format %.3f [model_gain_db $scratch design]
 } -result 9.641
+
+# LEG BIAS
+test leg-known {the leg bias is the pair's current less the bleed} -body {
+    format %.3e [leg_current [read_parameters [file join $parameterCases good.txt]]]
+} -result 5.710e-04
+
+test leg-none {a bleed that takes the pair's whole current leaves no leg bias} -body {
+    leg_current {i_pair 3.0e-4 i_bleed 3.0e-4}
+} -returnCodes error -result {no leg bias from a pair at 3.0e-4 A and a bleed at 3.0e-4 A}
+
+test leg-no-bleed {a bleed read at zero or below is an error} -body {
+    leg_current {i_pair 6.0e-4 i_bleed -1.2e-9}
+} -returnCodes error -result {no leg bias from a pair at 6.0e-4 A and a bleed at -1.2e-9 A}
+
+# 10 % of 571 uA of leakage on the good file puts the ideal code at 44.38, and calibration ends
+# at code 44 with -1.28 mV left.
+test leg-model {the model's leakage is a share of the pair's current less the bleed} -body {
+    set image [compile_model [file join $scratch residual_tb.vvp] residual_tb]
+    set row [lsearch -inline -index 0 [sweep $image [file join $parameterCases good.txt]] 10]
+    list [lindex $row 1] [format %.2f [lindex $row 2]]
+} -result {44 -1.28}
 
 # DC TRANSRESISTANCE
 # 7.2 mV more after a 10 uA step at 43.75 ns reads 720 ohm, under LO ripple and a settling tail

@@ -11,36 +11,41 @@ The differential RF voltage at the pins, v_rf, is carried as its IF envelope. Wi
 c and LO leakage of L percent of leg bias:
 
 ```
+i_leg    = i_pair - i_bleed
 i_signal = coupling * gm * switching * v_rf
 i_offset = i_zero + c * i_unit - i_mid - (L / 100) * i_leg
 vod      = r_dc * i_offset + r_load * i_signal, through one pole that makes the load's |Z(f_if)| = r_if
 q        = (vod > vos), latched at each CLK falling edge while EN is high
 ```
 
-Here the currents are the difference between the currents into OUTP and OUTN. The DAC's and the
-leakage's currents see the quad's output conductance beside the load, so they meet r_dc, the DC
-transresistance at the outputs with the quad attached and switching. The signal current is read
-as current into the load, after the quad's own output conductance has taken its share, so it
-meets the load alone: r_load at DC and r_if at the IF. Unselected DAC units go into CT, which
-splits evenly and adds no difference. The model's conversion gain is therefore
-coupling * gm * switching * r_if, since r_if lies below r_load at every corner. The calibration settles where vod crosses vos, at the ideal code
-(i_mid - i_zero + L i_leg / 100 + vos / r_dc) / i_unit, and one LSB at the output is r_dc i_unit.
+The pair's devices each carry i_pair, half the tail, and the PMOS bleed supplies i_bleed of it into
+IP and into IN. The quad, the load and the DAC therefore carry the leg bias i_leg, against which
+the leakage is scaled. The other currents are the difference between the currents into OUTP and
+OUTN. The DAC's and the leakage's currents see the quad's output conductance beside the load, so
+they meet r_dc, the DC transresistance at the outputs with the quad attached and switching. The
+signal current is read as current into the load, after the quad's own output conductance has taken
+its share, so it meets the load alone: r_load at DC and r_if at the IF. Unselected DAC units go
+into CT, which splits evenly and adds no difference. The model's conversion gain is therefore
+coupling * gm * switching * r_if, since r_if lies below r_load at every corner. The calibration
+settles where vod crosses vos, at the ideal code (i_mid - i_zero + L i_leg / 100 + vos / r_dc) /
+i_unit, and one LSB at the output is r_dc i_unit.
 
 ## Parameters
 
-The model reads its parameters from a file of `+name=value` lines given as
-`+parameters=FILE`, and every one of gm, coupling, switching, r_dc, r_load, r_if, f_if, i_unit,
-i_zero, i_mid, i_leg and vos must be there exactly once. A missing, repeated or unknown name, a
-value that is not a number, or no file at all stops the model with an Error line and `$fatal`,
-so that a misspelt name can never leave a design value in a corner's run. `+design_values`
-instead runs the model on its design values, for the logic's own benches, and may not be given
-with a file. The model bench writes and reads the file through the same checks
-(model/model.tcl), and so does the residual record (model/residual.tcl). tests/model.test feeds
-the model a complete file, a misspelt, a missing and a repeated name, a garbled value, both
-switches together and neither.
+The model reads its parameters from a file of `+name=value` lines given as `+parameters=FILE`, and
+every one of gm, coupling, switching, r_dc, r_load, r_if, f_if, i_unit, i_zero, i_mid, i_pair,
+i_bleed and vos must be there exactly once. A missing, repeated or unknown name, a value that is
+not a number, or no file at all stops the model with an Error line and `$fatal`, so that a misspelt
+name can never leave a design value in a corner's run. `+design_values` instead runs the model on
+its design values, for the logic's own benches, and may not be given with a file. The model bench
+writes and reads the file through the same checks (model/model.tcl), and so does the residual
+record (model/residual.tcl). tests/model.test feeds the model a complete file, a misspelt, a
+missing and a repeated name, a garbled value, a file that still gives i_leg, both switches together
+and neither.
 
 The design values are gm 7.5 mS, coupling 0.93, switching 0.5, r_dc 720 ohm, r_load and r_if
-870 ohm at 8 MHz, i_unit 4.5 uA, i_zero 0, i_mid 144 uA, i_leg 600 uA and vos 0.
+870 ohm at 8 MHz, i_unit 4.5 uA, i_zero 0, i_mid 144 uA, i_pair 900 uA, i_bleed 300 uA (so
+i_leg 600 uA) and vos 0.
 
 ## Block runs
 
@@ -48,11 +53,17 @@ The design values are gm 7.5 mS, coupling 0.93, switching 0.5, r_dc 720 ohm, r_l
 |---|---|---|
 | switching | quad with the transconductor (RF quiet), load, DAC, CMFB and bias; 20 uA a side injected at IP and IN at LO + 8 MHz, LO from 50 ohm; transient | differential current into the load at 8 MHz over the injected 40 uA, one IF period from 175 ns |
 | held voltages | the same run | mean IP, IN, OUTP, OUTN and CT over that period |
-| gm, coupling, i_leg | gm_pair with bias, drains held at the mean IP and IN, RF from 50 ohm a side; AC at 2.408 GHz | drain current difference over gate voltage difference; gate over pin voltage; half the tail |
+| gm, coupling, i_pair, i_bleed | gm_pair with bias, drains held at the mean IP and IN, RF from 50 ohm a side; AC at 2.408 GHz, then a second operating point with the gates taken from VRF to 0 V | drain current difference over gate voltage difference; gate over pin voltage; i_bleed as the held sources' mean current with the pair off, i_pair as their mean current with it on plus i_bleed |
 | r_dc | the quad run again, injection off, with a 10 uA step into OUTP at 43.75 ns, as in top's scaling run; transient | change of the mean vod over 75 LO periods, from 12.5 ns after the step and before it, over 10 uA |
 | r_load, r_if | load, DAC at code 32, CMFB, bias and the 1 pF, 10 kohm bench load, with the quad's DC current as ideal sinks; AC current into OUTP and out of OUTN | vod over the current difference at 1 kHz and 8 MHz |
 | i_unit, i_zero, i_mid | dac with bias, outputs held at their mean; operating points at codes 0 and 63 | current into OUTP and OUTN |
 | vos | strongarm, the comparator bench's own offset search | input offset |
+
+The held sources at IP and IN carry only the difference between the pair's current and the bleed's,
+so the bleed is read at a second operating point with the pair off. The bleed's mirror is biased
+from NB, which the pair's gates do not load, and the drains stay held, so the bleed carries the
+same current as with the pair on. The devices' own drain currents are not probed, because the
+merged extraction renumbers the devices. The load run's ideal sinks carry i_pair - i_bleed.
 
 The injected current divides between the quad and the transconductor's own output impedance as
 the pair's signal current does, because the pair sits at IP and IN in that run. The current is
@@ -86,6 +97,9 @@ the model's r_dc to that reading within 10 % (row model_rdc, figure rdc_err_pct)
 own gain, gain_model_db, is held to the gain limit of at least 5 dB (row model_own_gain), so that
 a slip in a block that the model reads fails a figure of the model. The fault entry
 fault_circuit_model_own_gain plants the doubled NB diode of fault_circuit_model for that row.
+
+The figures below predate the bleed (commit 76dbb4a), when the held sources carried the whole
+pair's current and the model read it as i_leg.
 
 From the model bench at the four corners in `make residual` on commit 7df9431
 (`signoff sim signoff/papillon.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`,
