@@ -99,10 +99,10 @@ C {lab_pin.sym} 280 320 0 0 {name=l50 lab=VLO}
 C {lab_pin.sym} 320 350 0 1 {name=l51 lab=SLO}
 C {lab_pin.sym} 320 320 0 1 {name=l52 lab=VSS}
 T {Quad switch at 15 uA/um, half the leg} 360 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 460 0 0 {name=RLO w=2e-6 l=22.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 460 0 0 {name=RLO w=2e-6 l=25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 430 0 0 {name=l53 lab=SLO}
 C {lab_pin.sym} 300 490 0 0 {name=l54 lab=VSS}
-T {2.9 kohm: IP and IN near 0.3 V at tt with the LO at rest. The switches keep their Vds, and IM3 falls 0.8 dB against 3.85 kohm} 360 435 0 0 0.2 0.2 {}
+T {3.25 kohm: IP and IN near 0.33 V at tt with the LO at rest. The switches keep more Vds, for 0.45 dB more IIP3 than 3.85 kohm gave; shorter costs noise} 360 435 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 580 0 0 {name=CLO model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 550 0 0 {name=l55 lab=VLO}
 C {lab_pin.sym} 300 610 0 0 {name=l56 lab=VSS}
