@@ -26,16 +26,17 @@ proc leaf {name x y {orientation ""}} {
 
 # FLOORPLAN
 # One column on the axis x = 0, from the bottom: dac, load, gm_pair upside down, quad. The pair's
-# drain straps then face the quad's IP and IN buses across a 2 um gap, and the LO caps sit on
-# the top edge.
+# tail rows then sit next to the quad, its drain straps about 24 um below the quad's IP and IN
+# buses, and the LO caps on the top edge. The supplies run on metal5 down the sides, VSS on the
+# left and VDD on the right, outside the OUTP and OUTN risers.
 set dacY 4.0
 set loadY 59.2
-set gmY 148.0
-set quadY 158.8
-set top 195.2
+set gmY 167.0
+set quadY 177.8
+set top 214.2
 set edge 43.5
 set outX 40.0               ;# OUTP and OUTN risers
-set spineX 42.5             ;# VSS spines
+set strapX 40.8             ;# inner edge of the supply straps
 
 leaf dac -23.0 $dacY
 leaf load 0 $loadY
@@ -47,8 +48,8 @@ leaf quad 0 $quadY
 # the quad, so both see the same crossings.
 set ipX -2.0
 set inX 2.0
-set ipPair [expr {$gmY - 11.65}]
-set inPair [expr {$gmY - 14.05}]
+set ipPair [expr {$gmY - 23.25}]
+set inPair [expr {$gmY - 25.65}]
 set ipQuad [expr {$quadY - 7.6}]
 set inQuad [expr {$quadY - 8.6}]
 foreach x [list $ipX $inX] {
@@ -98,7 +99,7 @@ foreach {sign net quadBus loadTap} [list -1 OUTP -4.6 -1.5 1 OUTN -5.6 0.9] {
 
 # RF INPUTS
 # The pins sit on the core's sides, level with the caps' centres.
-set rfY [expr {$gmY - 37.85}]
+set rfY [expr {$gmY - 56.85}]
 foreach {sign net} {-1 RFP 1 RFN} {
     set x [expr {$sign * 19.35}]
     rect metal6 [expr {min($x, $sign * $edge)}] [expr {$rfY - 1.0}] [expr {max($x, $sign * $edge)}] [expr {$rfY + 1.0}]
@@ -107,30 +108,43 @@ foreach {sign net} {-1 RFP 1 RFN} {
 }
 
 # VSS
-# Metal1 spines on both sides join the pair's tie row, the load's tie row and the dac's
-# inverter rail; the quad's ring drops onto the pair's tie row beside the IP and IN buses.
+# The tail current leaves the pair's metal5 plate at the left edge, where the pin is. A metal5
+# strap on the left joins the load's tie row and the dac's inverter rail to it, and the quad's
+# ring drops onto the pair's tie row beside the IP and IN buses.
 set gmTie [list [expr {$gmY - 1.0}] [expr {$gmY - 0.2}]]
+set gmPlate [list [expr {$gmY - 11.2}] [expr {$gmY - 0.2}]]
 set loadTie [list [expr {$loadY + 29.3}] [expr {$loadY + 30.1}]]
 set dacRail [list [expr {$dacY - 3.22}] [expr {$dacY - 2.78}]]
+rect metal5 [expr {-$edge}] [lindex $dacRail 0] [expr {-$strapX}] [lindex $gmPlate 1]
+rect metal5 [expr {-$edge}] [lindex $gmPlate 0] -38.2 [lindex $gmPlate 1]
+rect metal5 [expr {-$edge}] [lindex $loadTie 0] -20.7 [lindex $loadTie 1]
+stack -21.0 [expr {$loadY + 29.7}] 1 5
+rect metal5 [expr {-$edge}] [lindex $dacRail 0] -21.4 [lindex $dacRail 1]
+stack -21.6 [expr {$dacY - 3.0}] 1 5 0.2
 foreach sign {-1 1} {
-    set x [expr {$sign * $spineX}]
-    rect metal1 [expr {$x - 0.5}] [lindex $dacRail 0] [expr {$x + 0.5}] [lindex $gmTie 1]
-
-    foreach {inner band} [list 23.0 $gmTie 21.4 $loadTie] {
-        rect metal1 [expr {min($x, $sign * $inner)}] [lindex $band 0] [expr {max($x, $sign * $inner)}] [lindex $band 1]
-    }
-
     set x [expr {$sign * 10.6}]
     rect metal1 [expr {$x - 0.2}] [lindex $gmTie 0] [expr {$x + 0.2}] [expr {$quadY - 6.9}]
 }
-rect metal1 [expr {-$spineX}] [lindex $dacRail 0] -21.5 [lindex $dacRail 1]
-rect metal1 14.0 [lindex $dacRail 0] $spineX [lindex $dacRail 1]
-pin VSS metal1 [expr {-$spineX - 0.5}] [lindex $dacRail 0] [expr {-$spineX + 0.5}] [lindex $dacRail 1]
+pin VSS metal5 [expr {-$edge}] [lindex $gmPlate 0] [expr {-$edge + 2.0}] [lindex $gmPlate 1]
 
 # VDD
-# One metal1 bar from the dac's ring to the load's rail.
-rect metal1 -21.4 [expr {$dacY + 46.7}] 21.4 [expr {$loadY - 2.8}]
-pin VDD metal1 -21.4 [expr {$dacY + 47.6}] -19.4 [expr {$dacY + 49.6}]
+# The dac's ring and the load's rail meet under one plate, stacked from metal1 to metal5 and
+# clear of the PB riser, where the pin is on the right edge. A metal5 strap on the right carries
+# the bleed current up to the pair's TopMetal1 bar.
+set vddBand [list [expr {$dacY + 46.7}] [expr {$loadY - 2.8}]]
+set bleedBar [list [expr {$gmY - 36.5}] [expr {$gmY - 33.05}]]
+lassign $vddBand v0 v1
+rect metal1 -21.4 $v0 21.4 $v1
+for {set level 2} {$level <= 5} {incr level} {
+    rect metal$level -21.4 $v0 16.0 $v1
+    rect via[expr {$level - 1}] -21.3 [expr {$v0 + 0.1}] 15.9 [expr {$v1 - 0.1}]
+}
+rect metal5 16.0 $v0 $edge $v1
+rect metal5 $strapX $v0 $edge [lindex $bleedBar 1]
+lassign $bleedBar b0 b1
+rect metal6 38.2 $b0 $edge $b1
+rect via5 [expr {$strapX + 0.2}] [expr {$b0 + 0.45}] [expr {$edge - 0.45}] [expr {$b1 - 0.45}]
+pin VDD metal5 [expr {$edge - 2.0}] $v0 $edge $v1
 
 # DAC BIAS, CODE AND CENTRE TAP
 set pbY [expr {$dacY + 48.8}]
@@ -171,13 +185,13 @@ rect metal2 10.4 [expr {$cmsY - 0.2}] $edge [expr {$cmsY + 0.2}]
 pin CMS metal2 [expr {$edge - 0.6}] [expr {$cmsY - 0.2}] $edge [expr {$cmsY + 0.2}]
 
 # PAIR BIAS
-set nbY [expr {$gmY - 1.93}]
-stack -24.0 $nbY 1 2 0.2
-rect metal2 [expr {-$edge}] [expr {$nbY - 0.2}] -23.8 [expr {$nbY + 0.2}]
+set nbY [expr {$gmY - 1.825}]
+stack -27.2 $nbY 1 2 0.2
+rect metal2 [expr {-$edge}] [expr {$nbY - 0.2}] -27.0 [expr {$nbY + 0.2}]
 pin NB metal2 [expr {-$edge}] [expr {$nbY - 0.2}] [expr {-$edge + 0.6}] [expr {$nbY + 0.2}]
 
-set vrfY [expr {$gmY - 5.9}]
-rect metal3 [expr {-$edge}] [expr {$vrfY - 0.3}] -34.5 [expr {$vrfY + 0.3}]
+set vrfY [expr {$gmY - 31.3}]
+rect metal3 [expr {-$edge}] [expr {$vrfY - 0.3}] -37.48 [expr {$vrfY + 0.3}]
 pin VRF metal3 [expr {-$edge}] [expr {$vrfY - 0.3}] [expr {-$edge + 0.6}] [expr {$vrfY + 0.3}]
 
 gds write core
