@@ -117,6 +117,8 @@ set loadTie [list [expr {$loadY + 29.3}] [expr {$loadY + 30.1}]]
 set dacRail [list [expr {$dacY - 3.22}] [expr {$dacY - 2.78}]]
 rect metal5 [expr {-$edge}] [lindex $dacRail 0] [expr {-$strapX}] [lindex $gmPlate 1]
 rect metal5 [expr {-$edge}] [lindex $gmPlate 0] -38.2 [lindex $gmPlate 1]
+rect metal6 [expr {-$edge}] [lindex $gmPlate 0] 38.2 [lindex $gmPlate 1]
+rect via5 [expr {-$edge + 0.45}] [expr {[lindex $gmPlate 0] + 0.45}] 37.75 [expr {[lindex $gmPlate 1] - 0.45}]
 rect metal5 [expr {-$edge}] [lindex $loadTie 0] -20.7 [lindex $loadTie 1]
 stack -21.0 [expr {$loadY + 29.7}] 1 5
 rect metal5 [expr {-$edge}] [lindex $dacRail 0] -21.4 [lindex $dacRail 1]
@@ -128,22 +130,33 @@ foreach sign {-1 1} {
 pin VSS metal5 [expr {-$edge}] [lindex $gmPlate 0] [expr {-$edge + 2.0}] [lindex $gmPlate 1]
 
 # VDD
-# The dac's ring and the load's rail meet under one plate, stacked from metal1 to metal5 and
-# clear of the PB riser, where the pin is on the right edge. A metal5 strap on the right carries
-# the bleed current up to the pair's TopMetal1 bar.
+# The dac's ring, the dac's metal4 columns and the load's rail meet under one plate, stacked
+# from metal1 to TopMetal1 and clear of the PB riser, with the pin on the right edge. The strap on
+# the right carries the bleed current up to the pair's TopMetal1 bar.
 set vddBand [list [expr {$dacY + 46.7}] [expr {$loadY - 2.8}]]
 set bleedBar [list [expr {$gmY - 36.5}] [expr {$gmY - 33.05}]]
 lassign $vddBand v0 v1
+lassign $bleedBar b0 b1
 rect metal1 -21.4 $v0 21.4 $v1
 for {set level 2} {$level <= 5} {incr level} {
     rect metal$level -21.4 $v0 16.0 $v1
     rect via[expr {$level - 1}] -21.3 [expr {$v0 + 0.1}] 15.9 [expr {$v1 - 0.1}]
 }
 rect metal5 16.0 $v0 $edge $v1
-rect metal5 $strapX $v0 $edge [lindex $bleedBar 1]
-lassign $bleedBar b0 b1
+rect metal6 -21.4 $v0 $edge $v1
+rect via5 -21.0 [expr {$v0 + 0.45}] 15.5 [expr {$v1 - 0.45}]
+
+# The strap is metal5 with TopMetal2 over it; both ends widen into 12 um landings, because a
+# TopVia2 cut is 0.9 um and each is about 1 ohm.
+set landings [list [expr {$v0 - 6.3}] $v1 [expr {$b0 - 4.3}] [expr {$b1 + 4.3}]]
+rect metal5 $strapX [lindex $landings 0] $edge [lindex $landings 3]
+rect metal7 $strapX [lindex $landings 0] $edge [lindex $landings 3]
 rect metal6 38.2 $b0 $edge $b1
-rect via5 [expr {$strapX + 0.2}] [expr {$b0 + 0.45}] [expr {$edge - 0.45}] [expr {$b1 - 0.45}]
+foreach {y0 y1} $landings {
+    rect metal6 $strapX $y0 $edge $y1
+    rect via5 [expr {$strapX + 0.45}] [expr {$y0 + 0.45}] [expr {$edge - 0.45}] [expr {$y1 - 0.45}]
+    rect via6 [expr {$strapX + 0.2}] [expr {$y0 + 0.2}] [expr {$edge - 0.2}] [expr {$y1 - 0.2}]
+}
 pin VDD metal5 [expr {$edge - 2.0}] $v0 $edge $v1
 
 # DAC BIAS, CODE AND CENTRE TAP

@@ -89,16 +89,17 @@ The picture is generated from build/layout/core.gds by layout/picture.py (`make 
 leaf is one Magic Tcl script in layout/ that places the kit's own device generators and wires
 them by coordinates, and layout/core.tcl places the four leaves and draws the wires between them.
 DRC (the kit's KLayout deck) and LVS are signoff's, in signoff/core.toml. Every bench simulates
-the project's own extraction (below). Sizes, wiring and device counts are from the CI run named
-under Results, and signoff's own transistor counts from `signoff extract` on the same layouts.
+the project's own extraction (below). Sizes, wiring and merged device counts are from
+`signoff run signoff/core.toml --only drc,lvs,pex`, and the transistor column counts one per drawn
+finger and shorted dummy, as signoff's own extraction keeps them.
 
 | Cell | Size (um) | Transistors, signoff's extraction | Devices, merged extraction | Wiring (fF) | Matching |
 |---|---|---|---|---|---|
-| gm_pair | 76.4 x 56.5 | 76 | 8 | 182 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA D, tail row beside them, coupling caps and bias rppd beside the pair |
+| gm_pair | 76.4 x 75.5 | 145 | 17 | 357 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA ABBA D; M0P/M0N in two rows of 10-finger devices, A B B A over B A A B, with MD and MBN beside them between dummies; RD on the axis; MBP and MBM mirrored about MBD in one well with dummies; coupling caps and bias rppd beside the pair |
 | quad | 60.8 x 43.1 | 20 | 9 | 104 | halves in a mirrored row D M5 M6 M7 M8, M8 M7 M6 M5 D, LO feeds and bias rppd as mirror images |
 | load | 44.0 x 35.3 | 36 | 15 | 85 | PMOS halves in four devices each, A B B A A B B A with dummies, RL and RS as interleaved segments with dummies |
 | dac | 45.0 x 51.6 | 195 | 45 | 346 | 95 units in one 5 x 19 common-centroid array (layout/dac_pattern.py) inside a ring of 52 dummies, switches and kit inverters below |
-| core | 87.0 x 195.2 | 327 | 76 | 773 | the four leaves on one vertical axis, every wire pair drawn as mirror images |
+| core | 87.0 x 214.2 | 396 | 85 | 977 | the four leaves on one vertical axis, every wire pair drawn as mirror images |
 
 The device counts of the merged extraction include its resistors and capacitors.
 
@@ -124,24 +125,45 @@ with two other runs on the machine. On the assembled core conv reads 8.507 dB at
 
 layout/core.tcl reads the four leaves' GDS, places them as subcells of `core` and draws only the
 wires and pins between them. The leaves are stacked on the axis x = 0, from the bottom: dac, load,
-gm_pair turned upside down, quad. Turning the pair over puts its drain straps about 15 um from the
-quad's IP and IN buses, so those two nets are joined by two equal metal4 wires 2 um either side of
-the axis. Each wire crosses the other net's strap in the pair and its bus in the quad, so IP and
+gm_pair turned upside down, quad. Turning the pair over puts its tail rows next to the quad and
+its drain straps about 26 um below the quad's IP and IN buses, so those two nets are joined by two
+equal metal4 wires 2 um either side of the axis. Each wire crosses the other net's strap in the pair and its bus in the quad, so IP and
 IN see the same crossings. The LO caps sit on the top edge, where LOP and LON are TopMetal1 pins
 over the caps and VLOP and VLON are metal2 pins between them.
 
 OUTP and OUTN leave the quad's buses outwards on metal3 and run down metal4 risers at x = -40
 and +40 um beside the pair, tapping the load's straps and the dac's output line. Their pins are
-at the dac's level on the left and right edges. VSS is a metal1 spine on each side joining the
-pair's tie row, the load's tie row and the dac's inverter rail, and the quad's ring drops onto
-the pair's tie row. VDD is one metal1 bar from the dac's ring to the load's rail. The other pins
-are on the edges (NB, VRF and RFP on the left; RFN, PB, PCM and CMS on the right), except CT,
-which stays on its riser, and D[5:0] on the bottom edge.
+at the dac's level on the left and right edges. The other pins are on the edges (NB, VRF and RFP
+on the left; RFN, PB, PCM and CMS on the right), except CT, which stays on its riser, and D[5:0]
+on the bottom edge.
+
+The supplies run in upper metal, and no supply current runs along metal1 for more than a few um.
+
+- VSS: the tail current leaves the pair's metal5 plate over the tail rows (11 um wide, with
+  TopMetal1 over it) at the VSS pin on the left edge, level with the tail rows. A 2.7 um metal5
+  strap down the left edge, outside the OUTP riser, joins the load's tie row and the dac's
+  inverter rail to it. The quad's ring drops onto the pair's tie row.
+- VDD: the pin is on the right edge of a plate stacked from metal1 to TopMetal1 over the dac's
+  ring and the load's rail (5.7 um high). The dac's rows reach the plate through six metal4
+  columns. A 2.7 um metal5 strap with TopMetal2 over it takes the bleed current up the right
+  edge to the pair's TopMetal1 bar (3.45 um wide) over the bleed row.
+
+`tclsh layout/supply_res.tcl` gives the wiring resistance of each supply path from the drawn
+coordinates, with the kit's typical sheet and via resistances. Each figure is the mean drop over
+the group's sources divided by its current.
+
+| Path | From | To | Resistance (ohm) |
+|---|---|---|---|
+| tail_vss | M0P and M0N sources | VSS | 0.135 |
+| load_vdd | load PMOS sources | VDD | 0.208 |
+| dac_vdd | dac unit sources | VDD | 1.192 |
+| bleed_vdd | MBP, MBM and MBD sources | VDD | 1.287 |
 
 The assembly adds the capacitance below to each signal net. These figures are the sum of every
 capacitance on the net in `signoff extract signoff/core.toml core gm_pair quad load dac`, core
-less leaves, on the layout of commit 7aba7ef, which the later commits left unchanged but for two
-gate-net labels in gm_pair. The merged extraction (model/wiring.tcl, which the model's block runs
+less leaves, on the layout of commit 7aba7ef, before the pair was redrawn for the split tail and
+the bleed. They have not been remade since, and the IP and IN wires are now about 11 um longer.
+The merged extraction (model/wiring.tcl, which the model's block runs
 use) reads the same added capacitance to 0.01 fF.
 
 | Net | Leaves (fF) | Core (fF) | Added by the wiring (fF) |
