@@ -119,7 +119,9 @@ checks that it matches the schematic and holds Magic's capacitance (the figures 
 Before the core was assembled, conv at tt gave the same figures on both extractions: 8.54151 dB
 and 1.6435 mA on signoff's own (commit 2d02d34, 203 s of CPU) and 8.54152 dB and 1.6435 mA on the
 merged one (75 s), each `signoff sim signoff/papillon.toml conv --corner tt --samples 0 -j 1`
-with two other runs on the machine. On the assembled core conv reads 8.507 dB at tt.
+with two other runs on the machine. On the assembled core conv read 8.507 dB at tt before the pair
+was redrawn for the split tail and the bleed, and 7.029 dB with 2.3725 mA after it
+(`signoff sim signoff/core.toml conv --corner tt --samples 0 -j 1`).
 
 ### Core assembly
 
