@@ -118,7 +118,9 @@ set dacRail [list [expr {$dacY - 3.22}] [expr {$dacY - 2.78}]]
 rect metal5 [expr {-$edge}] [lindex $dacRail 0] [expr {-$strapX}] [lindex $gmPlate 1]
 rect metal5 [expr {-$edge}] [lindex $gmPlate 0] -38.2 [lindex $gmPlate 1]
 rect metal6 [expr {-$edge}] [lindex $gmPlate 0] 38.2 [lindex $gmPlate 1]
-rect via5 [expr {-$edge + 0.45}] [expr {[lindex $gmPlate 0] + 0.45}] 37.75 [expr {[lindex $gmPlate 1] - 0.45}]
+# TopMetal1 bridges the pair's slot over the IP and IN wires, so its vias stop at the slot.
+rect via5 [expr {-$edge + 0.45}] [expr {[lindex $gmPlate 0] + 0.45}] -5.45 [expr {[lindex $gmPlate 1] - 0.45}]
+rect via5 5.45 [expr {[lindex $gmPlate 0] + 0.45}] 37.75 [expr {[lindex $gmPlate 1] - 0.45}]
 rect metal5 [expr {-$edge}] [lindex $loadTie 0] -20.7 [lindex $loadTie 1]
 stack -21.0 [expr {$loadY + 29.7}] 1 5
 rect metal5 [expr {-$edge}] [lindex $dacRail 0] -21.4 [lindex $dacRail 1]

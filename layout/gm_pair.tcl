@@ -116,30 +116,34 @@ rect metal2 [expr {$pblX - 0.2}] [expr {$yDiode + 0.2}] [expr {$pblX + 0.2}] [ex
 rect via2 [expr {$pblX - 0.1}] [expr {$yDiode + 0.3}] [expr {$pblX + 0.1}] [expr {$yDiode + 2.2}]
 
 # VSS PLATES
-# metal2 under each row, stacked to one metal5 plate; metal4 leaves the axis free for the core's
-# IP and IN wires.
+# metal2 under each row, stacked to a metal5 plate on each side. Metal3 to metal5 leave a slot
+# 10 um wide on the axis for the core's IP and IN wires, which otherwise lay between two plates
+# and took 15 fF each; the two halves meet on metal2 and on the core's TopMetal1.
+set slot 5.0
 set plates [list [list 0.2 [expr {[lindex $tailRows 0] - 0.2}]] \
     [list [expr {[lindex $tailRows 1] - 3.7}] [expr {[lindex $tailRows 1] - 0.2}]]]
+set vssTop [expr {[lindex $tailRows 1] - 0.2}]
 rect metal2 [expr {$xc - 26.2}] 0.2 [expr {$xc + $rowHalf}] [expr {[lindex $tailRows 0] - 0.2}]
 foreach band $plates {
     lassign $band y0 y1
     rect metal2 [expr {$xc - $rowHalf}] $y0 [expr {$xc + $rowHalf}] $y1
-    rect metal3 [expr {$xc - $rowHalf}] $y0 [expr {$xc + $rowHalf}] $y1
-    rect via2 [expr {$xc - $rowHalf + 0.1}] [expr {$y0 + 0.1}] [expr {$xc + $rowHalf - 0.1}] [expr {$y1 - 0.1}]
-    foreach {x0 x1} [list [expr {$xc - $rowHalf}] [expr {$xc - 3.0}] [expr {$xc + 3.0}] [expr {$xc + $rowHalf}]] {
+    foreach {x0 x1} [list [expr {$xc - $rowHalf}] [expr {$xc - $slot}] [expr {$xc + $slot}] [expr {$xc + $rowHalf}]] {
+        rect metal3 $x0 $y0 $x1 $y1
         rect metal4 $x0 $y0 $x1 $y1
-        rect via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-        rect via4 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+        foreach via {via2 via3 via4} {
+            rect $via [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+        }
     }
 }
-set vssTop [expr {[lindex $tailRows 1] - 0.2}]
-rect metal5 0.0 0.2 [expr {2 * $xc}] $vssTop
+rect metal5 0.0 0.2 [expr {$xc - $slot}] $vssTop
+rect metal5 [expr {$xc + $slot}] 0.2 [expr {2 * $xc}] $vssTop
 
 # DEGENERATION RESISTOR
 # One body on the axis, SP on the left contact and SN on the right, each dropped on metal3 to the
 # upper tail row's strap.
-place rppd rd $xc $resY 90 w 4.0 l 1.35 bar 0 vias 0 guard 0
-set rdContact 0.955
+set rdLength 1.35
+place rppd rd $xc $resY 90 w 4.0 l $rdLength bar 0 vias 0 guard 0
+set rdContact [expr {$rdLength / 2 + 0.28}]
 foreach {sign strap} [list -1 $strapSP 1 $strapSN] {
     set px [expr {$xc + $sign * $rdContact}]
     rect metal1 [expr {$px - 0.2}] [expr {$resY - 1.9}] [expr {$px + 0.2}] [expr {$resY + 1.9}]
@@ -260,7 +264,7 @@ place rppd r2 [expr {$xc + $resCentre}] $yPair 90 {*}$resistor
 # Magic writes rppd without EXTBlock, so the block is given as mask hints over each body.
 set hints {}
 foreach {rx ry halfX halfY} [list [expr {$xc - $resCentre}] $yPair 10.11 0.43 \
-    [expr {$xc + $resCentre}] $yPair 10.11 0.43 $xc $resY 1.285 2.2] {
+    [expr {$xc + $resCentre}] $yPair 10.11 0.43 $xc $resY [expr {$rdLength / 2 + 0.61}] 2.2] {
     foreach value [list [expr {$rx - $halfX}] [expr {$ry - $halfY}] [expr {$rx + $halfX}] [expr {$ry + $halfY}]] {
         lappend hints [format %.3f $value]
     }
@@ -312,6 +316,7 @@ foreach {name bus sign} [list GP $gpBus -1 GN $gnBus 1] {
 # below on the PBL bus, drains to the IP and IN straps over the lower half of the fingers,
 # sources and the well tie to the VDD plates over the upper half.
 set bleedFet {w 2.5 l 0.5 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates 1}
+set bleedFingers 10
 set bleedHalf 14.2
 set wellTop [expr {$yBleed + 2.9}]
 set vddPlate [list [expr {$yBleed + 0.15}] [expr {$yBleed + 3.6}]]
@@ -321,15 +326,15 @@ set pblBus [list [expr {$yBleed - 1.75}] [expr {$yBleed - 1.295}]]
 # the generator's box sits 0.065 above the device origin
 place sg13_lv_pmos mbd $xc [expr {$yBleed + 0.065}] 0 {*}$bleedFet nf 1
 foreach sign {-1 1} {
-    place sg13_lv_pmos [expr {$sign < 0 ? "mbp" : "mbm"}] [expr {$xc + $sign * $bleedX}] [expr {$yBleed + 0.065}] 0 {*}$bleedFet nf 11
+    place sg13_lv_pmos [expr {$sign < 0 ? "mbp" : "mbm"}] [expr {$xc + $sign * $bleedX}] [expr {$yBleed + 0.065}] 0 {*}$bleedFet nf $bleedFingers
     set dx [expr {$xc + $sign * 13.2}]
     place sg13_lv_pmos dummy_bleed_$sign $dx [expr {$yBleed + 0.065}] 0 {*}$bleedFet nf 1
     rect metal1 [expr {$dx - 0.57}] [expr {$yBleed - 1.455}] [expr {$dx + 0.57}] [expr {$yBleed + 1.275}]
     rect via1 [expr {$dx - 0.3}] [expr {$yBleed + 0.25}] [expr {$dx + 0.3}] [expr {$yBleed + 1.15}]
 
     # strips counted from the outer end, so the two devices are mirror images
-    for {set k 0} {$k <= 11} {incr k} {
-        set sx [expr {$xc + $sign * ($bleedX + 4.84 - 0.88 * $k)}]
+    for {set k 0} {$k <= $bleedFingers} {incr k} {
+        set sx [expr {$xc + $sign * ($bleedX + 0.44 * $bleedFingers - 0.88 * $k)}]
         if {$k % 2 == 0} {
             rect via1 [expr {$sx - 0.1}] [expr {$yBleed + 0.25}] [expr {$sx + 0.1}] [expr {$yBleed + 1.15}]
         } else {

@@ -48,7 +48,7 @@ xprobenc ncdrain xdut.nc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xproberf rfdrain xdut.vrf rfsource 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xrproberf rfsource 0 0 rppd w=1e-6 l=22.3e-6 m=1 b=0
 xprobelo lodrain xdut.vlo losource 0 sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
-xrprobelo losource 0 0 rppd w=0.5e-6 l=29.6e-6 m=1 b=0
+xrprobelo losource 0 0 rppd w=0.5e-6 l=25e-6 m=1 b=0
 vprobenb nbdrain 0 pwl(0 0 {tramp} {vdd/2})
 vprobepb pbdrain 0 pwl(0 0 {tramp} {vdd/2})
 vprobenc ncdrain 0 pwl(0 0 {tramp} {vdd/2})

@@ -41,5 +41,40 @@ Attempt 3 uses the current that attempt 2 left unspent. Its leg bias is 0.9 mA, 
 
 Every top run took 7 cycles. The IF gain at ss_hot, less the unchanged core's step from schematic to extracted there (0.94 dB), would be about 5.6 dB. The noise estimate (nf, tt) rose from 11.4 dB to 13.9 dB, and 13.3 dB for attempt 2. Not run for attempt 3: the 10-seed mismatch set, top at ff_cold, cmfb and startup at the other corners, and anything extracted, because none of the four cells has been redrawn.
 
+## Attempts on the resized, current-biased core
+Attempts 4 and 5 keep the quad, the load and the DAC at their leg bias of 0.6 mA, so the DAC's range, CT and top's leakage scaling stay as they are. Each was simulated from the schematic on a copy of commit 0400689 with the netlists edited, `signoff sim` iip3 at tt and conv at ss_hot and tt. The budgets are an IIP3 of at least -5 dBm extracted at tt (aim -4), a conversion gain of at least 6.0 dB extracted at ss_hot, a supply current of at most 2.4 mA at tt and a noise estimate of at most 15 dB at tt. The schematic reads about 0.9 dB above the extracted core at ss_hot, so a schematic gain near 7.0 dB there is the floor.
+
+Attempt 4 bleeds current from VDD into IP and IN through PMOS sources, so the pair runs at about 1.5 times the leg bias, and degenerates it with an rppd between the sources of a split tail. The supply budget allows about 0.3 mA a side.
+
+| Change | IIP3, tt | Gain, ss_hot | Gain, tt | Supply, tt |
+|---|---|---|---|---|
+| 4a: pair 90u, tail 2 x 200u, bleed 0.32 mA a side, 121 ohm | -5.01 dBm | 6.80 dB | 7.76 dB | 2.43 mA |
+| 4b: as 4a with 80 ohm | -6.22 dBm | 7.78 dB | 8.87 dB | 2.43 mA |
+| 4c: as 4a with the pair 120u | -5.30 dBm | 6.85 dB | 7.73 dB | 2.43 mA |
+| 4d: as 4c with 160 ohm | -4.35 dBm | 5.97 dB | 6.74 dB | 2.43 mA |
+| 4e: as 4a with 25 uA references, 140 ohm | -4.39 dBm | 6.37 dB | 7.27 dB | 2.38 mA |
+| 4f: as 4a with 25 uA references and quad switches 15u | -4.62 dBm | 6.61 dB | 7.68 dB | 2.38 mA |
+| 4g: as 4a with quad switches 30u | -5.49 dBm | 6.88 dB | 7.76 dB | 2.43 mA |
+| 4h: pair 80u, tail 2 x 200u, bleed 0.30 mA a side, 105 ohm | -5.14 dBm | 7.15 dB | 8.18 dB | 2.37 mA |
+
+The bleed buys about 0.6 dB of gain over attempt 2 at the same IIP3, but every lever then moves IIP3 by about 1 dB for each dB of gain. In 4h the pair's own differential drain current, read through 0 V sources in the iip3 deck, has its intercept at -2.1 dBm, while the quad's output current, read the same way, has it at -4.85 dBm and the outputs at -5.14 dBm. The quad now sets the IM3. Its share falls with the RF current against the leg bias, which the bleed leaves as it was, and wider switches made it worse (30u: -5.49 dBm, 40u: -5.79 dBm), probably through IP and IN sitting higher and the switches' Vds shrinking.
+
+Attempt 5 lowers VLO instead, through the VLO replica's rppd, so that IP and IN sit lower and the switches keep more Vds. With 4h and 3.85 kohm replaced by shorter resistors:
+
+| VLO replica rppd | Degeneration | IIP3, tt | Gain, ss_hot | Noise estimate, tt |
+|---|---|---|---|---|
+| 3.85 kohm (4h) | 105 ohm | -5.14 dBm | 7.15 dB | |
+| 4.4 kohm | 105 ohm | -5.44 dBm | 7.05 dB | |
+| 3.25 kohm | 105 ohm | -4.69 dBm | 7.22 dB | |
+| 2.6 kohm | 105 ohm | -4.43 dBm | 7.14 dB | |
+| 2.1 kohm | 105 ohm | -4.74 dBm | 6.75 dB | |
+| 2.9 kohm | 110 ohm | -4.29 dBm | 7.06 dB | 15.7 dB |
+| 2.9 kohm | 121 ohm | -4.02 dBm | 6.84 dB | |
+| 3.25 kohm | 110 ohm | -4.50 dBm | 7.07 dB | 14.4 dB |
+| 3.25 kohm | 121 ohm | -4.22 dBm | 6.85 dB | 14.6 dB |
+| 3.5 kohm | 121 ohm | -4.41 dBm | 6.82 dB | 14.0 dB |
+
+Gain and IIP3 rise together down to about 2.6 kohm, where the pair runs out of Vds. The noise estimate freezes the quad with one switch of each pair carrying the whole leg, which pulls IP lower still, and at 2.9 kohm it read 15.7 dB, over its budget of 15 dB.
+
 ## Decision
 The design is unchanged, and the row stays unmet at -8.07 dBm extracted. Attempt 3 is the only change that reached the limit while keeping every binding row that was run (-4.03 dBm on the schematic, about -4.3 dBm expected extracted). It costs 0.56 mA, changes the bias schematic and redraws gm_pair, quad, load and dac, so it needs those layouts and a whole CI run on the extracted core, with the mismatch set, before it can replace the present design. The best figure without more current is attempt 2 at 74 ohm, -5.03 dBm on the schematic.
