@@ -41,6 +41,21 @@ proc spread {layers length width} {
     return [expr {[wire $layers $length $width] / 3.0}]
 }
 
+# the same along pieces of other layers, each {layers length}, taken out at the first one's start
+proc spreadPieces {width pieces} {
+    set total [sum {*}[lmap piece $pieces {lindex $piece 1}]]
+    set start 0.0
+    set result 0.0
+    foreach piece $pieces {
+        lassign $piece layers length
+        set near [expr {1 - $start / $total}]
+        set far [expr {1 - ($start + $length) / $total}]
+        set result [expr {$result + [wire $layers $total $width] / 3.0 * ($near ** 3 - $far ** 3)}]
+        set start [expr {$start + $length}]
+    }
+    return $result
+}
+
 proc combined {layers} {
     set conductance 0.0
     foreach layer $layers {
@@ -63,17 +78,19 @@ proc sum {args} {
 
 # TAIL TO VSS
 # 8 devices of 10 fingers in two rows, 6 source strips each; via1 on the lower 1.8 um of each
-# strip, the rows' metal2 to metal4 plates stacked to metal5, then metal5 and TopMetal1 over the
-# tail rows (11 um wide, x -19.2 to 19.2) and on to the pin at the left edge (x -42.5).
+# strip, the rows' metal2 plates stacked to metal5 on either side of the 10 um slot on the axis
+# (x -19.2 to -5 and 5 to 19.2), then metal5 and TopMetal1 over the tail rows (11 um wide) and on
+# to the pin at the left edge (x -42.5). Over the slot only TopMetal1 carries the current, and the
+# core's via5 stops at x -5.45 and 5.45.
 set strips 48
 set tail [sum \
     [expr {[wire metal1 1.5 0.26] / $strips}] \
     [via via1 0.2 1.8 $strips] \
-    [parallel [via via2 38.2 4.4] [via via2 38.2 3.3]] \
-    [parallel [via via3 16.0 4.4 2] [via via3 16.0 3.3 2]] \
-    [parallel [via via4 16.0 4.4 2] [via via4 16.0 3.3 2]] \
-    [via via5 81.0 10.1] \
-    [spread {metal5 metal6} 38.4 11.0] \
+    [parallel [via via2 14.0 4.4 2] [via via2 14.0 3.3 2]] \
+    [parallel [via via3 14.0 4.4 2] [via via3 14.0 3.3 2]] \
+    [parallel [via via4 14.0 4.4 2] [via via4 14.0 3.3 2]] \
+    [parallel [via via5 37.6 10.1] [via via5 32.3 10.1]] \
+    [spreadPieces 11.0 {{{metal5 metal6} 14.2} {metal6 10.0} {{metal5 metal6} 14.2}}] \
     [wire {metal5 metal6} 23.3 11.0]]
 
 # VDD PLATE
@@ -160,11 +177,17 @@ set dac [sum \
     $plateRun]
 
 # BLEED TO VDD
-# MBP and MBM with 6 source strips each and MBD with one, via1 on the upper 0.9 um of each strip,
-# the row's plates stacked to the TopMetal1 bar (3.45 um wide), which runs 26.6 um from the row's
-# end to the strap. The strap is metal5 with TopMetal2 over it, 2.7 um wide and 81.8 um between
-# the 12 um landings; the lower landing holds the VDD pin.
-set strips 13
+# MBP and MBM with a source strip on every even finger edge and MBD with one, via1 on the upper
+# 0.9 um of each strip, the row's plates stacked to the TopMetal1 bar (3.45 um wide), which runs
+# 26.6 um from the row's end to the strap. The strap is metal5 with TopMetal2 over it, 2.7 um
+# wide and 81.8 um between the 12 um landings; the lower landing holds the VDD pin.
+set handle [open [file join [file dirname [info script]] gm_pair.tcl]]
+set pairScript [read $handle]
+close $handle
+if {![regexp -line {^set bleedFingers (\d+)\s*(;#.*)?$} $pairScript -> bleedFingers]} {
+    error "no bleedFingers in layout/gm_pair.tcl"
+}
+set strips [expr {2 * ($bleedFingers / 2 + 1) + 1}]
 set bar [sum \
     [expr {[wire metal1 1.0 0.26] / $strips}] \
     [via via1 0.2 0.9 $strips] \
