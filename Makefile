@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_pair quad load dac cmfb strongarm bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout pex picture clean cosim sim test check-measure check-guard signoff crossings crossings-load residual records iip3-levels ports
+.PHONY: all netlists layout pex picture clean cosim sim test check-measure check-guard signoff crossings crossings-load residual records iip3-levels ports supply
 
 all: netlists layout pex cosim
 
@@ -93,8 +93,10 @@ check-measure:
 	@grep -q 'Failed	0$$' build/measure.log
 	tclsh tests/model.test | tee build/model-test.log
 	@grep -q 'Failed	0$$' build/model-test.log
+	tclsh tests/supply.test | tee build/supply-test.log
+	@grep -q 'Failed	0$$' build/supply-test.log
 
-# The measurements inside the cmfb, startup and strongarm decks, on ideal circuits.
+# The measurements inside the benches' decks (cmfb, startup, strongarm, ports, supply), on ideal circuits.
 .PHONY: check-decks
 
 check-decks:
@@ -175,6 +177,17 @@ ports: all
 		echo "== $$corner"; \
 		tclsh tb/post/swing_levels.tcl build/records/ports/swing/spec/swing "$${corner}_arf_*"; \
 	done
+
+# SUPPLY WIRING
+# The tail current with each supply path's drawn wiring resistance from layout/supply_res.tcl in
+# series, against ideal supplies, at tt. A record for the README, not a CI step.
+supply: all
+	@mkdir -p build/supply
+	rm -rf build/supply/wiring.txt build/supply/wiring.spice build/supply/run
+	tclsh layout/supply_res.tcl > build/supply/wiring.txt
+	tclsh layout/supply_params.tcl build/supply/wiring.txt build/supply/wiring.spice
+	cat build/supply/wiring.spice
+	signoff sim tb/supply.toml supply --corner tt --samples 0 -j 1 --out build/supply/run
 
 clean:
 	rm -rf build

@@ -479,4 +479,52 @@ test ports-second {50 ohm and 2 pF at each RF pin read 100 ohm and 1 pF; 300 ohm
     list $errors [ports_misses $found {rf_rp_ohm 100 rf_cp_ff 1000 lo_rp_ohm 600 lo_cp_ff 100}]
 } -result {{} {}}
 
+
+# SUPPLY
+# The pair's return current through the bench's vtail: itail with ideal supplies, itail*(1 + shift)
+# with the wiring in, against a design value of 1.8 mA.
+proc supply_case {itail shift} {
+    dict create wiring 0 r_tail_vss 0.141 tail_design 1.8e-3 itail $itail shift $shift
+}
+
+proc supply_run {run itail shift} {
+    set output [simulate supply $run [supply_case $itail $shift] {vtail rtailvss}]
+    set found [figures $output]
+    set shown {}
+    foreach name {tail_ideal_ma tail_wired_ma tail_err_pct} {
+        if {[dict exists $found $name]} {
+            lappend shown [format %.3f [dict get $found $name]]
+        } else {
+            lappend shown "$name missing"
+        }
+    }
+    list $shown [errors $output]
+}
+
+test supply-known {a wired current 2 % under the ideal 1.8 mA reads 1.764 mA and -2.0 %} -body {
+    supply_run known 1.8e-3 -0.02
+} -result {{1.800 1.764 -2.000} {}}
+
+test supply-higher {a wired current 1.5 % over the ideal reads +1.5 %} -body {
+    supply_run higher 1.8e-3 0.015
+} -result {{1.800 1.827 1.500} {}}
+
+test supply-unchanged {wiring that leaves the current alone reads zero} -body {
+    supply_run unchanged 1.75e-3 0
+} -result {{1.750 1.750 0.000} {}}
+
+test supply-guard {an ideal current under half or over twice the design value trips the guard} -body {
+    set result {}
+    foreach itail {0.85e-3 3.7e-3} {
+        set output [simulate supply guard_$itail [supply_case $itail 0] {vtail rtailvss}]
+        lappend result [lsearch -glob [errors $output] {Error: guard:*}]
+    }
+    set result
+} -result {0 0}
+
+test supply-dead {a pair that draws nothing trips the guard and prints no error figure} -body {
+    set output [simulate supply dead [supply_case 0 0] {vtail rtailvss}]
+    list [expr {[lsearch -glob [errors $output] {Error: guard:*}] >= 0}] [dict exists [figures $output] tail_err_pct]
+} -result {1 0}
+
 cleanupTests
