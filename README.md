@@ -142,7 +142,8 @@ on the bottom edge.
 The supplies run in upper metal, and no supply current runs along metal1 for more than a few um.
 
 - VSS: the tail current leaves the pair's metal5 plate over the tail rows (11 um wide, with
-  TopMetal1 over it) at the VSS pin on the left edge, level with the tail rows. A 2.7 um metal5
+  TopMetal1 over it) at the VSS pin on the left edge, level with the tail rows. Metal3 to metal5
+  leave a 10 um slot on the axis for the IP and IN wires, which TopMetal1 bridges. A 2.7 um metal5
   strap down the left edge, outside the OUTP riser, joins the load's tie row and the dac's
   inverter rail to it. The quad's ring drops onto the pair's tie row.
 - VDD: the pin is on the right edge of a plate stacked from metal1 to TopMetal1 over the dac's
@@ -152,14 +153,26 @@ The supplies run in upper metal, and no supply current runs along metal1 for mor
 
 `tclsh layout/supply_res.tcl` gives the wiring resistance of each supply path from the drawn
 coordinates, with the kit's typical sheet and via resistances. Each figure is the mean drop over
-the group's sources divided by its current.
+the group's sources divided by its current. The script reads the bleed's finger count
+(`bleedFingers`) from layout/gm_pair.tcl. The other lengths and widths are its own copies of the
+layout scripts' coordinates and must be changed with them. The figures below are from commit
+51bde9f of branch supply-bench.
 
 | Path | From | To | Resistance (ohm) |
 |---|---|---|---|
-| tail_vss | M0P and M0N sources | VSS | 0.135 |
+| tail_vss | M0P and M0N sources | VSS | 0.141 |
 | load_vdd | load PMOS sources | VDD | 0.208 |
 | dac_vdd | dac unit sources | VDD | 1.192 |
 | bleed_vdd | MBP, MBM and MBD sources | VDD | 1.287 |
+
+The supply bench (tb/supply.spice, run by `make supply` outside CI) puts each path's resistance
+in series with its leaves' supply pins and reads the pair's return current (both tail halves, MD
+and MBN) in one operating point with ideal supplies and one with the wiring, at code 32 with LO
+and RF quiet. On commit 51bde9f of branch supply-bench at tt it read 1.8506 mA ideal and
+1.8502 mA wired, an error of -0.024 % against an aim of within 2 %. The quad's, load's and dac's
+VSS pins stay on the ideal ground. Each path carries only its own group's current, as in
+supply_res.tcl, so the drop that another group's current makes on a shared piece (the VDD
+plate's run to the pin) is left out.
 
 The assembly adds the capacitance below to each signal net. These figures are the sum of every
 capacitance on the net in `signoff extract signoff/core.toml core gm_pair quad load dac`, core
