@@ -344,3 +344,64 @@ The findings on the model, the logic and the tracking mode were covered with the
        model's.
      - rows track_residual (0.83 mV) and track_settle (390 ns) at tt, CI on a95d4c0; 739 s of
        CPU alone (README)
+
+Review of the plan for linearity, the remaining cells and the start-up
+----------------------------------------------------------------------
+
+The plan's last four sections (linearity, the remaining cells drawn, the start-up and the
+analog top drawn) were reviewed by reading and hand calculation once the tracking mode had
+landed. Findings 33 and 34 are covered by the resized core. Findings 32 and 35 belong to the
+drawing of the CMFB amplifier, the comparator and the bias, and are covered there, not yet here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The start-up aids first planned act on the wrong current: PB settles within the ramp, so
+       the DAC units pull the outputs up while the pair waits for VRF to charge its coupling
+       caps, and pulling PCM to VDD or clamping it leaves the outputs to slew back for hundreds
+       of ns.
+     - high
+     - Hold the DAC's current off until the pair and the quad conduct, hold the OTA's error at
+       zero and preset PCM while the aid acts, with no state that an operating point can leave
+       set; the startup bench runs the 100 ns ramp with the LO running.
+     - not yet covered: it is built with the drawn CMFB amplifier, comparator and bias, and
+       stands in signoff/pending until then
+   * - 33
+     - The tail's return ran through two metal1 spines 1 um wide and about 145 um long to one
+       VSS pin (about 12 ohm), while NB's diode sat in the bias cell on the bench's ground, so
+       the tail's source rose about 14 mV over the diode's in silicon, which a capacitance-only
+       extraction can't see.
+     - medium
+     - The tail is biased by a 25 uA current on NB into a slave diode MD beside it in gm_pair.
+       The core's VSS leaves from a metal5 pin at the pair's tail plates, under TopMetal1, and
+       VDD from a TopMetal1 plate over the load's rail and the DAC's ring, with a metal5 and
+       TopMetal2 strap up to the bleed; no supply current runs in a long metal1 line.
+       layout/supply_res.tcl reads each supply path's resistance from the drawn geometry and the
+       kit's sheet and via resistances.
+     - `make supply` (README, Core assembly); DRC and LVS of gm_pair and the core in
+       signoff/core.toml
+   * - 34
+     - The linearity plan let RL rise and kept 0.3 V for CT at code 0, ss_cold, but CT was
+       already 0.28 V below VDD there, and a leg bias raised to 0.9 mA with the units scaled
+       would leave about 0.20 V.
+     - medium
+     - RL stays. The pair's gain comes back from current bled into IP and IN, so the quad, the
+       load and the DAC keep their 0.6 mA leg bias and CT stays where it was. flat prints VDD
+       less V(CT) at code 0 as ct_room_v, and the project's row ct_room holds it at 0.2 V or
+       more at every corner.
+     - row ct_room; tests/measure.test flat-ct-room (0.25 and 0.5 V in both orders of the code 0
+       and code 63 files) and flat-ct-room-missing
+   * - 35
+     - One analog configuration for each of the three remaining cells would re-sign the core for
+       the cmfb and startup benches and add 10 to 15 minutes of CI.
+     - low
+     - One configuration of kind analog for the three cells, with the core's cells unlisted
+       there.
+     - not yet covered: it comes with the drawn CMFB amplifier, comparator and bias

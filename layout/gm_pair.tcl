@@ -141,7 +141,7 @@ rect metal5 [expr {$xc + $slot}] 0.2 [expr {2 * $xc}] $vssTop
 # DEGENERATION RESISTOR
 # One body on the axis, SP on the left contact and SN on the right, each dropped on metal3 to the
 # upper tail row's strap.
-set rdLength 1.35
+set rdLength 1.3
 place rppd rd $xc $resY 90 w 4.0 l $rdLength bar 0 vias 0 guard 0
 set rdContact [expr {$rdLength / 2 + 0.28}]
 foreach {sign strap} [list -1 $strapSP 1 $strapSN] {
@@ -315,13 +315,17 @@ foreach {name bus sign} [list GP $gpBus -1 GN $gnBus 1] {
 # D MBP MBD MBM D in one well, MBP and MBM mirror images about MBD on the axis. Gate contacts
 # below on the PBL bus, drains to the IP and IN straps over the lower half of the fingers,
 # sources and the well tie to the VDD plates over the upper half.
-set bleedFet {w 2.5 l 0.5 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates 1}
+set bleedFet {w 1.25 l 0.5 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates 1}
 set bleedFingers 10
 set bleedHalf 14.2
+set low [expr {$yBleed - 0.625}]        ;# bottom edge of the 1.25 um fingers
 set wellTop [expr {$yBleed + 2.9}]
 set vddPlate [list [expr {$yBleed + 0.15}] [expr {$yBleed + 3.6}]]
-set drainStrap [list [expr {$yBleed - 1.0}] [expr {$yBleed - 0.1}]]
-set pblBus [list [expr {$yBleed - 1.75}] [expr {$yBleed - 1.295}]]
+set drainStrap [list [expr {$yBleed - 0.6}] [expr {$yBleed - 0.08}]]
+set sourceVia [list [expr {$yBleed + 0.25}] [expr {$yBleed + 0.5}]]
+set drainVia [list [expr {$yBleed - 0.42}] [expr {$yBleed - 0.18}]]   ;# clear of the PBL bus
+set pblBus [list [expr {$low - 0.5}] [expr {$low - 0.045}]]
+set pblEnd 12.2                         ;# PBL bus half length, clear of the dummies
 
 # the generator's box sits 0.065 above the device origin
 place sg13_lv_pmos mbd $xc [expr {$yBleed + 0.065}] 0 {*}$bleedFet nf 1
@@ -329,30 +333,30 @@ foreach sign {-1 1} {
     place sg13_lv_pmos [expr {$sign < 0 ? "mbp" : "mbm"}] [expr {$xc + $sign * $bleedX}] [expr {$yBleed + 0.065}] 0 {*}$bleedFet nf $bleedFingers
     set dx [expr {$xc + $sign * 13.2}]
     place sg13_lv_pmos dummy_bleed_$sign $dx [expr {$yBleed + 0.065}] 0 {*}$bleedFet nf 1
-    rect metal1 [expr {$dx - 0.57}] [expr {$yBleed - 1.455}] [expr {$dx + 0.57}] [expr {$yBleed + 1.275}]
-    rect via1 [expr {$dx - 0.3}] [expr {$yBleed + 0.25}] [expr {$dx + 0.3}] [expr {$yBleed + 1.15}]
+    rect metal1 [expr {$dx - 0.57}] [expr {$low - 0.205}] [expr {$dx + 0.57}] [expr {$yBleed + 0.65}]
+    rect via1 [expr {$dx - 0.3}] [lindex $sourceVia 0] [expr {$dx + 0.3}] [lindex $sourceVia 1]
 
     # strips counted from the outer end, so the two devices are mirror images
     for {set k 0} {$k <= $bleedFingers} {incr k} {
         set sx [expr {$xc + $sign * ($bleedX + 0.44 * $bleedFingers - 0.88 * $k)}]
         if {$k % 2 == 0} {
-            rect via1 [expr {$sx - 0.1}] [expr {$yBleed + 0.25}] [expr {$sx + 0.1}] [expr {$yBleed + 1.15}]
+            rect via1 [expr {$sx - 0.1}] [lindex $sourceVia 0] [expr {$sx + 0.1}] [lindex $sourceVia 1]
         } else {
-            rect via1 [expr {$sx - 0.1}] [expr {[lindex $drainStrap 0] + 0.1}] [expr {$sx + 0.1}] [expr {[lindex $drainStrap 1] - 0.1}]
+            rect via1 [expr {$sx - 0.1}] [lindex $drainVia 0] [expr {$sx + 0.1}] [lindex $drainVia 1]
         }
     }
-    set x0 [expr {$xc + $sign * ($bleedX - 5.0)}]
-    set x1 [expr {$xc + $sign * ($bleedX + 5.0)}]
+    set x0 [expr {$xc + $sign * ($bleedX - 0.44 * $bleedFingers - 0.2)}]
+    set x1 [expr {$xc + $sign * ($bleedX + 0.44 * $bleedFingers + 0.2)}]
     rect metal2 [expr {min($x0, $x1)}] [lindex $drainStrap 0] [expr {max($x0, $x1)}] [lindex $drainStrap 1]
 }
 
 # MBD: source up to the plate, drain onto its own gate
-rect via1 [expr {$xc - 0.54}] [expr {$yBleed + 0.25}] [expr {$xc - 0.34}] [expr {$yBleed + 1.15}]
-rect metal1 [expr {$xc + 0.31}] [expr {$yBleed - 1.35}] [expr {$xc + 0.57}] [expr {$yBleed - 1.0}]
-rect metal1 [expr {$xc - $bleedX - 4.84}] [lindex $pblBus 0] [expr {$xc + $bleedX + 4.84}] [lindex $pblBus 1]
+rect via1 [expr {$xc - 0.54}] [lindex $sourceVia 0] [expr {$xc - 0.34}] [lindex $sourceVia 1]
+rect metal1 [expr {$xc + 0.31}] [expr {$low - 0.1}] [expr {$xc + 0.57}] [expr {$low + 0.25}]
+rect metal1 [expr {$xc - $pblEnd}] [lindex $pblBus 0] [expr {$xc + $pblEnd}] [lindex $pblBus 1]
 
 # n-well and its tie
-rect nwell [expr {$xc - $bleedHalf - 0.3}] [expr {$yBleed - 1.465}] [expr {$xc + $bleedHalf + 0.3}] $wellTop
+rect nwell [expr {$xc - $bleedHalf - 0.3}] [expr {$low - 0.215}] [expr {$xc + $bleedHalf + 0.3}] $wellTop
 rect nsd [expr {$xc - $bleedHalf}] [expr {$yBleed + 1.9}] [expr {$xc + $bleedHalf}] [expr {$yBleed + 2.5}]
 rect nsc [expr {$xc - $bleedHalf + 0.2}] [expr {$yBleed + 2.05}] [expr {$xc + $bleedHalf - 0.2}] [expr {$yBleed + 2.35}]
 rect metal1 [expr {$xc - $bleedHalf}] [expr {$yBleed + 1.9}] [expr {$xc + $bleedHalf}] [expr {$yBleed + 2.5}]
@@ -380,8 +384,8 @@ foreach {sign strap} [list -1 $ipStrap 1 $inStrap] {
 set pblY [expr {([lindex $pblBus 0] + [lindex $pblBus 1]) / 2}]
 rect metal3 [expr {$pblX - 0.2}] [expr {$yDiode + 0.2}] [expr {$pblX + 0.2}] [expr {$pblY + 0.2}]
 via via2 $pblX $pblY
-rect metal2 [expr {$pblX - 0.2}] [expr {$pblY - 0.2}] [expr {$xc - 10.5}] [expr {$pblY + 0.2}]
-via via1 [expr {$xc - 10.8}] $pblY
+rect metal2 [expr {$pblX - 0.2}] [expr {$pblY - 0.2}] [expr {$xc - $pblEnd + 0.45}] [expr {$pblY + 0.2}]
+via via1 [expr {$xc - $pblEnd + 0.25}] $pblY
 
 # COUPLING CAPACITORS
 # The generator caps a MIM side at 30 um unless its limits are raised.

@@ -178,7 +178,7 @@ set dac [sum \
 
 # BLEED TO VDD
 # MBP and MBM with a source strip on every even finger edge and MBD with one, via1 on the upper
-# 0.9 um of each strip, the row's plates stacked to the TopMetal1 bar (3.45 um wide), which runs
+# 0.25 um of each 1.25 um strip, the row's plates stacked to the TopMetal1 bar (3.45 um wide), which runs
 # 26.6 um from the row's end to the strap. The strap is metal5 with TopMetal2 over it, 2.7 um
 # wide and 81.8 um between the 12 um landings; the lower landing holds the VDD pin.
 set handle [open [file join [file dirname [info script]] gm_pair.tcl]]
@@ -189,8 +189,8 @@ if {![regexp -line {^set bleedFingers (\d+)\s*(;#.*)?$} $pairScript -> bleedFing
 }
 set strips [expr {2 * ($bleedFingers / 2 + 1) + 1}]
 set bar [sum \
-    [expr {[wire metal1 1.0 0.26] / $strips}] \
-    [via via1 0.2 0.9 $strips] \
+    [expr {[wire metal1 0.5 0.26] / $strips}] \
+    [via via1 0.2 0.25 $strips] \
     [via via2 28.2 3.25] \
     [via via3 28.2 3.25] \
     [via via4 28.2 3.25] \

@@ -36,10 +36,10 @@ C {lab_pin.sym} 220 -40 0 1 {name=l14 lab=NB}
 C {lab_pin.sym} 180 -10 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 180 -40 0 0 {name=l16 lab=VSS}
 T {40 units of MD each: 0.88 mA at 0.18 V. L 0.5u keeps Vdsat near 0.15 V} -60 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 50 20 1 0 {name=RD w=4e-6 l=1.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 50 20 1 0 {name=RD w=4e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 20 0 0 {name=l17 lab=SP}
 C {lab_pin.sym} 80 20 0 1 {name=l18 lab=SN}
-T {105 ohm between the sources: gm RD / 2 near 0.6, and no DC current, so no headroom} 0 50 0 0 0.2 0.2 {}
+T {100 ohm between the sources: gm RD / 2 near 0.6, and no DC current, so no headroom} 0 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -40 0 0 {name=MD l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 1 {name=l19 lab=NB}
 C {lab_pin.sym} 480 -40 0 0 {name=l20 lab=NB}
@@ -53,18 +53,18 @@ C {lab_pin.sym} 480 -160 0 0 {name=l24 lab=NB}
 C {lab_pin.sym} 520 -130 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 520 -160 0 1 {name=l26 lab=VSS}
 T {One MD unit: 25 uA into the bleed diode} 560 -185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -270 0 0 {name=MBD l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -270 0 0 {name=MBD l=0.5u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -300 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 480 -270 0 0 {name=l28 lab=PBL}
 C {lab_pin.sym} 520 -240 0 1 {name=l29 lab=PBL}
 C {lab_pin.sym} 520 -270 0 1 {name=l30 lab=VDD}
-T {Bleed diode, 0.3 V of overdrive: low gm for its current, so little noise} 560 -295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -270 0 0 {name=MBP l=0.5u w=25u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Bleed diode, 0.4 V of overdrive: low gm for its current, so little noise, and narrow fingers, so little drain capacitance at IP and IN} 560 -295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -270 0 0 {name=MBP l=0.5u w=12.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -300 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 780 -270 0 0 {name=l32 lab=PBL}
 C {lab_pin.sym} 820 -240 0 1 {name=l33 lab=IP}
 C {lab_pin.sym} 820 -270 0 1 {name=l34 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -270 0 0 {name=MBM l=0.5u w=25u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -270 0 0 {name=MBM l=0.5u w=12.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -300 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 980 -270 0 0 {name=l36 lab=PBL}
 C {lab_pin.sym} 1020 -240 0 1 {name=l37 lab=IN}
