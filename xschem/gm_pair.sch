@@ -69,7 +69,7 @@ C {lab_pin.sym} 1020 -300 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 980 -270 0 0 {name=l36 lab=PBL}
 C {lab_pin.sym} 1020 -240 0 1 {name=l37 lab=IN}
 C {lab_pin.sym} 1020 -270 0 1 {name=l38 lab=VDD}
-T {10 diode units: 0.27 mA into IP and IN, so the pair runs at 1.45 times the leg bias and the quad, load and DAC keep 0.6 mA} 840 -245 0 0 0.2 0.2 {}
+T {10 diode units: 0.25 mA into IP and IN at tt, so the pair runs at 1.4 times the leg bias and the quad, load and DAC keep about 0.6 mA} 840 -245 0 0 0.2 0.2 {}
 T {RF COUPLING AND BIAS} -120 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -300 190 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 160 0 0 {name=l39 lab=RFP}

@@ -7,9 +7,11 @@ leg against a fixed mid-scale source in the other (code 32 is null, range -24% t
 bias). A successive-approximation loop, closed through a StrongARM comparator on the baseband
 outputs, finds the code in 7 cycles of the 16 MHz calibration clock. With TRACK high, a
 gear-shifting loop then keeps the code on the offset while the receiver runs. The differential load is
-rppd, not PMOS output resistance, so gain and swing stay flat across codes. The core
-(transconductor, quad, load and DAC) is drawn with Magic scripts and simulated extracted; the
-CMFB amplifier, bias and comparator are schematics.
+rppd, not PMOS output resistance, so gain and swing stay flat across codes. The transconductor's
+pair runs at 1.4 times the leg bias, because PMOS sources bleed 0.25 mA into each of its drains,
+and a 100 ohm rppd between the sources of its split tail degenerates it, for linearity at the
+same gain. The core (transconductor, quad, load and DAC) is drawn with Magic scripts and
+simulated extracted; the CMFB amplifier, bias and comparator are schematics.
 
 ```
  VDD ─┬─────────────────────┬──────────────────────────────┬──────────────┐
@@ -18,7 +20,8 @@ CMFB amplifier, bias and comparator are schematics.
  OUTP ●──RL──CT──RL──● OUTN                                 │ NC PB VRF    │ CMS, VCMREF ─► PCM
       │  RS──CMS──RS │                                      │ VLO VCMREF   │
       quad: M5..M8, LO AC-coupled, VLOP, VLON from VLO      └──────────────┘
-      gm_pair: M1/M2, RF AC-coupled, bias VRF, tail M0 from NB
+      gm_pair: M1/M2, RF AC-coupled, bias VRF, split tail M0P/M0N with RD between the sources,
+               slave diode MD on the NB current, bleed MBP/MBM into IP/IN
  VSS ─┘
  OUTP/OUTN ─► strongarm (EN, CLK low evaluates) ─► Q ─► sar_cal + tracker (TRACK, RATE) ─► D[5:0] ─► dac
 ```
@@ -220,6 +223,7 @@ make residual  # the model's residual offset against leakage at every corner (do
 make records   # the model's tracking records at each RATE, at tt (doc/records.md)
 make ports     # RF and LO input impedance and the output swing at the four corners (doc/records.md)
 make iip3-levels # IM3 against input level on the transistors at tt (doc/records.md)
+make supply    # the tail current with the drawn supply wiring's resistance, at tt (Core assembly)
 make plots     # the datasheet's plots, with gnuplot, outside CI
 make plots-tracking # the tracking records' plot, from make records
 ```
@@ -315,7 +319,7 @@ answers.
 |---|---|
 | top | supply ramp with RSTN low, leakage scaling, wake-up calibration through d_cosim, then a tone at LO + 8 MHz |
 | conv | code forced on the D inputs, LO running, tone at LO + 8 MHz: gain_db, idd_ma |
-| flat | conv at codes 0 and 63 in one run: dgain_db |
+| flat | conv at codes 0 and 63 in one run: dgain_db, and the supply less V(CT) at code 0, where the DAC units have the least headroom: ct_room_v |
 | cmfb | common-mode loop gain by double injection at PCM, at a DAC code |
 | startup | VDD and IBIAS ramped over tramp, LO quiet: bias_err_pct, the worst error 300 ns after the ramp against the settled value of five kit probe devices on the bias lines (one tail finger on NB, one DAC unit on PB, a copy of the CMFB tail on NC, quarter-size copies of the VRF and VLO replicas) and of VCMREF; vcm_err_mv |
 | iip3 | two tones 10 MHz apart at IF 20 and 30 MHz, IM3 at 10 MHz |
@@ -375,8 +379,8 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project.
 | fault_circuit | the CMFB compensation caps entered as 3.27u and 4u instead of 32.7u and 40u | cmfb_pm (signoff/papillon.toml) |
 | fault_layout | one DAC unit wired to the bit 5 drain track instead of bit 4 | LVS (signoff/core.toml) |
 | fault_logic | the SAR keeps the trial bit when Q is 1 instead of clearing it | sar_bench (signoff/papillon.toml) |
-| fault_circuit_model | the NB diode, the unit of the tail mirror, entered as two 4 um fingers, which halves the tail current and the model's gm | gain at ss_hot (signoff/papillon.toml) |
-| fault_circuit_model_own_gain | the same NB slip | model_own_gain, the model's own gain (signoff/papillon.toml) |
+| fault_circuit_model | the bias cell's reference diode M0 entered as two 4 um fingers, which halves PB and the NB current into the tail's slave diode, and so the tail, the bleed and the model's gm | gain at ss_hot (signoff/papillon.toml) |
+| fault_circuit_model_own_gain | the same M0 slip | model_own_gain, the model's own gain (signoff/papillon.toml) |
 | fault_track | a gear shift clears the tracker's evidence and raises SHIFT but leaves the code where it was | track_bench (signoff/papillon.toml) |
 
 tests/guard.sh also plants a reset code of 0 in the SAR and checks that the top bench's guard

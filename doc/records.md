@@ -187,6 +187,33 @@ from -25 dBm), IM3 rises 2.7 dB a dB, and the single-level figure read 0.38 dB h
 The bench now drives -30 dBm a tone, where the slopes are 0.98 and 2.98 and the figure is
 -8.07 dBm, and the target's levels are -35, -30 and -25 dBm.
 
+### Resized core
+
+The transconductor was later resized for linearity (doc/failures/iip3-linearity.md, attempts 4
+and 5): a current bleed into IP and IN, a split tail with 100 ohm between the pair's sources, and
+a lower VLO. `make iip3-levels` on commit cdbaaaf, extracted core, tt:
+
+| Input a tone (dBm) | Fundamental (dBV) | IM3 (dBV) | IIP3 from this level (dBm) |
+|---|---|---|---|
+| -35.0 | -28.71 | -88.89 | -4.91 |
+| -30.0 | -23.78 | -74.01 | -4.91 |
+| -25.0 | -18.94 | -59.12 | -4.93 |
+
+The slopes are 0.99 and 0.97 for the fundamental and 2.99 and 2.97 for IM3, so the bench's level
+of -30 dBm still reads the intercept. The same core at the four corners, each from
+`signoff sim signoff/papillon.toml` (iip3, conv and nf) on cdbaaaf:
+
+| Corner | IIP3 (dBm) | Conversion gain, code 32 (dB) | Noise estimate (dB) |
+|---|---|---|---|
+| tt | -4.91 | 7.56 | 14.8 |
+| ss_cold | -6.69 | 8.03 | 15.9 |
+| ss_hot | -5.35 | 6.26 | 17.0 |
+| ff_cold | -4.25 | 8.04 | 13.7 |
+
+The row is read at tt only. IIP3 falls with the pair's headroom: at ss_cold the pair's drain sits
+lowest and the switches' Vds least. The gain and noise estimate of each attempt on the way, from
+the schematic, are in the failure note.
+
 ## Port impedance and output swing (transistors)
 
 `make ports` runs two decks on conv's fixture (code 32, the LO at 0.3 V a side from 50 ohm, the

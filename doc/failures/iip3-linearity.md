@@ -77,13 +77,13 @@ Attempt 5 lowers VLO instead, through the VLO replica's rppd, so that IP and IN 
 Gain and IIP3 rise together down to about 2.6 kohm, where the pair runs out of Vds. The noise estimate freezes the quad with one switch of each pair carrying the whole leg, which pulls IP lower still, and at 2.9 kohm it read 15.7 dB, over its budget of 15 dB.
 
 ## Decision
-The design takes attempt 4h with attempt 5 at 3.25 kohm, the bleed trimmed to ten diode units (0.27 mA a side, which puts the leg bias back at 0.60 mA) and 105 ohm of degeneration. With ten units the same degeneration gave 0.15 dB more IIP3 than with eleven, and 0.02 dB less gain. Drawn and extracted, the core first lost 1.1 dB of gain at ss_hot against its schematic, 0.2 dB more than the old core. Opening a slot in the tail's VSS plates over the IP and IN wires took 0.02 dB of that back, so the degeneration came down from 110 to 105 ohm to keep the gain budget.
+The design takes attempt 4h with attempt 5 at 3.25 kohm, the bleed trimmed to ten diode units in fingers of 1.25 um (0.25 mA a side at tt, so the leg bias is 0.62 mA with the LO at rest), and 100 ohm of degeneration. With ten units of 2.5 um, 110 ohm gave 0.15 dB more IIP3 than eleven units and 0.02 dB less gain, and the narrower fingers, with half the drain capacitance at IP and IN, added 0.15 dB of IIP3 and 0.01 dB of gain at 105 ohm. Drawn and extracted, the core lost 1.1 dB of gain at ss_hot against its schematic, 0.2 dB more than the old core. Opening a slot in the tail's VSS plates over the IP and IN wires took 0.02 dB of that back. At 105 ohm and 2.5 um fingers the extracted core read 6.12 dB at ss_hot, and top's IF gain there 5.997 dB at leak +17, under its 6.0 dB budget, so the degeneration came down to 100 ohm with the narrower fingers.
 
 | Figure | Schematic | Extracted | Budget |
 |---|---|---|---|
-| IIP3, tt | -4.55 dBm | -4.93 dBm | at least -5 dBm, aim -4 dBm |
-| Conversion gain, ss_hot | 7.20 dB | 6.12 dB | at least 6.0 dB |
+| IIP3, tt | -4.50 dBm | -4.91 dBm | at least -5 dBm, aim -4 dBm |
+| Conversion gain, ss_hot | 7.29 dB | 6.26 dB | at least 6.0 dB |
 | Supply current, tt | 2.37 mA | 2.37 mA | at most 2.4 mA |
-| Noise estimate, tt | 14.3 dB | 14.9 dB | at most 15 dB |
+| Noise estimate, tt | 14.3 dB | 14.8 dB | at most 15 dB |
 
-Both columns are `signoff sim signoff/papillon.toml` runs on commit e91ecd0 at tt and ss_hot, with `--schematic` for the first. Extracted means the drawn core with the CMFB amplifier, bias and comparator from their schematics. The IIP3 row is met at tt by 0.07 dB, and the aim of -4 dBm is not reached. Every further dB of IIP3 found here costs a dB of gain at ss_hot, where the budget has 0.12 dB left, or noise, where it has 0.1 dB left. Attempt 3's scaling of the whole core reached -4.03 dBm on the schematic, but at about 5.8 dB of extracted gain at ss_hot, outside the budget, and with CT near its floor.
+Both columns are `signoff sim signoff/papillon.toml` runs on commit cdbaaaf at tt and ss_hot, with `--schematic` for the first. Extracted means the drawn core with the CMFB amplifier, bias and comparator from their schematics. The IIP3 row is met at tt by 0.09 dB, and the aim of -4 dBm is not reached. Every further dB of IIP3 found here costs about a dB of gain at ss_hot, where the budget has 0.26 dB left in conv and less in top, or noise, where it has 0.2 dB left. Attempt 3's scaling of the whole core reached -4.03 dBm on the schematic, but at about 5.8 dB of extracted gain at ss_hot, outside the budget, and with CT near its floor.
