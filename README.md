@@ -98,11 +98,11 @@ finger and shorted dummy, as signoff's own extraction keeps them.
 
 | Cell | Size (um) | Transistors, signoff's extraction | Devices, merged extraction | Wiring (fF) | Matching |
 |---|---|---|---|---|---|
-| gm_pair | 76.4 x 75.5 | 145 | 17 | 357 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA ABBA D; M0P/M0N in two rows of 10-finger devices, A B B A over B A A B, with MD and MBN beside them between dummies; RD on the axis; MBP and MBM mirrored about MBD in one well with dummies; coupling caps and bias rppd beside the pair |
+| gm_pair | 76.4 x 75.5 | 143 | 17 | 357 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA ABBA D; M0P/M0N in two rows of 10-finger devices, A B B A over B A A B, with MD and MBN beside them between dummies; RD on the axis; MBP and MBM mirrored about MBD in one well with dummies; coupling caps and bias rppd beside the pair |
 | quad | 60.8 x 43.1 | 20 | 9 | 104 | halves in a mirrored row D M5 M6 M7 M8, M8 M7 M6 M5 D, LO feeds and bias rppd as mirror images |
 | load | 44.0 x 35.3 | 36 | 15 | 85 | PMOS halves in four devices each, A B B A A B B A with dummies, RL and RS as interleaved segments with dummies |
 | dac | 45.0 x 51.6 | 195 | 45 | 346 | 95 units in one 5 x 19 common-centroid array (layout/dac_pattern.py) inside a ring of 52 dummies, switches and kit inverters below |
-| core | 87.0 x 214.2 | 396 | 85 | 977 | the four leaves on one vertical axis, every wire pair drawn as mirror images |
+| core | 87.0 x 214.2 | 394 | 85 | 977 | the four leaves on one vertical axis, every wire pair drawn as mirror images |
 
 The device counts of the merged extraction include its resistors and capacitors.
 
@@ -123,8 +123,8 @@ Before the core was assembled, conv at tt gave the same figures on both extracti
 and 1.6435 mA on signoff's own (commit 2d02d34, 203 s of CPU) and 8.54152 dB and 1.6435 mA on the
 merged one (75 s), each `signoff sim signoff/papillon.toml conv --corner tt --samples 0 -j 1`
 with two other runs on the machine. On the assembled core conv read 8.507 dB at tt before the pair
-was redrawn for the split tail and the bleed, and 7.029 dB with 2.3725 mA after it
-(`signoff sim signoff/core.toml conv --corner tt --samples 0 -j 1`).
+was redrawn for the split tail and the bleed, and 7.559 dB with 2.366 mA after it
+(`signoff sim signoff/papillon.toml conv --corner tt --samples 0` on commit cdbaaaf).
 
 ### Core assembly
 
@@ -158,43 +158,43 @@ The supplies run in upper metal, and no supply current runs along metal1 for mor
 coordinates, with the kit's typical sheet and via resistances. Each figure is the mean drop over
 the group's sources divided by its current. The script reads the bleed's finger count
 (`bleedFingers`) from layout/gm_pair.tcl. The other lengths and widths are its own copies of the
-layout scripts' coordinates and must be changed with them. The figures below are from commit
-51bde9f of branch supply-bench.
+layout scripts' coordinates and must be changed with them. The figures below are from
+`make supply` on commit b2e8198.
 
 | Path | From | To | Resistance (ohm) |
 |---|---|---|---|
 | tail_vss | M0P and M0N sources | VSS | 0.141 |
 | load_vdd | load PMOS sources | VDD | 0.208 |
 | dac_vdd | dac unit sources | VDD | 1.192 |
-| bleed_vdd | MBP, MBM and MBD sources | VDD | 1.287 |
+| bleed_vdd | MBP, MBM and MBD sources | VDD | 1.617 |
 
 The supply bench (tb/supply.spice, run by `make supply` outside CI) puts each path's resistance
 in series with its leaves' supply pins and reads the pair's return current (both tail halves, MD
 and MBN) in one operating point with ideal supplies and one with the wiring, at code 32 with LO
-and RF quiet. On commit 51bde9f of branch supply-bench at tt it read 1.8506 mA ideal and
-1.8502 mA wired, an error of -0.024 % against an aim of within 2 %. The quad's, load's and dac's
+and RF quiet. On commit b2e8198 at tt it read 1.8482 mA ideal and 1.8477 mA wired, an error of
+-0.024 % against an aim of within 2 %. The quad's, load's and dac's
 VSS pins stay on the ideal ground. Each path carries only its own group's current, as in
 supply_res.tcl, so the drop that another group's current makes on a shared piece (the VDD
 plate's run to the pin) is left out.
 
 The assembly adds the capacitance below to each signal net. These figures are the sum of every
 capacitance on the net in `signoff extract signoff/core.toml core gm_pair quad load dac`, core
-less leaves, on the layout of commit 7aba7ef, before the pair was redrawn for the split tail and
-the bleed. They have not been remade since, and the IP and IN wires are now about 11 um longer.
-The merged extraction (model/wiring.tcl, which the model's block runs
-use) reads the same added capacitance to 0.01 fF.
+less leaves, on the layout of commit cdbaaaf. The merged extraction (model/wiring.tcl, which the
+model's block runs use) reads the same added capacitance. The quad's gate nets carry no label in
+the merged extraction, so they are left out.
 
 | Net | Leaves (fF) | Core (fF) | Added by the wiring (fF) |
 |---|---|---|---|
-| IP | 49.41 | 51.25 | 1.84 |
-| IN | 46.64 | 48.31 | 1.67 |
+| IP | 61.37 | 64.79 | 3.42 |
+| IN | 58.90 | 62.32 | 3.42 |
 | LOP | 5.52 | 5.89 | 0.37 |
 | LON | 5.52 | 5.89 | 0.37 |
-| quad gate LP | 18.24 | 18.46 | 0.21 |
-| quad gate LN | 18.08 | 18.29 | 0.21 |
-| OUTP | 65.72 | 82.12 | 16.39 |
-| OUTN | 56.26 | 73.02 | 16.75 |
+| OUTP | 65.72 | 93.75 | 28.03 |
+| OUTN | 56.26 | 79.10 | 22.83 |
 
+Before the tail's VSS plates had their slot, the IP and IN wires lay between two plates and the
+assembly added about 15 fF to each. The outputs' risers now run beside the supply straps, VSS on
+the left beside OUTP and VDD on the right beside OUTN, which adds 5 fF more to OUTP than to OUTN.
 The leaves' own difference between IP and IN (the quad's IP bus lies next to its VSS shield) and
 between OUTP and OUTN (the dac's switch row and output lines) is larger than the assembly's. With
 the core listed, every bench that instantiates the core simulates the assembled core:
@@ -279,7 +279,7 @@ took 31.8 minutes. On 2 cores the same CI would take about four times as long, p
 | IBIAS | input | 20 uA into the IP |
 | CLK | input | 16 MHz calibration clock, CMOS levels, into a kit buffer |
 | RSTN | input | synchronous to CLK, released after a falling edge |
-| OUTP, OUTN | output | baseband, specified into 1 pF in parallel with 10 kohm a side. Holds into 0.5 to 2 pF with 10 kohm, and into 0.5 to 1 pF with 10 kohm or more, open included (Corners and crossings, section Baseband load) |
+| OUTP, OUTN | output | baseband, specified into 1 pF in parallel with 10 kohm a side. Holds into 0.5 to 2 pF with 10 kohm; with more resistance the CMFB margin falls, to 44 deg at ff_cold with an open load (Corners and crossings, section Baseband load) |
 | TRACK | input | high: after DONE the comparator keeps deciding and the code tracks the offset; low: the code is held from DONE |
 | RATE[1:0] | input | tracking rate, 0 fastest, 3 slowest, set while TRACK is low (a change while tracking restarts the loop's estimates) |
 | DONE | output | high once the calibration's code is final |
@@ -355,9 +355,9 @@ output swing, are in doc/records.md.
 temperature, process and passive ranges that the four corners leave out, from tb/crossings.toml,
 outside CI. It also runs `make crossings-load`: conv, cmfb and startup at the four corners with
 0.5, 1 and 2 pF on each output, each with 10 kohm and open, through the decks' `cload` and
-`rload` parameters (open is 1 Gohm). The results are in doc/corners.md. The CMFB loop misses its
-55 deg at ff_cold with 2 pF and an open load (54.1 deg at code 32), so the range in the port
-table leaves that case out.
+`rload` parameters (open is 1 Gohm). The results are in doc/corners.md. With an open load the
+CMFB loop misses its 55 deg at ff_cold with every capacitance (44.0 deg at 2 pF, code 32) and at
+tt with 1 and 2 pF, so the range in the port table keeps the 10 kohm.
 
 Conversion gain is the differential voltage gain from the RF pins to the outputs. In top the
 leakage is an LO-frequency tone at the RF pins whose amplitude is scaled in the same run, with

@@ -4,7 +4,10 @@ papillon-mix is a 2.4 GHz double-balanced CMOS downconversion mixer for IHP SG13
 devices) that trims its own output offset when the receiver wakes up. A Gilbert cell drives a split
 PMOS load with rppd resistors. A 6-bit offset-binary PMOS current DAC steers current into one leg
 against a fixed mid-scale source in the other, so code 32 is null and the range is -24 % to
-+23.25 % of the 0.6 mA leg bias in steps of 0.75 %. A successive-approximation loop reads the sign
++23.25 % of the 0.6 mA leg bias in steps of 0.75 %. The transconductor's pair runs at 1.4 times
+the leg bias, because PMOS sources bleed 0.25 mA into each of its drains, and a 100 ohm rppd
+between the sources of its split tail degenerates it, for linearity at the same gain. A
+successive-approximation loop reads the sign
 of the baseband offset through a StrongARM comparator and finds the code in 7 cycles of a 16 MHz
 clock. After DONE the code is held, or, with TRACK high, a gear-shifting loop keeps it on the
 offset while the receiver runs.
@@ -42,7 +45,7 @@ schematics, and the SAR and tracking logic is SystemVerilog.
 | IBIAS | 20 uA |
 | LO | 2.4 GHz, 0.3 V amplitude a side from 50 ohm |
 | CLK | 16 MHz, running from power-up |
-| Output load, each side | 0.5 to 2 pF in parallel with 10 kohm, or 0.5 to 1 pF in parallel with 10 kohm or more (open included) |
+| Output load, each side | 0.5 to 2 pF in parallel with 10 kohm |
 
 Every figure below is simulated at four corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C,
 resistors and capacitors wcs), ss_hot (1.08 V, 85 C, resistors bcs, capacitors wcs) and ff_cold
