@@ -260,33 +260,33 @@ pm_deg = 87.8482, the same as CI on 964a51a.*
 ## Input impedance and output swing
 
 Both inputs are almost purely capacitive at 2.4 GHz. The figures are differential, with the LO
-running at 0.3 V a side from 50 ohm and code 32, from `make ports` on b37825a (whose circuits
-are those of a95d4c0), assembled core.
+running at 0.3 V a side from 50 ohm and code 32, from the commands of `make ports` on 5a4692f,
+assembled core.
 
 | Corner | RF input at 2.408 GHz | RF as R in parallel with C | LO input at 2.4 GHz | LO as R in parallel with C |
 |---|---|---|---|---|
-| tt | 137 - j894 ohm | 5.98 kohm, 72.3 fF | 168 - j1978 ohm | 23.4 kohm, 33.3 fF |
-| ss_cold | 137 - j874 ohm | 5.72 kohm, 73.9 fF | 154 - j1983 ohm | 25.7 kohm, 33.2 fF |
-| ss_hot | 145 - j916 ohm | 5.92 kohm, 70.4 fF | 193 - j1999 ohm | 20.9 kohm, 32.9 fF |
-| ff_cold | 124 - j890 ohm | 6.51 kohm, 72.9 fF | 183 - j1967 ohm | 21.4 kohm, 33.4 fF |
+| tt | 112 - j808 ohm | 5.92 kohm, 80.3 fF | 168 - j1980 ohm | 23.6 kohm, 33.3 fF |
+| ss_cold | 116 - j803 ohm | 5.68 kohm, 80.6 fF | 153 - j1979 ohm | 25.8 kohm, 33.3 fF |
+| ss_hot | 122 - j804 ohm | 5.42 kohm, 80.3 fF | 192 - j1995 ohm | 21.0 kohm, 32.9 fF |
+| ff_cold | 107 - j793 ohm | 5.99 kohm, 81.8 fF | 182 - j1967 ohm | 21.4 kohm, 33.4 fF |
 
 The RF figure is small-signal, at a -45 dBm tone. The LO figure is what the LO's own drive sees.
-Against a 100 ohm differential source S11 is -0.26 to -0.30 dB at RF and -0.07 to -0.08 dB at
+Against a 100 ohm differential source S11 is -0.29 to -0.32 dB at RF and -0.07 to -0.08 dB at
 the LO, so a source that must be matched needs a network off chip.
 
 The output swing is set by the gain's compression, not by the outputs reaching a rail. At the
-1 dB compression point the outputs are still 0.30 V or more from either supply, and the common
-mode stays within 1.4 mV of VCMREF.
+1 dB compression point the outputs are still 0.28 V or more from either supply, and the common
+mode stays within 0.9 mV of VCMREF.
 
 | Corner | Input at 1 dB compression, a tone | Differential output there | Single-ended outputs there |
 |---|---|---|---|
-| tt | -17.0 dBm | 292 mV peak | 0.544 to 0.851 V |
-| ss_cold | -18.4 dBm | 286 mV peak | 0.476 to 0.776 V |
-| ss_hot | -16.6 dBm | 259 mV peak | 0.489 to 0.763 V |
-| ff_cold | -16.7 dBm | 320 mV peak | 0.598 to 0.936 V |
+| tt | -14.1 dBm | 367 mV peak | 0.503 to 0.887 V |
+| ss_cold | -15.5 dBm | 329 mV peak | 0.453 to 0.798 V |
+| ss_hot | -14.4 dBm | 305 mV peak | 0.462 to 0.783 V |
+| ff_cold | -13.3 dBm | 426 mV peak | 0.540 to 0.989 V |
 
-*conv's fixture stepped from -45 to -12 dBm a tone from the 100 ohm differential source,
-`make ports` on b37825a (doc/records.md, section Port impedance and output swing).*
+*conv's fixture stepped from -45 to -12 dBm a tone from the 100 ohm differential source, the
+commands of `make ports` on 5a4692f (doc/records.md, section Port impedance and output swing).*
 
 ## Residual offset against leakage
 

@@ -218,7 +218,9 @@ the schematic, are in the failure note.
 
 `make ports` runs two decks on conv's fixture (code 32, the LO at 0.3 V a side from 50 ohm, the
 1 pF and 10 kohm load a side) at the four corners, through tb/ports.toml, a configuration kept
-out of CI. The figures below are from `make ports` on commit b37825a, extracted core.
+out of CI. The figures below are from the commands of `make ports` on commit 5a4692f, extracted
+core, after the transconductor's resize. Those of the core before it, on commit b37825a, read
+7 to 10 fF less at the RF port, and compressed at 2.2 to 3.4 dB less input.
 
 The port impedance (tb/ports.spice, tb/post/ports.tcl) is the differential voltage at the pins
 over the differential current, which is half the difference of the two pins' currents, each
@@ -229,14 +231,14 @@ port is read at conv's -45 dBm tone (2.408 GHz) with the LO running. The LO port
 
 | Corner | RF, series (ohm) | RF, parallel | RF S11 re 100 ohm | LO, series (ohm) | LO, parallel | LO S11 re 100 ohm |
 |---|---|---|---|---|---|---|
-| tt | 136.6 - j893.9 | 5.98 kohm, 72.3 fF | -0.29 dB | 168.0 - j1977.6 | 23.4 kohm, 33.3 fF | -0.07 dB |
-| ss_cold | 136.6 - j873.5 | 5.72 kohm, 73.9 fF | -0.30 dB | 154.1 - j1983.2 | 25.7 kohm, 33.2 fF | -0.07 dB |
-| ss_hot | 145.2 - j915.9 | 5.92 kohm, 70.4 fF | -0.29 dB | 192.6 - j1999.3 | 20.9 kohm, 32.9 fF | -0.08 dB |
-| ff_cold | 123.8 - j889.5 | 6.51 kohm, 72.9 fF | -0.26 dB | 182.6 - j1967.4 | 21.4 kohm, 33.4 fF | -0.08 dB |
+| tt | 112.2 - j807.5 | 5.92 kohm, 80.3 fF | -0.29 dB | 167.5 - j1979.8 | 23.6 kohm, 33.3 fF | -0.07 dB |
+| ss_cold | 116.0 - j803.1 | 5.68 kohm, 80.6 fF | -0.30 dB | 152.9 - j1978.8 | 25.8 kohm, 33.3 fF | -0.07 dB |
+| ss_hot | 122.1 - j804.1 | 5.42 kohm, 80.3 fF | -0.32 dB | 191.6 - j1995.4 | 21.0 kohm, 32.9 fF | -0.08 dB |
+| ff_cold | 107.1 - j793.3 | 5.99 kohm, 81.8 fF | -0.29 dB | 182.1 - j1967.3 | 21.4 kohm, 33.4 fF | -0.08 dB |
 
 Both ports are almost purely capacitive at 2.4 GHz and nearly open against a 100 ohm
 differential source, so a source that must be matched needs a network off chip. Across the
-corners the parallel capacitance moves by under 5 %, the parallel resistance by up to 14 % at
+corners the parallel capacitance moves by under 2 %, the parallel resistance by up to 11 % at
 the RF port and 23 % at the LO port.
 
 The output swing comes from tb/swing.spice, conv at ten RF levels from -45 dBm (conv's level)
@@ -247,24 +249,24 @@ single-ended output there.
 
 | Corner | Gain at -45 dBm | Input at 1 dB compression | Differential output at 1 dB compression | Single-ended outputs | Room to VSS and to VDD |
 |---|---|---|---|---|---|
-| tt | 8.51 dB | -17.0 dBm | 292 mV peak | 0.544 to 0.851 V | 0.54 V and 0.35 V |
-| ss_cold | 9.71 dB | -18.4 dBm | 286 mV peak | 0.476 to 0.776 V | 0.48 V and 0.30 V |
-| ss_hot | 7.03 dB | -16.6 dBm | 259 mV peak | 0.489 to 0.763 V | 0.49 V and 0.32 V |
-| ff_cold | 8.97 dB | -16.7 dBm | 320 mV peak | 0.598 to 0.936 V | 0.60 V and 0.38 V |
+| tt | 7.56 dB | -14.1 dBm | 367 mV peak | 0.503 to 0.887 V | 0.50 V and 0.31 V |
+| ss_cold | 8.03 dB | -15.5 dBm | 329 mV peak | 0.453 to 0.798 V | 0.45 V and 0.28 V |
+| ss_hot | 6.26 dB | -14.4 dBm | 305 mV peak | 0.462 to 0.783 V | 0.46 V and 0.30 V |
+| ff_cold | 8.04 dB | -13.3 dBm | 426 mV peak | 0.540 to 0.989 V | 0.54 V and 0.33 V |
 
-The common mode stays within 1.4 mV of VCMREF (7/12 of the supply) at every level. At the 1 dB
-point the outputs are still 0.30 V or more from either rail, so the gain falls before the outputs
+The common mode stays within 0.9 mV of VCMREF (7/12 of the supply) at every level. At the 1 dB
+point the outputs are still 0.28 V or more from either rail, so the gain falls before the outputs
 run out of room; we have not separated which stage compresses first. The levels at tt:
 
 | Input a tone (dBm) | Gain (dB) | Differential output (mV peak) | Lowest output (V) | Highest output (V) |
 |---|---|---|---|---|
-| -45.0 | 8.507 | 13.1 | 0.689 | 0.714 |
-| -31.0 | 8.467 | 65.3 | 0.663 | 0.739 |
-| -27.0 | 8.404 | 102.4 | 0.644 | 0.758 |
-| -25.0 | 8.343 | 128.3 | 0.630 | 0.770 |
-| -23.0 | 8.247 | 159.7 | 0.614 | 0.786 |
-| -21.0 | 8.097 | 197.7 | 0.594 | 0.804 |
-| -19.0 | 7.864 | 242.2 | 0.571 | 0.826 |
-| -17.0 | 7.504 | 292.7 | 0.544 | 0.851 |
-| -15.0 | 6.965 | 346.1 | 0.515 | 0.877 |
-| -12.0 | 5.678 | 421.2 | 0.473 | 0.914 |
+| -45.0 | 7.559 | 11.7 | 0.687 | 0.714 |
+| -31.0 | 7.540 | 58.6 | 0.663 | 0.737 |
+| -27.0 | 7.511 | 92.3 | 0.646 | 0.753 |
+| -25.0 | 7.482 | 116.0 | 0.634 | 0.765 |
+| -23.0 | 7.436 | 145.2 | 0.619 | 0.779 |
+| -21.0 | 7.363 | 181.4 | 0.600 | 0.797 |
+| -19.0 | 7.249 | 225.2 | 0.577 | 0.818 |
+| -17.0 | 7.066 | 277.7 | 0.550 | 0.844 |
+| -15.0 | 6.780 | 337.9 | 0.519 | 0.873 |
+| -12.0 | 6.035 | 437.1 | 0.466 | 0.921 |
