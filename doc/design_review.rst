@@ -385,8 +385,9 @@ drawing of the CMFB amplifier, the comparator and the bias, and are covered ther
        TopMetal2 strap up to the bleed; no supply current runs in a long metal1 line.
        layout/supply_res.tcl reads each supply path's resistance from the drawn geometry and the
        kit's sheet and via resistances.
-     - `make supply` (README, Core assembly); DRC and LVS of gm_pair and the core in
-       signoff/core.toml
+     - `make supply` on b2e8198: the pair's return current 1.8477 mA with the drawn wiring
+       against 1.8482 mA with ideal supplies, -0.024 % (README, Core assembly); DRC and LVS of
+       gm_pair and the core in signoff/core.toml
    * - 34
      - The linearity plan let RL rise and kept 0.3 V for CT at code 0, ss_cold, but CT was
        already 0.28 V below VDD there, and a leg bias raised to 0.9 mA with the units scaled
