@@ -28,61 +28,64 @@ simulated extracted; the CMFB amplifier, bias and comparator are schematics.
 
 ## Results
 
-The figures are from one whole CI run, `.ci/run` in a clean clone of commit a95d4c0 (50 minutes
-on 8 cores, SIGNOFF PASS for signoff/core.toml and for signoff/papillon.toml, all seven planted
-faults caught). "Extracted" means the assembled core (gm_pair, quad, load and dac placed and wired
-in one drawn cell) from its merged extraction, with the CMFB amplifier, bias and comparator from
-their schematics; signoff's table calls such a mixed netlist "schematic". Worst over the four
+The figures are from one whole CI run, `.ci/run` in a clean clone of commit 5a4692f (51.5 minutes
+on 8 cores, SIGNOFF PASS for signoff/core.toml and for signoff/papillon.toml, all six planted
+faults caught and the top bench's guard fired on its planted reset code). "Extracted" means the
+assembled core (gm_pair, quad, load and dac placed and wired in one drawn cell) from its merged
+extraction, with the CMFB amplifier, bias and comparator from their schematics; signoff's table calls such a mixed netlist "schematic". Worst over the four
 corners, both leakage signs and, where marked, the 10-seed mismatch set at tt. The specification's
-rows are read with TRACK low; the tracking rows are the project's own. The datasheet
+rows are read with TRACK low; the tracking rows and ct_room are the project's own. The datasheet
 (doc/datasheet.md) gives the typical values too.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| residual offset after trim, corners | at most 20 mV | 2.60 mV | ss_cold, leak -17 | extracted |
-| residual offset after trim, mismatch set | at most 20 mV | 7.39 mV | tt, leak +17, sample 9 | extracted |
-| calibration cycles | at most 8 | 7 | all 28 top runs | extracted |
-| IF gain after calibration, typical | at least 5 dB | 8.34 dB | tt, leak +17 | extracted |
-| IF gain after calibration, corners | at least 5 dB | 6.84 dB | ss_hot, leak +17 | extracted |
-| output common mode from VCMREF, downconverting | at most 30 mV | 1.19 mV | ss_hot, leak +17 | extracted |
-| conversion gain, code 32 (gain, and core_gain in the core's configuration) | at least 5 dB | 7.03 dB | ss_hot (9.71 dB at ss_cold) | extracted |
-| gain change, codes 0 and 63 | at most 0.5 dB | 0.075 dB | ff_cold | extracted |
-| supply current, 1.2 V, 27 C, tt | at most 3 mA | 1.64 mA | tt | extracted |
-| CMFB phase margin, codes 0, 32, 63 | at least 55 deg | 80.2 deg | ff_cold, code 32 | extracted |
-| bias after a supply ramp, worst of the bias lines' probe currents and VCMREF | at most 5 % | 0.21 % | ss_cold, 100 ns ramp | extracted |
-| output common mode 300 ns after a supply ramp | at most 30 mV | 1.69 mV | ss_cold, 100 ns ramp | extracted |
-| model gain against the transistors | at most 0.5 dB | 0.14 dB | ss_hot | model against extracted |
-| model DC transresistance against the whole core's (model_rdc) | at most 10 % | 0.053 % | ss_hot | model against extracted |
-| model's own conversion gain (model_own_gain) | at least 5 dB | 6.88 dB | ss_hot | model |
+| residual offset after trim, corners | at most 20 mV | 4.35 mV | ff_cold, leak -17 | extracted |
+| residual offset after trim, mismatch set | at most 20 mV | 5.62 mV | tt, leak +17, sample 7 | extracted |
+| calibration cycles | at most 8 | 7 | every top run | extracted |
+| IF gain after calibration, typical | at least 5 dB | 7.46 dB | tt, leak +17 | extracted |
+| IF gain after calibration, corners | at least 5 dB | 6.15 dB | ss_hot, leak +17 | extracted |
+| output common mode from VCMREF, downconverting | at most 30 mV | 0.84 mV | ss_cold, leak -17 | extracted |
+| conversion gain, code 32 (gain, and core_gain in the core's configuration) | at least 5 dB | 6.26 dB | ss_hot (8.04 dB at ff_cold) | extracted |
+| gain change, codes 0 and 63 | at most 0.5 dB | 0.076 dB | ff_cold | extracted |
+| supply current, 1.2 V, 27 C, tt | at most 3 mA | 2.37 mA | tt | extracted |
+| CMFB phase margin, codes 0, 32, 63 | at least 55 deg | 70.0 deg | ff_cold, code 32 | extracted |
+| bias after a supply ramp, worst of the bias lines' probe currents and VCMREF | at most 5 % | 0.20 % | ss_cold, 100 ns ramp | extracted |
+| output common mode 300 ns after a supply ramp | at most 30 mV | 5.10 mV | ss_cold, 100 ns ramp | extracted |
+| IIP3 at -30 dBm a tone (stretch, printed only) | at least -5 dBm | -4.91 dBm | tt | extracted |
+| DSB noise figure (stretch, estimate) | at most 18 dB | 14.8 dB | tt | extracted |
+| supply less V(CT) at code 0, the DAC units' headroom (ct_room) | at least 0.2 V | 0.287 V | ss_cold | extracted |
+| model gain against the transistors | at most 0.5 dB | 0.15 dB | tt | model against extracted |
+| model DC transresistance against the whole core's (model_rdc) | at most 10 % | 0.055 % | ss_hot | model against extracted |
+| model's own conversion gain (model_own_gain) | at least 5 dB | 6.12 dB | ss_hot | model |
 | SAR bench failures, Icarus and Verilator | 0 | 0 | 409 cases each | model and RTL |
 | tracking bench failures, Icarus and Verilator (track_bench) | 0 | 0 | 82 cases each | model and RTL |
 | outputs unknown after reset, Icarus, TRACK high | 0 | 0 | 9 outputs | RTL |
 | logic flow routing, antenna and DRC violations (maximal deck, density rules off) | 0 | 0 | SAR and tracker | logic layout |
-| logic setup slack, 5 % derate | at least 0 ns | 5.11 ns | slow (5.77 ns fast) | logic layout |
-| logic hold slack, 5 % derate | at least 0 ns | 0.18 ns | fast (0.43 ns slow) | logic layout |
-| tracking: residual at the end of the run, RATE 0 (track_residual) | at most 20 mV | 0.83 mV | tt | extracted |
-| tracking: step to residual under 20 mV for good, RATE 0 (track_settle) | at most 1260 ns | 390 ns | tt | extracted |
-| IIP3 at -30 dBm a tone (stretch, printed only) | at least -5 dBm | -8.13 dBm, unmet | tt | extracted |
-| DSB noise figure (stretch, estimate) | at most 18 dB | 11.9 dB | tt | extracted |
+| logic setup slack, 5 % derate | at least 0 ns | 4.93 ns | slow (5.69 ns fast) | logic layout |
+| logic hold slack, 5 % derate | at least 0 ns | 0.24 ns | fast (0.58 ns slow) | logic layout |
+| tracking: residual at the end of the run, RATE 0 (track_residual) | at most 20 mV | 0.84 mV | tt | extracted |
+| tracking: step to residual under 20 mV for good, RATE 0 (track_settle) | at most 1260 ns | 407 ns | tt | extracted |
 | comparator decision for 1 mV (budget) | at most 3 ns | 1.30 ns | ss_cold | schematic |
 | comparator kickback left at the next decision (budget) | at most 1 mV | 0.000002 mV | tt and ss_cold | schematic |
 | comparator sigma(Vos) (budget) | at most 3 mV | 2.19 mV | tt, 10 samples | schematic |
 
 The tracking run (track bench) calibrates against +6 % of leg bias, then takes a further 6 % step
 right after DONE with TRACK high and RATE 0 and a 6.11 MHz tone of 4 mV at the outputs: 8 code
-moves and one gear shift (code 39 to 48), IF gain 8.42 dB with tracking on. The model's records
+moves and one gear shift, 9 codes in all, IF gain 7.51 dB with tracking on. The model's records
 at each RATE are in doc/records.md and the datasheet's Tracking section.
 
-The planted faults were caught as follows: fault_circuit by cmfb_pm (44.0 deg at ff_cold),
+The planted faults were caught as follows: fault_circuit by cmfb_pm (34.1 deg at ff_cold),
 fault_logic by sar_bench (818 failures), fault_track by track_bench (466 failures),
-fault_circuit_model by gain (2.64 dB at ss_hot), fault_circuit_model_own_gain by model_own_gain
-(2.55 dB at ss_hot) and fault_layout by LVS of dac and core in signoff/core.toml.
+fault_circuit_model by gain (3.22 dB at ss_hot), fault_circuit_model_own_gain by model_own_gain
+(3.10 dB at ss_hot) and fault_layout by LVS of dac and core in signoff/core.toml.
 
-The leakage reached 16.77 to 16.92 % of leg bias before trim in every top run (pre_pct). The
+The leakage reached 16.72 to 16.95 % of leg bias before trim in every top run (pre_pct). The
 whole table, every value and its run folder are in build/signoff/papillon/spec/ after
 `make test`. DRC, LVS and core_gain at every corner on the assembled core are signed in
-signoff/core.toml (SIGNOFF PASS in the same run). The IIP3 stretch row stays unmet and is listed
-in signoff/pending; its attempts are in doc/failures/iip3-linearity.md.
+signoff/core.toml (SIGNOFF PASS in the same run). The IIP3 stretch row is met at tt by 0.09 dB on
+the resized transconductor (doc/failures/iip3-linearity.md, attempts 4 and 5), short of the aim
+of -4 dBm. The one open item in signoff/pending is a load outside the specification's: with an
+open output load the CMFB margin falls under 55 deg at ff_cold and tt (doc/corners.md).
 
 ## Layout
 
@@ -233,25 +236,27 @@ core_gain extracted at every corner) and on signoff/papillon.toml (the whole cir
 a tool that the project needs, installed on the machine. Only its last line SIGNOFF PASS means
 signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
 
-One top run at tt takes 6.0 minutes of CPU on one thread, alone on the machine (358 s,
-`signoff sim signoff/papillon.toml top --corner tt --samples 0 --at leak=17 -j 1` on commit
-964a51a, the commit of the CI run), against 13.4 minutes on signoff's
-own extraction before the merge (the same command on 786f204). That meets the 6-minute aim by a
-second. On the machine shared with other runs, the same command took 904 s of CPU on 2d02d34
-and 452 s with the four leaves merged but not yet assembled.
+One top run at tt takes 6.9 minutes on one thread, alone on the machine (413 s of user CPU and
+414 s of wall time, `signoff sim signoff/papillon.toml top --corner tt --samples 0 --at leak=17
+-j 1` on commit e3034a6, whose circuits and layout are those of the CI run's 5a4692f), against
+358 s on 964a51a before the transconductor's resize. The redrawn pair has 17 devices in its
+merged extraction against 8, and the 6-minute aim of the first plan is missed by 55 s. On
+signoff's own extraction, before the merge, the same command took 13.4 minutes (786f204).
 
 The tracking run (track bench) takes 739 s of CPU alone on one thread (12.3 minutes,
 `signoff sim signoff/papillon.toml track --corner tt --samples 0 -j 1` on a95d4c0), for 2 us
-simulated; its `minutes` is 45.
+simulated; its `minutes` is 45. It was not timed alone again on the resized core; in CI it took
+13.0 minutes beside the tail of the top runs.
 
-The whole of CI, `.ci/run` in a clean clone of a95d4c0 with an empty HOME, took 50.1 minutes of
-wall time on 8 cores (3007 s), nothing else running. signoff's spec check of the whole circuit
-was 36.8 minutes and its five planted faults 9.2 minutes (the two model faults rerun the model
-bench at four corners). That is under the 60-minute aim of the tracking mode and over the
-specification's 30-minute aim. The 28 top runs come first and the tracking run starts as they
-end, so it sits on the critical path. The previous CI, on 964a51a without the tracking run,
-took 31.8 minutes. On 2 cores the same CI would take about four times as long, past a
-120-minute limit.
+The whole of CI, `.ci/run` in a clean clone of 5a4692f with an empty HOME, took 51.5 minutes of
+wall time on 8 cores (3092 s), nothing else running. signoff's spec check of the whole circuit
+was 38.3 minutes and its five planted faults 9.2 minutes (the two model faults rerun the model
+bench at four corners); the core's configuration, the netlists, layouts, extractions, logic
+library and measurement tests before them took about 4 minutes. That is 1.4 minutes more than
+the CI before the resize (50.1 minutes on a95d4c0), and over the specification's 30-minute aim. What holds it above 30 minutes is the order of the long runs: the
+28 top runs take 25.3 minutes on the 8 cores, the tracking run (13.0 minutes) starts only as they
+end, and the planted faults' reruns follow the spec check. On 2 cores the same CI would take about
+four times as long, past a 120-minute limit.
 
 ## Tools
 

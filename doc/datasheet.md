@@ -82,7 +82,7 @@ the tone at LO + 8 MHz starts at 822.5 ns.
 ![Differential output and code through the supply ramp, reset, calibration and the tone](plots/calibration.png)
 
 *Wake-up calibration on transistors (assembled core, merged extraction), top bench at tt with
-leakage +17 %, from CI on 964a51a. The output is averaged over bins of 2.5 ns (six LO periods), and the code is read at
+leakage +17 %, from CI on 5a4692f. The output is averaged over bins of 2.5 ns (six LO periods), and the code is read at
 the end of each bin. Drawn by `make plots`.*
 
 ## Tracking
@@ -180,7 +180,7 @@ fast (1.32 V, -40 C) corners at 16 MHz with 5 % derate (flow rows in Results).
 
 ## Results
 
-The figures are from one whole CI run, `.ci/run` on a clean clone of commit a95d4c0 (SIGNOFF PASS
+The figures are from one whole CI run, `.ci/run` on a clean clone of commit 5a4692f (SIGNOFF PASS
 for both configurations), read from its values table. The specification's rows are read with
 TRACK low. Typical is the tt corner, worst is over
 the four corners, both leakage signs and, for the offset, the mismatch set. Leak +17 or -17 is
@@ -192,48 +192,50 @@ are from its schematic bench alone.
 
 | Figure (row) | Limit | Typical (tt) | Worst | Where worst | View | Run |
 |---|---|---|---|---|---|---|
-| Residual output offset after trim, every corner (offset) | at most 20 mV | 0.76 mV (leak +17), 2.53 mV (leak -17) | 2.60 mV | ss_cold, leak -17 | extracted | CI on a95d4c0 |
-| Residual output offset after trim, mismatch set (offset_mc) | at most 20 mV | 0.34 to 7.39 mV over 20 runs | 7.39 mV | tt, leak +17, sample 9 | extracted | CI on a95d4c0 |
-| Calibration time (cal_cycles) | at most 8 cycles | 7 cycles | 7 cycles | every corner, both signs | extracted | CI on a95d4c0 |
-| IF gain after calibration (function_tt, function) | at least 5 dB | 8.34 dB (leak +17), 8.39 dB (leak -17) | 6.84 dB | ss_hot, leak +17 | extracted | CI on a95d4c0 |
-| Output common mode from VCMREF, downconverting (function_cm) | at most 30 mV | 0.78 mV | 1.19 mV | ss_hot, leak +17 | extracted | CI on a95d4c0 |
-| Conversion gain, code 32 (gain) | at least 5 dB | 8.51 dB | 7.03 dB | ss_hot | extracted | CI on a95d4c0 |
-| Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.060 dB | 0.075 dB | ff_cold | extracted | CI on a95d4c0 |
-| Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 1.64 mA | only tt measured | tt | extracted | CI on a95d4c0 |
-| CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 87.8 deg (code 32) | 80.2 deg | ff_cold, code 32 | extracted | CI on a95d4c0 |
-| Bias 300 ns after a supply ramp, worst of the bias lines' probe currents and VCMREF (startup_bias) | at most 5 % | 0.17 % | 0.21 % | ss_cold, 100 ns ramp | extracted | CI on a95d4c0 |
-| Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.99 mV | 1.69 mV | ss_cold, 100 ns ramp | extracted | CI on a95d4c0 |
-| IIP3 at -30 dBm a tone, stretch (iip3) | at least -5 dBm | -8.13 dBm, unmet | only tt measured | tt | extracted | CI on a95d4c0 |
-| DSB noise figure, stretch, estimate (nf) | at most 18 dB | 11.9 dB | only tt measured | tt | extracted | CI on a95d4c0 |
-| Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on a95d4c0 |
-| Comparator kickback left at the next decision (comparator_kick) | at most 1 mV | 0.000002 mV | 0.000002 mV | tt and ss_cold | schematic | CI on a95d4c0 |
-| Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.19 mV | only tt measured | tt, 10 samples | schematic | CI on a95d4c0 |
-| Model gain against the transistors (model_gain) | at most 0.5 dB | 0.14 dB | 0.14 dB | ss_hot | model against extracted | CI on a95d4c0 |
-| Model DC transresistance against the whole core's (model_rdc) | at most 10 % | 0.049 % | 0.053 % | ss_hot | model against extracted | CI on a95d4c0 |
-| Model's own conversion gain (model_own_gain) | at least 5 dB | 8.37 dB | 6.88 dB | ss_hot | model | CI on a95d4c0 |
-| SAR bench failures, Icarus and Verilator (sar_bench) | 0 | 0 | 0 | 409 cases in each simulator | model and RTL | CI on a95d4c0 |
-| Tracking bench failures, Icarus and Verilator (track_bench) | 0 | 0 | 0 | 82 cases in each simulator | model and RTL | CI on a95d4c0 |
-| Outputs unknown after reset, Icarus, TRACK high (sar_reset) | 0 | 0 | 0 | 9 outputs | RTL | CI on a95d4c0 |
-| Routing, antenna and DRC violations of the logic (flow_violations) | 0 | 0 | 0 | SAR and tracker | logic layout | CI on a95d4c0 |
-| Setup slack, slow and fast corners, 5 % derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | | 5.11 ns | slow (5.77 ns fast) | logic layout | CI on a95d4c0 |
-| Hold slack, slow and fast corners, 5 % derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | | 0.18 ns | fast (0.43 ns slow) | logic layout | CI on a95d4c0 |
-| Tracking: residual at the end of the run, RATE 0 (track_residual) | at most 20 mV | 0.83 mV | only tt measured | tt | extracted | CI on a95d4c0 |
-| Tracking: step to residual under 20 mV for good, RATE 0 (track_settle) | at most 1260 ns | 390 ns | only tt measured | tt | extracted | CI on a95d4c0 |
+| Residual output offset after trim, every corner (offset) | at most 20 mV | 0.87 mV (leak +17), 2.47 mV (leak -17) | 4.35 mV | ff_cold, leak -17 | extracted | CI on 5a4692f |
+| Residual output offset after trim, mismatch set (offset_mc) | at most 20 mV | 0.02 to 5.62 mV over 20 runs | 5.62 mV | tt, leak +17, sample 7 | extracted | CI on 5a4692f |
+| Calibration time (cal_cycles) | at most 8 cycles | 7 cycles | 7 cycles | every corner, both signs | extracted | CI on 5a4692f |
+| IF gain after calibration (function_tt, function) | at least 5 dB | 7.46 dB (leak +17), 7.51 dB (leak -17) | 6.15 dB | ss_hot, leak +17 | extracted | CI on 5a4692f |
+| Output common mode from VCMREF, downconverting (function_cm) | at most 30 mV | 0.03 mV | 0.84 mV | ss_cold, leak -17 | extracted | CI on 5a4692f |
+| Conversion gain, code 32 (gain) | at least 5 dB | 7.56 dB | 6.26 dB | ss_hot | extracted | CI on 5a4692f |
+| Gain change between codes 0 and 63 (gain_flat) | at most 0.5 dB | 0.063 dB | 0.076 dB | ff_cold | extracted | CI on 5a4692f |
+| Supply less V(CT) at code 0, the DAC units' headroom (ct_room) | at least 0.2 V | 0.343 V | 0.287 V | ss_cold | extracted | CI on 5a4692f |
+| Supply current, 1.2 V, 27 C (idd) | at most 3 mA | 2.37 mA | only tt measured | tt | extracted | CI on 5a4692f |
+| CMFB loop phase margin, codes 0, 32, 63 (cmfb_pm) | at least 55 deg | 85.5 deg (code 32) | 70.0 deg | ff_cold, code 32 | extracted | CI on 5a4692f |
+| Bias 300 ns after a supply ramp, worst of the bias lines' probe currents and VCMREF (startup_bias) | at most 5 % | 0.16 % | 0.20 % | ss_cold, 100 ns ramp | extracted | CI on 5a4692f |
+| Output common mode 300 ns after a supply ramp (startup_cmfb) | at most 30 mV | 0.19 mV | 5.10 mV | ss_cold, 100 ns ramp | extracted | CI on 5a4692f |
+| IIP3 at -30 dBm a tone, stretch (iip3) | at least -5 dBm | -4.91 dBm | only tt measured | tt | extracted | CI on 5a4692f |
+| DSB noise figure, stretch, estimate (nf) | at most 18 dB | 14.8 dB | only tt measured | tt | extracted | CI on 5a4692f |
+| Comparator decision time for 1 mV (comparator_decide) | at most 3 ns | 0.78 ns | 1.30 ns | ss_cold | schematic | CI on 5a4692f |
+| Comparator kickback left at the next decision (comparator_kick) | at most 1 mV | 0.000002 mV | 0.000002 mV | tt and ss_cold | schematic | CI on 5a4692f |
+| Comparator offset, sigma of 10 samples (comparator_offset) | at most 3 mV | 2.19 mV | only tt measured | tt, 10 samples | schematic | CI on 5a4692f |
+| Model gain against the transistors (model_gain) | at most 0.5 dB | 0.15 dB | 0.15 dB | tt | model against extracted | CI on 5a4692f |
+| Model DC transresistance against the whole core's (model_rdc) | at most 10 % | 0.047 % | 0.055 % | ss_hot | model against extracted | CI on 5a4692f |
+| Model's own conversion gain (model_own_gain) | at least 5 dB | 7.41 dB | 6.12 dB | ss_hot | model | CI on 5a4692f |
+| SAR bench failures, Icarus and Verilator (sar_bench) | 0 | 0 | 0 | 409 cases in each simulator | model and RTL | CI on 5a4692f |
+| Tracking bench failures, Icarus and Verilator (track_bench) | 0 | 0 | 0 | 82 cases in each simulator | model and RTL | CI on 5a4692f |
+| Outputs unknown after reset, Icarus, TRACK high (sar_reset) | 0 | 0 | 0 | 9 outputs | RTL | CI on 5a4692f |
+| Routing, antenna and DRC violations of the logic (flow_violations) | 0 | 0 | 0 | SAR and tracker | logic layout | CI on 5a4692f |
+| Setup slack, slow and fast corners, 5 % derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | | 4.93 ns | slow (5.69 ns fast) | logic layout | CI on 5a4692f |
+| Hold slack, slow and fast corners, 5 % derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | | 0.24 ns | fast (0.58 ns slow) | logic layout | CI on 5a4692f |
+| Tracking: residual at the end of the run, RATE 0 (track_residual) | at most 20 mV | 0.84 mV | only tt measured | tt | extracted | CI on 5a4692f |
+| Tracking: step to residual under 20 mV for good, RATE 0 (track_settle) | at most 1260 ns | 407 ns | only tt measured | tt | extracted | CI on 5a4692f |
 
 Notes on the table:
 
-- The supply current is a row at tt alone. The conv bench of the same run printed 1.54 mA
-  (ss_cold), 1.56 mA (ss_hot) and 1.69 mA (ff_cold), which no row judges.
+- The supply current is a row at tt alone. The conv bench of the same run printed 2.16 mA
+  (ss_cold), 2.21 mA (ss_hot) and 2.45 mA (ff_cold), which no row judges.
 - The startup rows were run with 100 ns and 10 us ramps. The typical startup_cmfb value is the
-  larger of the two at tt (10 us ramp). The CMFB margin at tt is 87.8 to 88.9 deg over the three
+  larger of the two at tt (10 us ramp). The CMFB margin at tt is 85.5 to 86.9 deg over the three
   codes.
-- IIP3 misses its limit: -8.13 dBm against at least -5 dBm, read at -30 dBm a tone, where IM3
-  rises 3 dB a dB (doc/records.md). It is a stretch row, printed only, and gates nothing. The
-  attempts to raise it are in doc/failures/iip3-linearity.md.
+- IIP3 is read at -30 dBm a tone, where IM3 rises 3 dB a dB (doc/records.md). It is a stretch
+  row, printed only, and gates nothing. It meets its limit by 0.09 dB on the resized
+  transconductor. The attempts that led there are in doc/failures/iip3-linearity.md, and its
+  value at the other corners (down to -6.69 dBm at ss_cold) is in doc/records.md.
 - The model's parameters come from block runs at each corner (doc/model.md). The model reads
-  0.12 to 0.14 dB below the transistors at every corner, on the assembled core. Its DC
+  0.13 to 0.15 dB below the transistors at every corner, on the assembled core. Its DC
   transresistance, read with the quad switching and a DC test current into OUTP, is within
-  0.03 to 0.05 % of the same reading on the whole core (model_rdc).
+  0.03 to 0.06 % of the same reading on the whole core (model_rdc).
 - The logic's flow is the stock OpenROAD flow for ihp-sg13g2 on the SAR with its tracker, with
   the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. Its DRC count is the
   platform's maximal KLayout deck with the density rules off (475 rule outputs), because those
@@ -248,14 +250,14 @@ Notes on the table:
 ![Conversion gain at code 32 and IF gain after calibration over the four corners](plots/gain.png)
 
 *Conversion gain (conv bench, code 32) and the whole circuit's IF gain after calibration at
-leakage -17 % and +17 %, assembled core, from CI on 964a51a. Drawn by `make plots` from that run's
+leakage -17 % and +17 %, assembled core, from CI on 5a4692f. Drawn by `make plots` from that run's
 values table.*
 
 ![CMFB loop gain and phase at tt, code 32](plots/cmfb.png)
 
 *CMFB loop gain by double injection at PCM, tt, code 32, assembled core. The cmfb bench was run
-by `make plots` on commit b918d6d, whose circuits are those of 964a51a, and printed
-pm_deg = 87.8482, the same as CI on 964a51a.*
+by `make plots` on commit e3034a6, whose circuits are those of 5a4692f, and printed
+pm_deg = 85.5428, the same as CI on 5a4692f.*
 
 ## Input impedance and output swing
 

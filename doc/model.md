@@ -98,33 +98,36 @@ own gain, gain_model_db, is held to the gain limit of at least 5 dB (row model_o
 a slip in a block that the model reads fails a figure of the model. The fault entry
 fault_circuit_model_own_gain plants the doubled NB diode of fault_circuit_model for that row.
 
-The figures below predate the bleed (commit 76dbb4a), when the held sources carried the whole
-pair's current and the model read it as i_leg.
+From the model bench at the four corners in CI on commit 5a4692f (block runs on the leaves'
+merged extractions with the assembly's wiring, conv and the transresistance deck on the assembled
+core), on the resized transconductor with its bleed. gm is the degenerated pair's, and i_leg is
+i_pair less i_bleed, read at the held drain voltages of the switching run:
 
-From the model bench at the four corners in `make residual` on commit 7df9431
-(`signoff sim signoff/papillon.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`,
-block runs on the leaves' merged extractions with the assembly's wiring, conv and the
-transresistance deck on the assembled core):
+| Corner | gm (mS) | coupling | switching | r_load (ohm) | r_if (ohm) | i_unit (uA) | i_pair (uA) | i_bleed (uA) | i_leg (uA) | LSB, r_dc i_unit (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.92 | 0.943 | 0.412 | 875 | 873 | 4.61 | 906 | 254 | 652 | 3.37 |
+| ss_cold | 6.76 | 0.949 | 0.415 | 935 | 933 | 4.41 | 829 | 212 | 617 | 3.41 |
+| ss_hot | 6.69 | 0.948 | 0.397 | 805 | 804 | 4.51 | 845 | 219 | 626 | 3.01 |
+| ff_cold | 7.48 | 0.936 | 0.442 | 803 | 802 | 4.72 | 934 | 294 | 640 | 3.36 |
 
-| Corner | gm (mS) | coupling | switching | r_load (ohm) | r_if (ohm) | i_unit (uA) | i_leg (uA) | LSB, r_dc i_unit (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7.62 | 0.949 | 0.410 | 884 | 883 | 4.61 | 571 | 3.32 |
-| ss_cold | 7.96 | 0.953 | 0.421 | 946 | 945 | 4.41 | 544 | 3.45 |
-| ss_hot | 6.98 | 0.955 | 0.407 | 816 | 815 | 4.51 | 542 | 3.04 |
-| ff_cold | 8.09 | 0.943 | 0.450 | 808 | 807 | 4.72 | 578 | 3.37 |
+| Corner | r_dc, model (ohm) | whole core (ohm) | error (%) | model gain (dB) | transistors (dB) | error (dB) |
+|---|---|---|---|---|---|---|
+| tt | 730.4 | 730.1 | 0.05 | 7.41 | 7.56 | 0.15 |
+| ss_cold | 773.3 | 772.9 | 0.05 | 7.90 | 8.03 | 0.13 |
+| ss_hot | 667.9 | 667.6 | 0.06 | 6.12 | 6.26 | 0.14 |
+| ff_cold | 712.5 | 712.3 | 0.03 | 7.89 | 8.04 | 0.14 |
 
-| Corner | r_dc, model (ohm) | whole core (ohm) | error (%) | r_dc as first read, ideal sinks (ohm) | model gain (dB) | transistors (dB) | error (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 719.1 | 718.8 | 0.05 | 884.2 | 8.37 | 8.51 | 0.14 |
-| ss_cold | 783.0 | 782.7 | 0.05 | 946.2 | 9.58 | 9.71 | 0.13 |
-| ss_hot | 673.8 | 673.4 | 0.05 | 816.1 | 6.88 | 7.03 | 0.14 |
-| ff_cold | 712.6 | 712.4 | 0.03 | 807.8 | 8.85 | 8.97 | 0.12 |
+The model's r_dc agrees with the whole core's to 0.06 % or better at every corner, and its gain,
+6.12 dB at ss_hot to 7.90 dB at ss_cold, reads 0.13 to 0.15 dB under the transistors. The
+switching factor of 0.40 to 0.44 is 3.2 to 4.1 dB below the 2/pi of square-wave switching, in
+line with the loss of the sine LO recorded in doc/failures/core-gain-sine-lo.md. With the LO
+swinging, IP and IN sit higher than at rest, where the pair is at the edge of triode, so the pair
+carries more and the leg bias reads 617 to 652 uA against 0.6 mA by design.
 
-The model's r_dc agrees with the whole core's to 0.05 % at every corner. Both are read the same way,
-the model's on the leaves with the assembly's wiring and the other on the assembled core. The
-reading with ideal sinks, now r_load, was 13 to 23 % high. The model's gain, 6.88 dB at ss_hot to 9.58 dB at ss_cold, reads 0.12 to 0.14 dB under the
-transistors. The switching factor of 0.41 to 0.45 is 3.0 to 3.9 dB below the 2/pi of square-wave
-switching, in line with the loss of the sine LO recorded in doc/failures/core-gain-sine-lo.md.
+Before the bleed (commit 7df9431, `make residual`), the same bench read gm of 6.98 to 8.09 mS,
+i_leg of 542 to 578 uA, and the model 0.12 to 0.14 dB under the transistors. The first reading of
+r_dc, in the load run with ideal sinks in place of the quad, was 13 to 23 % high, which is why
+r_dc now comes from the quad run.
 
 ## Tracking
 
