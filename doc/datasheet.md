@@ -152,8 +152,10 @@ of 4 mV at the outputs.
 | Code moves, gear shifts, net change after the step | 8, 1, +9 |
 | IF gain with tracking on | 8.42 dB (conv at tt, code 32: 8.51 dB) |
 
-The run took 739 s of CPU alone on one thread. The specification's rows are all read with TRACK
-low.
+The run took 739 s of CPU alone on one thread. On the resized transconductor, the same bench in
+CI on 5a4692f read DONE at 563 ns, 8 code moves and one gear shift, +9 codes in all, the residual
+back under 20 mV for good 407 ns after the step, 0.84 mV at the end and an IF gain of 7.51 dB
+(conv at tt, code 32: 7.56 dB). The specification's rows are all read with TRACK low.
 
 ## Timing
 
