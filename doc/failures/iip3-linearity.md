@@ -57,7 +57,7 @@ Attempt 4 bleeds current from VDD into IP and IN through PMOS sources, so the pa
 | 4g: as 4a with quad switches 30u | -5.49 dBm | 6.88 dB | 7.76 dB | 2.43 mA |
 | 4h: pair 80u, tail 2 x 200u, bleed 0.30 mA a side, 105 ohm | -5.14 dBm | 7.15 dB | 8.18 dB | 2.37 mA |
 
-The bleed buys about 0.6 dB of gain over attempt 2 at the same IIP3, but every lever then moves IIP3 by about 1 dB for each dB of gain. In 4h the pair's own differential drain current, read through 0 V sources in the iip3 deck, has its intercept at -2.1 dBm, while the quad's output current, read the same way, has it at -4.85 dBm and the outputs at -5.14 dBm. The quad now sets the IM3. Its share falls with the RF current against the leg bias, which the bleed leaves as it was, and wider switches made it worse (30u: -5.49 dBm, 40u: -5.79 dBm), probably through IP and IN sitting higher and the switches' Vds shrinking.
+The noise estimate was run for one design between 4a and 4h (pair 90u, bleed 0.3 mA a side, 105 ohm): 13.1 dB at tt on the schematic, against 11.4 dB for the unchanged core. The bleed buys about 0.6 dB of gain over attempt 2 at the same IIP3, but every lever then moves IIP3 by about 1 dB for each dB of gain. In 4h the pair's own differential drain current, read through 0 V sources in the iip3 deck, has its intercept at -2.1 dBm, while the quad's output current, read the same way, has it at -4.85 dBm and the outputs at -5.14 dBm. The quad now sets the IM3. Its share falls with the RF current against the leg bias, which the bleed leaves as it was, and wider switches made it worse (30u: -5.49 dBm, 40u: -5.79 dBm), probably through IP and IN sitting higher and the switches' Vds shrinking.
 
 Attempt 5 lowers VLO instead, through the VLO replica's rppd, so that IP and IN sit lower and the switches keep more Vds. With 4h and 3.85 kohm replaced by shorter resistors:
 
