@@ -95,17 +95,18 @@ The picture is generated from build/layout/core.gds by layout/picture.py (`make 
 leaf is one Magic Tcl script in layout/ that places the kit's own device generators and wires
 them by coordinates, and layout/core.tcl places the four leaves and draws the wires between them.
 DRC (the kit's KLayout deck) and LVS are signoff's, in signoff/core.toml. Every bench simulates
-the project's own extraction (below). Sizes, wiring and merged device counts are from
-`signoff run signoff/core.toml --only drc,lvs,pex`, and the transistor column counts one per drawn
-finger and shorted dummy, as signoff's own extraction keeps them.
+the project's own extraction (below). Sizes, wiring and merged device counts are from the core's
+configuration in CI on 5a4692f, and the transistor column is the count of signoff's own
+extraction (`signoff extract` without the `extracted` keys), one per drawn finger and shorted
+dummy.
 
 | Cell | Size (um) | Transistors, signoff's extraction | Devices, merged extraction | Wiring (fF) | Matching |
 |---|---|---|---|---|---|
-| gm_pair | 76.4 x 75.5 | 143 | 17 | 357 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA ABBA D; M0P/M0N in two rows of 10-finger devices, A B B A over B A A B, with MD and MBN beside them between dummies; RD on the axis; MBP and MBM mirrored about MBD in one well with dummies; coupling caps and bias rppd beside the pair |
+| gm_pair | 76.4 x 75.5 | 143 | 17 | 349 | M1/M2 in 2-finger units ordered D ABBA ABBA ABBA ABBA D; M0P/M0N in two rows of 10-finger devices, A B B A over B A A B, with MD and MBN beside them between dummies; RD on the axis; MBP and MBM mirrored about MBD in one well with dummies; coupling caps and bias rppd beside the pair |
 | quad | 60.8 x 43.1 | 20 | 9 | 104 | halves in a mirrored row D M5 M6 M7 M8, M8 M7 M6 M5 D, LO feeds and bias rppd as mirror images |
 | load | 44.0 x 35.3 | 36 | 15 | 85 | PMOS halves in four devices each, A B B A A B B A with dummies, RL and RS as interleaved segments with dummies |
-| dac | 45.0 x 51.6 | 195 | 45 | 346 | 95 units in one 5 x 19 common-centroid array (layout/dac_pattern.py) inside a ring of 52 dummies, switches and kit inverters below |
-| core | 87.0 x 214.2 | 394 | 85 | 977 | the four leaves on one vertical axis, every wire pair drawn as mirror images |
+| dac | 45.0 x 51.6 | 195 | 45 | 352 | 95 units in one 5 x 19 common-centroid array (layout/dac_pattern.py) inside a ring of 52 dummies, switches and kit inverters below |
+| core | 87.0 x 214.2 | 394 | 85 | 966 | the four leaves on one vertical axis, every wire pair drawn as mirror images |
 
 The device counts of the merged extraction include its resistors and capacitors.
 
