@@ -313,10 +313,12 @@ foreach net {S5 S4 S3 S2 S1 S0 SM} {
     via via2 $trunkX($net) $lineS
 }
 rect metal3 [expr {$trunkX(PB) - 0.15}] $trunkBottom(PB) [expr {$trunkX(PB) + 0.15}] $trunkTop(PB)
+
 # VDD COLUMNS
 # Metal4 columns, clear of the trunks, tie every row's supply track to the top edge, where the
 # core's VDD plate lands on them, so the units draw no current around the metal1 ring.
-foreach x {2.5 11.0 17.5 25.5 32.7 37.4} {
+set vddColumns {2.5 11.0 17.5 25.5 32.7 37.4}
+foreach x $vddColumns {
     for {set row 1} {$row < $rows - 1} {incr row} {
         set ty [expr {[unitY $row] + $track(VDD)}]
         rect metal3 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]

@@ -57,11 +57,7 @@ proc spreadPieces {width pieces} {
 }
 
 proc combined {layers} {
-    set conductance 0.0
-    foreach layer $layers {
-        set conductance [expr {$conductance + 1.0 / $::sheet($layer)}]
-    }
-    return [expr {1.0 / $conductance}]
+    return [parallel {*}[lmap layer $layers {set ::sheet($layer)}]]
 }
 
 proc parallel {args} {
@@ -74,6 +70,19 @@ proc parallel {args} {
 
 proc sum {args} {
     return [tcl::mathop::+ {*}$args]
+}
+
+# A value that a layout script sets on a line of its own, `set NAME VALUE` or `set NAME {LIST}`,
+# read from the script so that the two can't drift apart.
+proc layout_setting {script name} {
+    set handle [open [file join [file dirname [info script]] $script]]
+    set text [read $handle]
+    close $handle
+    set pattern [string map [list NAME $name] {^set NAME (\{[^\}]*\}|\S+)\s*(;#.*)?$}]
+    if {![regexp -line $pattern $text -> value]} {
+        error "no $name in layout/$script"
+    }
+    return [string trim $value "{}"]
 }
 
 # TAIL TO VSS
@@ -115,7 +124,7 @@ set load [sum \
 # 5 rows of 19 units, each source on one via1 cut to its row's 0.24 um metal2 track. The tracks
 # are tapped by 6 metal4 columns (one via2 and one via3 cut each), which rise to the plate at the
 # dac's top edge (y 46.7 in the dac).
-set columns {2.5 11.0 17.5 25.5 32.7 37.4}
+set columns [layout_setting dac.tcl vddColumns]
 set rowY {17.2 22.2 27.2 32.2 37.2}
 set top 46.7
 set units 95
@@ -162,7 +171,7 @@ foreach y $rowY {
     }
     lappend drops $drop
 }
-set column [expr {[tcl::mathop::+ {*}$drops] / [llength $drops] / [llength $columns]}]
+set column [expr {[sum {*}$drops] / [llength $drops] / [llength $columns]}]
 set sites [expr {[llength $columns] * [llength $rowY]}]
 
 set dac [sum \
@@ -178,14 +187,12 @@ set dac [sum \
 
 # BLEED TO VDD
 # MBP and MBM with a source strip on every even finger edge and MBD with one, via1 on the upper
-# 0.25 um of each 1.25 um strip, the row's plates stacked to the TopMetal1 bar (3.45 um wide), which runs
-# 26.6 um from the row's end to the strap. The strap is metal5 with TopMetal2 over it, 2.7 um
-# wide and 81.8 um between the 12 um landings; the lower landing holds the VDD pin.
-set handle [open [file join [file dirname [info script]] gm_pair.tcl]]
-set pairScript [read $handle]
-close $handle
-if {![regexp -line {^set bleedFingers (\d+)\s*(;#.*)?$} $pairScript -> bleedFingers]} {
-    error "no bleedFingers in layout/gm_pair.tcl"
+# 0.25 um of each 1.25 um strip, the row's plates stacked to the TopMetal1 bar (3.45 um wide),
+# which runs 26.6 um from the row's end to the strap. The strap is metal5 with TopMetal2 over it,
+# 2.7 um wide and 81.8 um between the 12 um landings; the lower landing holds the VDD pin.
+set bleedFingers [layout_setting gm_pair.tcl bleedFingers]
+if {![string is integer -strict $bleedFingers]} {
+    error "bleedFingers in layout/gm_pair.tcl is not a count: $bleedFingers"
 }
 set strips [expr {2 * ($bleedFingers / 2 + 1) + 1}]
 set bar [sum \

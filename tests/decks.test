@@ -479,7 +479,6 @@ test ports-second {50 ohm and 2 pF at each RF pin read 100 ohm and 1 pF; 300 ohm
     list $errors [ports_misses $found {rf_rp_ohm 100 rf_cp_ff 1000 lo_rp_ohm 600 lo_cp_ff 100}]
 } -result {{} {}}
 
-
 # SUPPLY
 # The pair's return current through the bench's vtail: itail with ideal supplies, itail*(1 + shift)
 # with the wiring in, against a design value of 1.8 mA.

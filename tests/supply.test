@@ -73,7 +73,9 @@ test script-fails {a garbled, short or empty file exits 1 with an Error line and
 proc drawn {fingers} {
     set folder [file join $::scratch drawn_$fingers]
     file mkdir $folder
-    file copy -force [file join $::root layout supply_res.tcl] $folder
+    foreach script {supply_res.tcl dac.tcl} {
+        file copy -force [file join $::root layout $script] $folder
+    }
     set text [read_text [file join $::root layout gm_pair.tcl]]
     if {$fingers eq "none"} {
         regsub -line {^set bleedFingers .*$} $text {} text
@@ -103,5 +105,18 @@ test drawn-fingers {twice the bleed fingers lower the bleed path only} -body {
 test drawn-no-fingers {a gm_pair.tcl without bleedFingers is an error} -body {
     drawn none
 } -returnCodes error -match glob -result {no bleedFingers in layout/gm_pair.tcl*}
+
+test drawn-no-columns {a dac.tcl without vddColumns is an error} -body {
+    set folder [file join $::scratch drawn_no_columns]
+    file mkdir $folder
+    foreach script {supply_res.tcl gm_pair.tcl} {
+        file copy -force [file join $::root layout $script] $folder
+    }
+    regsub -line {^set vddColumns .*$} [read_text [file join $::root layout dac.tcl]] {} text
+    set handle [open [file join $folder dac.tcl] w]
+    puts -nonewline $handle $text
+    close $handle
+    exec tclsh [file join $folder supply_res.tcl]
+} -returnCodes error -match glob -result {no vddColumns in layout/dac.tcl*}
 
 cleanupTests

@@ -161,8 +161,9 @@ The supplies run in upper metal, and no supply current runs along metal1 for mor
 `tclsh layout/supply_res.tcl` gives the wiring resistance of each supply path from the drawn
 coordinates, with the kit's typical sheet and via resistances. Each figure is the mean drop over
 the group's sources divided by its current. The script reads the bleed's finger count
-(`bleedFingers`) from layout/gm_pair.tcl. The other lengths and widths are its own copies of the
-layout scripts' coordinates and must be changed with them. The figures below are from
+(`bleedFingers`) from layout/gm_pair.tcl and the dac's VDD columns (`vddColumns`) from
+layout/dac.tcl. The other lengths and widths are its own copies of the layout scripts'
+coordinates and must be changed with them. The figures below are from
 `make supply` on commit b2e8198.
 
 | Path | From | To | Resistance (ohm) |
