@@ -26,7 +26,7 @@ proc leaf {name x y {orientation ""}} {
 
 # FLOORPLAN
 # One column on the axis x = 0, from the bottom: dac, load, gm_pair upside down, quad. The pair's
-# tail rows then sit next to the quad, its drain straps about 24 um below the quad's IP and IN
+# tail rows then sit next to the quad, its drain straps about 26 um below the quad's IP and IN
 # buses, and the LO caps on the top edge. The supplies run on metal5 down the sides, VSS on the
 # left and VDD on the right, outside the OUTP and OUTN risers.
 set dacY 4.0
