@@ -406,3 +406,9 @@ drawing of the CMFB amplifier, the comparator and the bias, and are covered ther
      - One configuration of kind analog for the three cells, with the core's cells unlisted
        there.
      - not yet covered: it comes with the drawn CMFB amplifier, comparator and bias
+   * - 36
+     - A 1 ns supply step leaves the common mode unsettled at 300 ns (ss), and 10 kohm across
+       the outputs leaves it unloaded.
+     - low
+     - Documents: 300 ns for ramps of 100 ns or longer, 10 kohm to VSS.
+     - none

@@ -286,7 +286,7 @@ four times as long, past a 120-minute limit.
 | IBIAS | input | 20 uA into the IP |
 | CLK | input | 16 MHz calibration clock, CMOS levels, into a kit buffer |
 | RSTN | input | synchronous to CLK, released after a falling edge |
-| OUTP, OUTN | output | baseband, specified into 1 pF in parallel with 10 kohm a side. Holds into 0.5 to 2 pF with 10 kohm; with more resistance the CMFB margin falls, to 44 deg at ff_cold with an open load (Corners and crossings, section Baseband load) |
+| OUTP, OUTN | output | baseband, specified into 1 pF in parallel with 10 kohm from each output to VSS. Holds into 0.5 to 2 pF with 10 kohm to VSS; with more resistance the CMFB margin falls, to 44 deg at ff_cold with an open load (Corners and crossings, section Baseband load). A resistance across the outputs loads the common mode no more than an open load does |
 | TRACK | input | high: after DONE the comparator keeps deciding and the code tracks the offset; low: the code is held from DONE |
 | RATE[1:0] | input | tracking rate, 0 fastest, 3 slowest, set while TRACK is low (a change while tracking restarts the loop's estimates) |
 | DONE | output | high once the calibration's code is final |
@@ -297,15 +297,17 @@ four times as long, past a 120-minute limit.
 
 CLK must run from power-up. While RSTN is low the SAR holds code 32 and the comparator is off.
 RSTN must stay low for at least 300 ns after VDD, IBIAS and the LO are valid, so that the bias
-and the output common mode have settled before the first decision. The slowest case is ss_cold,
-where the outputs come within 30 mV of VCMREF 225 ns after the end of a 100 ns supply ramp
-(doc/failures/startup-bias-order.md), and the startup rows read both 300 ns after the ramp. The
-top bench releases RSTN 1.25 ns after the falling clock edge at 406.25 ns, 307.5 ns after the
-ramp, and the first rising edge samples it at 437.5 ns. The first rising edge that sees
-RSTN high enables the comparator, each of the next six resolves one bit, and the seventh
-applies the final code and raises DONE, after which the comparator's clock is gated off unless
-TRACK is high. The comparator evaluates while CLK is low, so the DAC and the outputs settle
-during the high phase.
+and the output common mode have settled before the first decision. This holds for a supply ramp
+of 100 ns or longer. The slowest case is ss_cold, where the outputs come within 30 mV of VCMREF
+225 ns after the end of a 100 ns supply ramp (doc/failures/startup-bias-order.md), and the
+startup rows read both 300 ns after the ramp. After a supply step of about 1 ns the 300 ns is
+not enough, because at the slow corners the output common mode is still settling 300 ns later.
+The top bench releases RSTN 1.25 ns after the falling clock edge at 406.25 ns, 307.5 ns after
+the ramp, and the first rising edge samples it at 437.5 ns. The first rising edge that sees RSTN
+high enables the comparator, each of the next six resolves one bit, and the seventh applies the
+final code and raises DONE, after which the comparator's clock is gated off unless TRACK is
+high. The comparator evaluates while CLK is low, so the DAC and the outputs settle during the
+high phase.
 
 With TRACK high the comparator keeps deciding at every clock after DONE, and rtl/tracker.sv
 moves the code: a slow path that steps once per 2^slow_bits net decisions of one sign, and a

@@ -44,15 +44,15 @@ a mismatch sample (ff_wcs_hot), and the offsets of the two samples lay between -
 
 ## Baseband load
 
-The specification's load is 1 pF in parallel with 10 kohm on each output, and every bench uses
-it unless told otherwise. Each deck that loads OUTP and OUTN takes that load from two parameters,
-`cload` and `rload`, set by one `.param cload=1p rload=10k` line beside the load elements in
-tb/fixture.spice (conv, flat, iip3), tb/cmfb.spice, tb/startup.spice, tb/top.spice, tb/nf.spice
-and the model's quad and load runs, so `signoff sim ... --at cload=2p --at rload=1e9` reaches
-them. ngspice needs a number for an open load, so open is run as rload = 1 Gohm (1e9), five
-orders of magnitude above 10 kohm. The model bench passes no such parameter to its block runs and
-always runs the specification's load. The strongarm bench's input network, kit rppd and cap_cmim
-standing for the mixer's outputs into this load, keeps its own sizes.
+The specification's load is 1 pF in parallel with 10 kohm from each output to VSS, and every
+bench uses it unless told otherwise. Each deck that loads OUTP and OUTN takes that load from two
+parameters, `cload` and `rload`, set by one `.param cload=1p rload=10k` line beside the load
+elements in tb/fixture.spice (conv, flat, iip3), tb/cmfb.spice, tb/startup.spice, tb/top.spice,
+tb/nf.spice and the model's quad and load runs, so `signoff sim ... --at cload=2p
+--at rload=1e9` reaches them. ngspice needs a number for an open load, so open is run as rload =
+1 Gohm (1e9), five orders of magnitude above 10 kohm. The model bench passes no such parameter
+to its block runs and always runs the specification's load. The strongarm bench's input network,
+kit rppd and cap_cmim standing for the mixer's outputs into this load, keeps its own sizes.
 
 We ran conv, cmfb at codes 0, 32 and 63, and startup with a 100 ns ramp at the four corners with
 0.5, 1 and 2 pF, each with 10 kohm and open, with the commands of `make crossings-load` (also

@@ -45,7 +45,7 @@ schematics, and the SAR and tracking logic is SystemVerilog.
 | IBIAS | 20 uA |
 | LO | 2.4 GHz, 0.3 V amplitude a side from 50 ohm |
 | CLK | 16 MHz, running from power-up |
-| Output load, each side | 0.5 to 2 pF in parallel with 10 kohm |
+| Output load, each side | 0.5 to 2 pF in parallel with 10 kohm, both to VSS. A resistance across the outputs loads the common mode no more than an open load does |
 
 Every figure below is simulated at four corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C,
 resistors and capacitors wcs), ss_hot (1.08 V, 85 C, resistors bcs, capacitors wcs) and ff_cold
@@ -60,7 +60,9 @@ load). The output common mode follows the internal reference VCMREF, 0.70 V at t
 The calibration runs once after power-up:
 
 - CLK runs from power-up. RSTN is held low through the supply ramp and for at least 300 ns after
-  VDD, IBIAS and the LO are valid, so that the bias and the output common mode have settled.
+  VDD, IBIAS and the LO are valid, so that the bias and the output common mode have settled. This
+  holds for a supply ramp of 100 ns or longer. After a supply step of about 1 ns it does not,
+  because at the slow corners the output common mode is still settling 300 ns later.
 - RSTN is released after a falling edge of CLK, because the SAR samples it on rising edges.
 - While RSTN is low the code is 32 and the comparator is off.
 - The first rising edge that sees RSTN high enables the comparator. The next six rising edges each
@@ -165,7 +167,7 @@ one. The comparator evaluates while CLK is low.
 | Parameter | Value |
 |---|---|
 | CLK | 16 MHz (62.5 ns period), about 50 % duty, running from power-up |
-| RSTN low after VDD, IBIAS and the LO are valid | at least 300 ns |
+| RSTN low after VDD, IBIAS and the LO are valid | at least 300 ns, for a supply ramp of 100 ns or longer. After a supply step of about 1 ns the output common mode is still settling 300 ns later at the slow corners |
 | RSTN release | while CLK is low, so that the next rising edge samples it |
 | EN, comparator enabled | at the first rising edge that sees RSTN high |
 | DONE | rises at the sixth rising edge after that, 375 ns later (7 rising edges counting the first), and stays high until RSTN is pulled low |
