@@ -286,7 +286,7 @@ four times as long, past a 120-minute limit.
 | IBIAS | input | 20 uA into the IP |
 | CLK | input | 16 MHz calibration clock, CMOS levels, into a kit buffer |
 | RSTN | input | synchronous to CLK, released after a falling edge |
-| OUTP, OUTN | output | baseband, specified into 1 pF in parallel with 10 kohm from each output to VSS. Holds into 0.5 to 2 pF with 10 kohm to VSS; with more resistance the CMFB margin falls, to 44 deg at ff_cold with an open load (Corners and crossings, section Baseband load). A resistance across the outputs loads the common mode no more than an open load does |
+| OUTP, OUTN | output | baseband, specified into 1 pF in parallel with 10 kohm from each output to VSS. Holds into 0.5 to 2 pF with 10 kohm; with more resistance the CMFB margin falls, to 44 deg at ff_cold with an open load (Corners and crossings, section Baseband load). A resistance across the outputs loads the common mode no more than an open load does |
 | TRACK | input | high: after DONE the comparator keeps deciding and the code tracks the offset; low: the code is held from DONE |
 | RATE[1:0] | input | tracking rate, 0 fastest, 3 slowest, set while TRACK is low (a change while tracking restarts the loop's estimates) |
 | DONE | output | high once the calibration's code is final |
