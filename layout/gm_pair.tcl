@@ -321,7 +321,7 @@ set bleedHalf 14.2
 set low [expr {$yBleed - 0.625}]        ;# bottom edge of the 1.25 um fingers
 set wellTop [expr {$yBleed + 2.9}]
 set vddPlate [list [expr {$yBleed + 0.15}] [expr {$yBleed + 3.6}]]
-set drainStrap [list [expr {$yBleed - 0.6}] [expr {$yBleed - 0.08}]]
+set drainStrap [list [expr {$yBleed - 0.6}] [expr {$yBleed - 0.09}]]   ;# 0.24 below the VDD plate, the wide-line space (M2.e)
 set sourceVia [list [expr {$yBleed + 0.25}] [expr {$yBleed + 0.5}]]
 set drainVia [list [expr {$yBleed - 0.42}] [expr {$yBleed - 0.18}]]   ;# clear of the PBL bus
 set pblBus [list [expr {$low - 0.5}] [expr {$low - 0.045}]]
